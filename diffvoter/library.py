@@ -1,0 +1,39 @@
+"""Cells of the library"""
+
+from dataclasses import dataclass
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    inputs: tuple[str, ...]
+    outputs: tuple[str, ...]
+    sites: int
+    logic: bool = True
+
+
+# drawn and signed off
+CELLS = (
+    Cell("dv_inv_1", inputs=("A",), outputs=("Y",), sites=4),
+    Cell("dv_tie_1", inputs=(), outputs=("HI", "LO"), sites=4),
+    Cell("dv_fill_1", inputs=(), outputs=(), sites=1, logic=False),
+)
+
+# planned, not drawn yet
+PLANNED = (
+    "dv_maj3_1",
+    "dv_ldcml_ug_1",
+    "dv_ldcml_maj3_1",
+    "dv_dcml_maj3_1",
+    "dv_dfcml_maj3_1",
+    "dv_buf_2",
+    "dv_tmrdff_1",
+    "dv_setfilter_1",
+)
+
+
+def cell(name: str) -> Cell:
+    for candidate in CELLS:
+        if candidate.name == name:
+            return candidate
+    raise KeyError(f"{name} is not a cell of the library")
