@@ -30,7 +30,7 @@ def def_pins(path):
 
 
 def layer_map(path):
-    """The map file's drawing, pin and label layers of each LEF routing layer."""
+    """The drawing and label layers of each routing layer in the map file."""
     layers = {}
     for line in Path(path).read_text().splitlines():
         fields = line.split()
@@ -115,6 +115,8 @@ def main(arguments=None):
     try:
         # read the routed design
         print(f"stream_gds: reading {options.def_path}")
+        if not re.search(r"^\s*END DESIGN\b", Path(options.def_path).read_text(errors="replace"), re.M):
+            raise StreamError(f"{options.def_path} is cut off or is not DEF")
         layout = read_def(options.def_path, options.lef, options.layer_map)
         if not layout.has_cell(options.top):
             raise StreamError(f"{options.def_path} holds no design {options.top}")
@@ -138,8 +140,11 @@ def main(arguments=None):
         return 1
 
     # write the stream
+    # Time stamps are left out, so that a rerun gives the same file.
     Path(options.output).parent.mkdir(parents=True, exist_ok=True)
-    result.write(options.output)
+    saving = db.SaveLayoutOptions()
+    saving.gds2_write_timestamps = False
+    result.write(options.output, saving)
     box = top.dbbox()
     print(f"stream_gds: {len(pins)} pins labelled, {box.width():.2f} um by {box.height():.2f} um, written to {options.output}")
     return 0

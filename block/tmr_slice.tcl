@@ -19,9 +19,15 @@ set fillers [required FILLERS]
 set odb [required BLOCK_ODB]
 set def [required BLOCK_DEF]
 set drc_report [required BLOCK_DRC_REPORT]
+set grid [required BLOCK_GRID]
+if {[llength $grid] != 4} {
+  error "tmr_slice.tcl: BLOCK_GRID must hold the horizontal pitch, vertical pitch, vertical offset and rail width, not '$grid'"
+}
+lassign $grid horizontal_pitch vertical_pitch vertical_offset rail_width
 
 set utilization 45
 set seed 42
+set start [clock seconds]
 
 # read the views
 step "reading LEF and netlist"
@@ -63,16 +69,15 @@ set sites [expr {int(ceil($core_area / ($rows * $row_height) / $site_width))}]
 set side [expr {4 * $site_width}]
 set core_width [expr {$sites * $site_width}]
 set core_height [expr {$rows * $row_height}]
+step "$rows rows of $sites sites for [format %.1f $area] um2 of cells"
 initialize_floorplan -site dv_site \
   -die_area [list 0 0 [expr {$core_width + 2 * $side}] [expr {$core_height + 2 * $row_height}]] \
   -core_area [list $side $row_height [expr {$side + $core_width}] [expr {$row_height + $core_height}]]
 
 # make the tracks
-make_tracks Metal1 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
-make_tracks Metal2 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
-make_tracks Metal3 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
-make_tracks Metal4 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
-make_tracks Metal5 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
+foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
+  make_tracks $layer -x_offset $vertical_offset -x_pitch $vertical_pitch -y_offset 0.0 -y_pitch $horizontal_pitch
+}
 
 # place the I/O pins
 step "placing I/O pins"
@@ -85,7 +90,7 @@ add_global_connection -net VSS -pin_pattern {^VSS$} -ground
 global_connect
 set_voltage_domain -power VDD -ground VSS
 define_pdn_grid -name core -pins {Metal5}
-add_pdn_stripe -grid core -layer Metal1 -width 0.44 -followpins
+add_pdn_stripe -grid core -layer Metal1 -width $rail_width -followpins
 add_pdn_stripe -grid core -layer Metal4 -width 0.84 -pitch 10.08 -offset 2.4 -spacing 1.44
 add_pdn_stripe -grid core -layer Metal5 -width 0.84 -pitch 10.08 -offset 2.52 -spacing 1.68 -extend_to_boundary
 add_pdn_connect -grid core -layers {Metal1 Metal4}
@@ -101,11 +106,27 @@ step "filling with $fillers"
 filler_placement $fillers
 check_placement -verbose
 
+# check that every filler cell was placed
+# The netlist writer counts a filler cell as a used row cell, so a filler
+# that finds no gap must stop the flow.
+foreach filler $fillers {
+  set count 0
+  foreach inst [$block getInsts] {
+    if {[[$inst getMaster] getName] eq $filler} {
+      incr count
+    }
+  }
+  if {$count == 0} {
+    error "tmr_slice.tcl: the filler $filler was placed nowhere"
+  }
+  step "placed $count of $filler"
+}
+
 # route
 step "routing"
 set_routing_layers -signal Metal2-Metal5
 global_route -congestion_iterations 50
-detailed_route -output_drc $drc_report -or_seed $seed -verbose 0
+detailed_route -output_drc $drc_report -or_seed $seed
 
 # check the routing
 set violations [drt::detailed_route_num_drvs]
@@ -113,7 +134,7 @@ if {$violations != 0} {
   error "tmr_slice.tcl: detailed routing left $violations DRC violations, listed in $drc_report"
 }
 set open {}
-foreach net [[ord::get_db_block] getNets] {
+foreach net [$block getNets] {
   if {[$net getSigType] eq "SIGNAL" && [llength [$net getITerms]] + [llength [$net getBTerms]] > 1
       && [$net getWire] eq "NULL"} {
     lappend open [$net getName]
@@ -124,11 +145,10 @@ if {[llength $open] > 0} {
 }
 
 # report and write
-set block [ord::get_db_block]
 set die [$block getDieArea]
 set width [ord::dbu_to_microns [expr {[$die xMax] - [$die xMin]}]]
 set height [ord::dbu_to_microns [expr {[$die yMax] - [$die yMin]}]]
 step "die $width um by $height um, [llength [$block getInsts]] instances with fill, no DRC violation"
 write_db $odb
 write_def $def
-step "wrote $odb and $def"
+step "wrote $odb and $def in [expr {[clock seconds] - $start}] s"

@@ -59,8 +59,9 @@ def check(block):
             problems.append(f"port {port!r} is no Verilog identifier")
     for port in sorted(set(inputs) & set(outputs)):
         problems.append(f"port {port} is both an input and an output")
-    for port in sorted({port for port in inputs + outputs if (inputs + outputs).count(port) > 1}):
-        problems.append(f"port {port} is listed twice")
+    for ports_of_a_kind in (inputs, outputs):
+        for port in sorted({port for port in ports_of_a_kind if ports_of_a_kind.count(port) > 1}):
+            problems.append(f"port {port} is listed twice")
 
     # filler cells
     fillers = block.get("filler", {}).get("cells", [])
@@ -168,6 +169,8 @@ def main(arguments=None):
         problems = check(block)
     except BlockError as error:
         problems = [str(error)]
+    except (AttributeError, TypeError):
+        problems = ["the list is not laid out as module, [ports], [filler] and [[instance]] tables"]
     if problems:
         for problem in problems:
             print(f"write_netlist: {shown(options.instances)}: {problem}", file=sys.stderr)

@@ -256,9 +256,10 @@ def check(template: Template = TEMPLATE, cell: str = "template") -> None:
     bad = off_grid(template)
     if bad:
         raise TemplateError(f"{cell}: off the 5 nm grid: {', '.join(bad)}")
-    for name, slack in margins(template).items():
-        if slack < -1e-9:
-            raise TemplateError(f"{cell}: rule {name} broken by {-slack:.3f} um")
+    broken = [f"rule {name} broken by {-slack:.3f} um"
+              for name, slack in margins(template).items() if slack < -1e-9]
+    if broken:
+        raise TemplateError(f"{cell}: " + "; ".join(broken))
 
 
 def with_values(**changes) -> Template:

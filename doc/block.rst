@@ -1,0 +1,142 @@
+Routed test block
+=================
+
+The test block ``tmr_slice`` places and routes every row cell of the library
+with OpenROAD, so that the cells are proven in a real flow and their GDS is
+checked for DRC and LVS in context. In its final form it holds three copies of
+a configuration bit in dv_tmrdff_1, one voter of each family, the universal
+gate, inverters that form the complement inputs, buffers on the outputs, tie
+cells and fill. Until a cell is drawn, the block is built from the cells that
+exist, and it always uses every row cell of the library.
+
+Today the block contains complement and buffer chains of dv_inv_1 on three
+inputs, one dv_tie_1 whose HI and LO each drive a dv_inv_1, and dv_fill_1 in
+every gap of the rows.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - a, b, c
+     - input
+     - data inputs
+   * - y_a, y_b, y_c
+     - output
+     - the input through two inverters
+   * - y_a_n, y_b_n, y_c_n
+     - output
+     - the complement through three inverters
+   * - y_zero, y_one
+     - output
+     - dv_tie_1 HI and LO, each through one inverter
+   * - VDD, VSS
+     - supply
+     - Metal5 straps, taken to the die edge
+
+Building the block
+------------------
+
+You build the block with::
+
+   make block
+
+which writes ``build/block/tmr_slice.odb`` and ``build/block/tmr_slice.gds``,
+with the DEF, the OpenROAD log and the router's DRC report beside them. The
+target runs ``cells`` and ``views`` first, and it takes every cell LEF in
+``lef/`` and every cell GDS in ``build/gds/``. It needs ``PDK_ROOT`` for the
+kit's technology LEF and layer map.
+
+The build has three steps.
+
+1. ``block/write_netlist.py`` reads the instance list ``block/instances.toml``
+   and the cell list of ``diffvoter/library.py`` and writes the structural
+   Verilog ``block/tmr_slice.v``. Supplies are left out, because the flow
+   connects VDD and VSS by global connections.
+2. ``block/tmr_slice.tcl`` runs in OpenROAD. It builds the floorplan, places
+   and routes, and stops with an error if the router leaves a DRC violation,
+   a signal net has no wire or a filler cell is placed nowhere.
+3. ``block/stream_gds.py`` reads the DEF with the kit's LEF/DEF layer map in
+   KLayout, puts each cell's own GDS in place of its LEF abstract, and labels
+   every top-level pin on its own metal.
+
+Changing the block
+------------------
+
+You change the block by editing ``block/instances.toml``. Each
+``[[instance]]`` table gives an instance name, a cell and a map from the cell's
+signal pins to nets. The ``[ports]`` table lists the inputs and outputs, and
+``[filler]`` names the cells that the flow places in the gaps after detailed
+placement. Then you run ``make block/tmr_slice.v`` and commit the new netlist.
+``tests/test_block_netlist.py`` fails while the committed netlist differs from
+a fresh one.
+
+The writer refuses the list, naming the problem, when a cell is unknown or
+only planned, a pin does not belong to its cell, an input is open, a net has
+no driver or two drivers, the list has no instance, or a row cell of the
+library is used by no instance and no filler step. A cell under ``[filler]``
+counts as used, because the flow places it.
+
+Floorplan and routing
+---------------------
+
+The rows are built of ``dv_site`` and alternate in orientation, so two rows
+share each rail. The core is sized for 45% utilization and kept close to
+square. OpenROAD snaps the lower edge of the core to a whole row height, so
+there is a margin of one row above and below the rows. The side margins are
+four sites.
+
+.. list-table:: Floorplan numbers
+   :header-rows: 1
+
+   * - item
+     - value
+   * - tracks, Metal1, Metal3 and Metal5
+     - 0.42 um pitch, horizontal, no offset
+   * - tracks, Metal2 and Metal4
+     - 0.48 um pitch, vertical, 0.24 um offset
+   * - rails
+     - Metal1 followpins, 0.44 um wide
+   * - power straps
+     - Metal4 vertical and Metal5 horizontal, 0.84 um wide, 10.08 um pitch
+   * - signal routing
+     - Metal2 to Metal5, with Via1 onto the Metal1 pins
+   * - I/O pins
+     - Metal2 on the top and bottom edges, Metal3 on the sides
+
+The track numbers are read from ``diffvoter/template.py``. The cells carry
+their own tap rings, so no tap cells are inserted, and no clock tree is built.
+The router's seed is fixed, so a rerun gives the same DEF and the same GDS.
+
+Results
+-------
+
+The numbers below come from ``make block`` on the cells of the current
+library, run on two cores with a clean ``build/`` directory.
+
+.. list-table:: Block results
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - die
+     - 20.16 um by 30.24 um
+   * - core
+     - 4 rows of 34 sites, 16.32 um by 20.16 um
+   * - instances
+     - 15 logic and tie cells, 76 dv_fill_1
+   * - cell area
+     - 145.2 um\ :sup:`2` (45% of the core)
+   * - router DRC violations
+     - 0
+   * - kit KLayout DRC, without density
+     - 0 violations
+   * - run time
+     - 9 s for ``make block``, including ``cells`` and ``views``
+
+The DRC row was run with the kit's ``run_drc.py`` on
+``build/block/tmr_slice.gds`` with ``--topcell=tmr_slice --no_density``, which
+includes the extra rule set. Density rules are not met by a block this small
+and are not checked. LVS of the block against its netlist is left to
+``signoff``, in its routed check.

@@ -1,0 +1,19 @@
+# two instances with one name
+module = "tmr_slice"
+
+[ports]
+inputs = ["a"]
+outputs = ["y", "z"]
+
+[filler]
+cells = ["dv_fill_1"]
+
+[[instance]]
+name = "u_y"
+cell = "dv_inv_1"
+pins = { A = "a", Y = "y" }
+
+[[instance]]
+name = "u_y"
+cell = "dv_inv_1"
+pins = { A = "a", Y = "z" }

@@ -1,0 +1,19 @@
+# two inverters driving one net
+module = "tmr_slice"
+
+[ports]
+inputs = ["a"]
+outputs = ["y"]
+
+[filler]
+cells = ["dv_fill_1"]
+
+[[instance]]
+name = "u_y"
+cell = "dv_inv_1"
+pins = { A = "a", Y = "y" }
+
+[[instance]]
+name = "u_y_again"
+cell = "dv_inv_1"
+pins = { A = "a", Y = "y" }

@@ -1,0 +1,19 @@
+# an inverter on a net that nothing drives
+module = "tmr_slice"
+
+[ports]
+inputs = ["a"]
+outputs = ["y", "z"]
+
+[filler]
+cells = ["dv_fill_1"]
+
+[[instance]]
+name = "u_y"
+cell = "dv_inv_1"
+pins = { A = "a", Y = "y" }
+
+[[instance]]
+name = "u_z"
+cell = "dv_inv_1"
+pins = { A = "floating", Y = "z" }

@@ -1,0 +1,3 @@
+# instances given as a string, not as tables
+module = "tmr_slice"
+instance = "u_y"
