@@ -132,3 +132,125 @@ First review
      - not adopted
      - Times vary between runs; each step prints its time and scope is cut against measured times.
      - .ci/run prints each step's time
+
+Second reading (C)
+------------------
+
+The cases below were found by reading the plan and the specification. The reviewer's runs named in the last column are toy voters at schematic level on the kit's models (study/review), which show whether a case can happen and give no library figure. Every part they touch is not built yet, so each fix is written into the row of signoff/pending that stands for the part, and each case stays listed there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - Nothing bounds the precharge time. A DCML voter whose low phase is shorter than its precharge starts evaluate with an output below VDD, and setup, hold and the high pulse width all pass. The case holds: the toy DCML voter at 16 fF needs 283 to 349 ps to precharge at tt 1.2 V, so precharge limits it to 1.00 to 1.24 GHz against 1.87 GHz from evaluate (phases.py).
+     - serious
+     - A minimum CLK low pulse width in Liberty, measured until both outputs are within 10% of VDD at the largest load with the next vector held; the toggle rate takes the lower of the evaluate and precharge limits (see S2, S3).
+     - not built: brief:case:precharge_low_pulse
+   * - C2
+     - One particle on a clock or reset node shared by two TMR copies upsets both, and the spacing check only measures storage nodes. The case holds and reaches outside the cell: three kit flip-flops on one clock driver all flip for a 50 fC strike on it at 1.2 V and 10 fC at 0.5 V (clock_set.py, reset_set.py).
+     - serious
+     - Each copy has its own local clock and reset buffers, whose nodes are listed in cells/dv_tmrdff_1.storage, and the spacing rule covers them (see S4, S5).
+     - not built: brief:case:tmr_clock_reset_nodes, brief:fault:tmr_shared_clock
+   * - C3
+     - V_NT can be set where a floating dynamic output does not last the 500 ns evaluate of 1 MHz at ff 125 C. The case holds: the toy DCML voter with a 0.50 um precharge PMOS loses 31 to 39% of VDD at 1 to 2 fF between 0.40 and 0.50 V (retention_wp.py).
+     - serious
+     - At V_NT each dynamic voter holds both outputs to the end of evaluate at 1 MHz at ff 125 C, at the smallest load and the worst vector; a voter that fails is a listed miss of the ranking (see S6, S7).
+     - not built: brief:case:retention_at_vnt
+   * - C4
+     - The charge drawn by the CLK and data inputs comes from the bench's sources, so the dynamic voters' energy is counted short, and their complement inverters are left out. The case holds: the toy DCML voter draws 16.7 fJ per cycle and its drivers 23.2 fJ at tt 1.2 V, 2 fF, 500 MHz (energy.py).
+     - serious
+     - Power benches drive CLK and every data pin from dv_inv_1 on the metered supply, and DCML and LDCML voters carry the area and energy of their three complement inverters (see S8).
+     - not built: brief:case:driver_energy
+   * - C5
+     - The ranking's least critical charge comes from output nodes only, while an inner node can upset at a lower charge. Read only, not simulated.
+     - serious
+     - ``make study`` records each voter's least node and the state that gives it; CI strikes that node as well as the outputs, and the ranking and the independent check take the lowest (see S9, S10).
+     - not built: brief:case:inner_node_charge
+   * - C6
+     - A Monte Carlo row judged at 3 sigma on delay and energy passes voters that decide wrongly in a few samples. Read only, not simulated.
+     - serious
+     - The row fails on any wrong or missing decision in any sample, with every input vector in each sample's sequence; delay keeps a 3 sigma bound (see S11, S12).
+     - not built: brief:case:mc_function
+
+Fresh look at the fixes (S)
+---------------------------
+
+One reviewer who had taken no part in the plan was given the requirements, the plan and the fixes of C1 to C6, and worked concrete cases through them. The runs are in study/review. Every finding is on a part not built yet, so each is carried by a row of signoff/pending and enters the part's own tests when it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - The reviewer reports that signoff does not simulate setup, hold or pulse width of a cell with ``precharge = "!CLK"`` and only notes it, so the constraints of C1 and R3 would pass unchecked. This was read from signoff's behaviour and will be seen in the arcs note once the LDCML cells have Liberty.
+     - serious
+     - Where signoff's note confirms it, a bench of the project's own applies each Liberty constraint of every dynamic cell at the largest load and slowest vector and must pass, and fails at 70% of it; a pending row starting 'tool:' names the gap.
+     - not built: brief:case:dynamic_constraints
+   * - S2
+     - The precharge time depends on the vector held through the low phase: 283, 304 and 349 ps at 16 fF and tt 1.2 V for 111, 110 and 000. The study and the independent check can differ by 1.24 to 1.77 if they take different vectors (phases.py).
+     - serious
+     - Precharge is measured with the next vector held through the low phase, the slowest one, by the characteriser, the study and the independent check alike.
+     - not built: brief:case:precharge_low_pulse
+   * - S3
+     - Nothing bounds the load on Y and Y_N: at ss 1.08 V, 32 fF needs 888 ps of precharge while the table stops at 16 fF (536 ps).
+     - minor
+     - max_capacitance on Y and Y_N equal to the largest table load.
+     - not built: brief:case:precharge_low_pulse
+   * - S4
+     - Three flip-flops, each with its own local clock inverters, still share one CLK and one RESET_B driver outside the cell, and one strike on that driver flips all three (C2 numbers).
+     - serious
+     - dv_tmrdff_1 takes three CLK and three RESET_B pins, each driven by its own buffer in the block, the buffers placed at least 2.0 um apart; the block's shared-net charge is reported otherwise.
+     - not built: brief:case:tmr_clock_reset_nodes
+   * - S5
+     - The fault tmr_shared_clock joins two nets, so it fails LVS and the spacing check even if the storage list leaves out every buffer node; the listing is never tested.
+     - minor
+     - A second fault draws copy 2's clock buffer 0.4 um from copy 1's with the netlist unchanged; it must pass LVS and fail the spacing check.
+     - not built: brief:fault:tmr_clock_spacing
+   * - S6
+     - Retention depends on load and vector: at ff 125 C, 0.45 V and 500 ns, a floating output loses 9.0% at 16 fF but 12.0% at 1 fF, and 3.4% for 111 against 12.0% for 110 (retention.py, retention_vec.py).
+     - serious
+     - Retention is measured at the smallest table load, over all eight vectors, on both outputs.
+     - not built: brief:study:retention
+   * - S7
+     - A binding retention row at V_NT turns CI red for a legitimate study result, while the plan wants a failing voter kept as a listed miss.
+     - serious
+     - The row is a stretch row; rank.py marks the miss, and a goal requires the figure to be present.
+     - not built: brief:case:retention_at_vnt
+   * - S8
+     - Energy has no independent check: a bench that leaves the drivers off the metered supply reports 2.4 times too little and nothing fails (energy.py).
+     - serious
+     - A goal sets a floor on each voter's energy per cycle from its Liberty pin capacitances, VDD squared and activity, with a fault that moves the drivers off the metered supply.
+     - not built: brief:case:driver_energy
+   * - S9
+     - Critical charge depends on the vector: 2.62 fC for 111 and 101 against 3.13 fC for 110 and 011 on the toy DCML voter's Y at tt 1.2 V, outside the 0.9 to 1.1 goal of the independent check (qcrit_vector.py).
+     - serious
+     - The least-node record holds node, vector, polarity, phase and charge, and CI and the independent check strike exactly that state.
+     - not built: brief:case:inner_node_charge
+   * - S10
+     - The least node is chosen only in ``make study``, whose digest covers the netlists and not the study code, so a sign or scale bug there leaves CI and the check agreeing on the wrong node. Read only.
+     - minor
+     - The independent check runs a coarse grid over every node at one condition and fails if a node is more than 10% below the recorded least.
+     - not built: brief:case:inner_node_charge
+   * - S11
+     - Zero wrong decisions in 200 samples passes a voter that fails 0.5% of the time with probability 0.37, and a random 8-cycle stream misses a given vector with probability 0.34 (mc_odds.py).
+     - serious
+     - A fixed 8-cycle sequence holding all eight vectors, the zero count kept, and a continuous margin per sample (the worst dip of an output that must stay high, judged at 3 sigma against 10% of VDD).
+     - not built: brief:case:mc_function
+   * - S12
+     - The Monte Carlo rows for delay and energy have no bound and no clock rate, so they cannot be written.
+     - minor
+     - Delay: mean plus 3 sigma of the time to full swing within 70% of evaluate at a stated clock. Energy: a stretch row.
+     - not built: brief:case:mc_function
+
+The reviewer also found that the locked corners have no ff corner, so the retention rows need an ff 125 C corner without Liberty, and every other spec row must then name its corners. This goes with brief:study:retention.

@@ -59,3 +59,19 @@ def test_broken_template_refused_before_drawing():
 def test_unknown_cell_refused():
     with pytest.raises(KeyError, match="dv_nokit_1"):
         export.build("dv_nokit_1")
+
+
+@pytest.mark.parametrize("name", [cell.name for cell in library.CELLS])
+def test_every_edge_on_the_grid(name, tmp_path):
+    print(f"checking the 5 nm grid in {name}")
+    layout = db.Layout()
+    layout.read(str(export.write_gds(name, tmp_path)))
+    off = []
+    for index in layout.layer_indexes():
+        for shape in layout.top_cell().shapes(index).each():
+            if shape.is_text():
+                continue
+            for point in shape.polygon.each_point_hull():
+                if point.x % 5 or point.y % 5:
+                    off.append((layout.get_info(index).to_s(), point.x, point.y))
+    assert off == []

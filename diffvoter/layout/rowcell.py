@@ -20,6 +20,7 @@ NWELL = PRIMS["NWell"]
 NMOS = PRIMS["sg13g2_lv_nmos"]
 PMOS = PRIMS["sg13g2_lv_pmos"]
 
+
 def snap(value: float) -> float:
     return round(round(value / _tpl.GRID) * _tpl.GRID, 4)
 

@@ -38,3 +38,4 @@ The committed views are lef/ (site and cell abstracts) and block/tmr_slice.v. GD
 | doc/generation.rst | how the layouts are generated and which PDKMaster steps served |
 | doc/block.rst | the routed test block |
 | doc/design_review.rst | review findings of the plan and what covers each |
+| study/review | the ngspice runs behind the review findings |
