@@ -203,7 +203,7 @@ One reviewer who had taken no part in the plan was given the requirements, the p
      - Precharge is measured with the next vector held through the low phase, the slowest one, by the characteriser, the study and the independent check alike.
      - not built: brief:case:precharge_low_pulse
    * - S3
-     - Nothing bounds the load on Y and Y_N: at ss 1.08 V, 32 fF needs 888 ps of precharge while the table stops at 16 fF (536 ps).
+     - Nothing bounds the load on Y and Y_N: at ss 1.08 V, 32 fF needs 888 ps of precharge while the table stops at 16 fF (536 ps) (phases.py heavy).
      - minor
      - max_capacitance on Y and Y_N equal to the largest table load.
      - not built: brief:case:precharge_low_pulse

@@ -45,38 +45,19 @@ def test_missing_gds_fails(tmp_path):
         lef.cell_lef(tmp_path / "dv_inv_1.gds")
 
 
-def test_gds_without_labels_fails(tmp_path):
-    path = _gds(tmp_path / "dv_inv_1.gds", [])
-    with pytest.raises(lef.LefError, match="no Metal1 label"):
-        lef.cell_lef(path)
+RAILS = [("VSS", 960, 0), ("VDD", 960, 5040)]
 
 
-def test_one_missing_label_fails(tmp_path):
-    labels = [("VSS", 960, 0), ("VDD", 960, 5040), ("A", 720, 2140)]
+@pytest.mark.parametrize("labels, message", [
+    ([], "no Metal1 label"),
+    (RAILS + [("A", 720, 2140)], "pin.*Y"),
+    (RAILS + [("A", 720, 2140), ("Y", 1500, 2320)], "label Y is not on Metal1"),
+    (RAILS + [("A", 720, 2140), ("Y", 1200, 2320), ("B", 1200, 1000)], "B name no pin"),
+    (RAILS + [("A", 720, 2140), ("Y", 720, 2500)], "shares Metal1"),
+], ids=["no labels", "one missing", "off metal", "unknown", "two on one shape"])
+def test_bad_labels_fail(tmp_path, labels, message):
     path = _gds(tmp_path / "dv_inv_1.gds", labels)
-    with pytest.raises(lef.LefError, match="pin.*Y"):
-        lef.cell_lef(path)
-
-
-def test_label_off_metal_fails(tmp_path):
-    labels = [("VSS", 960, 0), ("VDD", 960, 5040), ("A", 720, 2140), ("Y", 1500, 2320)]
-    path = _gds(tmp_path / "dv_inv_1.gds", labels)
-    with pytest.raises(lef.LefError, match="label Y is not on Metal1"):
-        lef.cell_lef(path)
-
-
-def test_unknown_label_fails(tmp_path):
-    labels = [("VSS", 960, 0), ("VDD", 960, 5040), ("A", 720, 2140), ("Y", 1200, 2320),
-              ("B", 1200, 1000)]
-    path = _gds(tmp_path / "dv_inv_1.gds", labels)
-    with pytest.raises(lef.LefError, match="B name no pin"):
-        lef.cell_lef(path)
-
-
-def test_two_pins_on_one_shape_fail(tmp_path):
-    labels = [("VSS", 960, 0), ("VDD", 960, 5040), ("A", 720, 2140), ("Y", 720, 2500)]
-    path = _gds(tmp_path / "dv_inv_1.gds", labels)
-    with pytest.raises(lef.LefError, match="shares Metal1"):
+    with pytest.raises(lef.LefError, match=message):
         lef.cell_lef(path)
 
 
@@ -88,8 +69,7 @@ def test_garbled_gds_fails(tmp_path):
 
 
 def test_unknown_cell_fails(tmp_path):
-    labels = [("VSS", 960, 0), ("VDD", 960, 5040)]
-    path = _gds(tmp_path / "dv_nokit_1.gds", labels)
+    path = _gds(tmp_path / "dv_nokit_1.gds", RAILS)
     with pytest.raises(KeyError, match="dv_nokit_1"):
         lef.cell_lef(path, "dv_nokit_1")
 
