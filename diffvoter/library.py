@@ -11,11 +11,21 @@ class Cell:
     sites: int
     logic: bool = True
 
+    # Liberty function of each output, in pin order
+    functions: tuple[str, ...] = ()
+
+    def function(self, pin: str) -> str:
+        if len(self.functions) != len(self.outputs):
+            raise KeyError(f"{self.name} has no function for each output")
+        return dict(zip(self.outputs, self.functions))[pin]
+
+
+MAJ = "(A & B) | (B & C) | (A & C)"
 
 # drawn and signed off
 CELLS = (
-    Cell("dv_inv_1", inputs=("A",), outputs=("Y",), sites=4),
-    Cell("dv_tie_1", inputs=(), outputs=("HI", "LO"), sites=4),
+    Cell("dv_inv_1", inputs=("A",), outputs=("Y",), sites=4, functions=("!A",)),
+    Cell("dv_tie_1", inputs=(), outputs=("HI", "LO"), sites=4, functions=("1", "0")),
     Cell("dv_fill_1", inputs=(), outputs=(), sites=1, logic=False),
 )
 
