@@ -13,7 +13,8 @@ module tmr_slice (
   y_c,
   y_c_n,
   y_zero,
-  y_one
+  y_one,
+  y_maj3
 );
   input a;
   input b;
@@ -26,6 +27,7 @@ module tmr_slice (
   output y_c_n;
   output y_zero;
   output y_one;
+  output y_maj3;
 
   wire a_n;
   wire b_n;
@@ -109,5 +111,12 @@ module tmr_slice (
   dv_inv_1 u_y_one (
     .A(tie_lo),
     .Y(y_one)
+  );
+
+  dv_maj3_1 u_maj3 (
+    .A(a),
+    .B(b),
+    .C(c),
+    .Y(y_maj3)
   );
 endmodule

@@ -11,6 +11,8 @@ from diffvoter.template import TEMPLATE
 
 METAL1 = (8, 0)
 METAL1_LABEL = (8, 25)
+# a jumper inside a cell, written as an obstruction only
+JUMPER_LAYERS = (("Metal2", (10, 0)), ("Via1", (19, 0)))
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
 
 
@@ -44,20 +46,21 @@ def _read(path: Path) -> tuple[db.Layout, db.Cell]:
     return layout, tops[0]
 
 
-def _rects(region: db.Region, dbu: float) -> list[str]:
+def _rects(region: db.Region, dbu: float, layer: str = "Metal1") -> list[str]:
     lines = []
     for polygon in region.each_merged():
         for part in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
             box = part.bbox()
             if part.num_points() != 4 or part.area() != box.area():
-                raise LefError("Metal1 is not Manhattan")
+                raise LefError(f"{layer} is not Manhattan")
             lines.append(f"        RECT {box.left * dbu:.3f} {box.bottom * dbu:.3f} "
                          f"{box.right * dbu:.3f} {box.top * dbu:.3f} ;")
     return lines
 
 
 def macro(path: Path, name: str | None = None) -> str:
-    """The MACRO of one cell: pins from labelled Metal1, the rest as OBS"""
+    """The MACRO of one cell: pins from labelled Metal1, the rest of Metal1
+    and any Metal2 and Via1 as OBS"""
     layout, top = _read(path)
     name = name or top.name
     cell = library.cell(name)
@@ -116,8 +119,15 @@ def macro(path: Path, name: str | None = None) -> str:
             lines.append("    SHAPE ABUTMENT ;")
         lines += ["    PORT", "      LAYER Metal1 ;"] + _rects(pins[pin], dbu)
         lines += ["    END", f"  END {pin}"]
+    blocked = []
     if not obstruction.is_empty():
-        lines += ["  OBS", "      LAYER Metal1 ;"] + _rects(obstruction, dbu) + ["  END"]
+        blocked += ["      LAYER Metal1 ;"] + _rects(obstruction, dbu)
+    for layer, number in JUMPER_LAYERS:
+        jumper = db.Region(top.begin_shapes_rec(layout.layer(*number)))
+        if not jumper.is_empty():
+            blocked += [f"      LAYER {layer} ;"] + _rects(jumper, dbu, layer)
+    if blocked:
+        lines += ["  OBS"] + blocked + ["  END"]
     lines.append(f"END {name}")
     return "\n".join(lines) + "\n"
 

@@ -26,12 +26,12 @@ MAJ = "(A & B) | (B & C) | (A & C)"
 CELLS = (
     Cell("dv_inv_1", inputs=("A",), outputs=("Y",), sites=4, functions=("!A",)),
     Cell("dv_tie_1", inputs=(), outputs=("HI", "LO"), sites=4, functions=("1", "0")),
+    Cell("dv_maj3_1", inputs=("A", "B", "C"), outputs=("Y",), sites=8, functions=(MAJ,)),
     Cell("dv_fill_1", inputs=(), outputs=(), sites=1, logic=False),
 )
 
 # planned, not drawn yet
 PLANNED = (
-    "dv_maj3_1",
     "dv_ldcml_ug_1",
     "dv_ldcml_maj3_1",
     "dv_dcml_maj3_1",

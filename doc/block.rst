@@ -10,8 +10,8 @@ cells and fill. Until a cell is drawn, the block is built from the cells that
 exist, and it always uses every row cell of the library.
 
 Today the block contains complement and buffer chains of dv_inv_1 on three
-inputs, one dv_tie_1 whose HI and LO each drive a dv_inv_1, and dv_fill_1 in
-every gap of the rows.
+inputs, one dv_tie_1 whose HI and LO each drive a dv_inv_1, one dv_maj3_1 that
+votes the three inputs, and dv_fill_1 in every gap of the rows.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -31,6 +31,9 @@ every gap of the rows.
    * - y_zero, y_one
      - output
      - dv_tie_1 HI and LO, each through one inverter
+   * - y_maj3
+     - output
+     - the majority of a, b and c, from dv_maj3_1
    * - VDD, VSS
      - supply
      - Metal5 straps, taken to the die edge
@@ -121,19 +124,19 @@ library, run on two cores with a clean ``build/`` directory.
    * - figure
      - value
    * - die
-     - 20.16 um by 30.24 um
+     - 22.08 um by 30.24 um
    * - core
-     - 4 rows of 34 sites, 16.32 um by 20.16 um
+     - 4 rows of 38 sites, 18.24 um by 20.16 um
    * - instances
-     - 15 logic and tie cells, 76 dv_fill_1
+     - 16 logic and tie cells, 84 dv_fill_1
    * - cell area
-     - 145.2 um\ :sup:`2` (45% of the core)
+     - 164.5 um\ :sup:`2` (45% of the core)
    * - router DRC violations
      - 0
    * - kit KLayout DRC, without density
      - 0 violations
    * - run time
-     - 9 s for ``make block``, including ``cells`` and ``views``
+     - 15 s for ``make block``, including ``cells`` and ``views``
 
 The DRC row was run with the kit's ``run_drc.py`` on
 ``build/block/tmr_slice.gds`` with ``--topcell=tmr_slice --no_density``, which

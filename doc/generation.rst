@@ -39,6 +39,18 @@ What PDKMaster draws
      - the layout's boundary is kept by PDKMaster but not written by ``export2db``
      - no: ``klayout.db`` adds the prBoundary box (189/4) in ``diffvoter/layout/export.py``
 
+The static voter
+----------------
+
+dv_maj3_1 is a mirror carry gate followed by an inverter, 12 transistors. The gate drives YN = !(A·B + C·(A+B)), the complement of the majority, and the inverter gives Y. The majority is self-dual, so the pull-up may be the same network as the pull-down instead of its dual: both are the stack A·B in parallel with the stack C·(A+B). Taking B·C and A·C together as C·(A+B) saves a stack: the gate has 10 transistors, where the sum of products A·B + B·C + A·C with its dual pull-up has 12, and it has at most two devices in series in either network, where that dual pull-up has three.
+
+Each region holds one diffusion string, in the same gate order::
+
+   NMOS  Y [YN] VSS [B] n1 [A] YN [C] n2 [A] VSS [B] n2
+   PMOS  Y [YN] VDD [B] p1 [A] YN [C] p2 [A] VDD [B] p2
+
+n1 and p1 are shared between their two gates without a contact, and the two n2 and p2 contacts are joined in Metal1 over the VSS and VDD contacts between them. The cell is 8 sites wide (3.84 um by 5.04 um, 19.35 um\ :sup:`2`). Its six gate pads in each gate contact band sit at or near the least pitch that poly spacing allows (0.48 um), so no Metal1 of another net can pass between them, and the tie pads close both ends of the bands. The output has no gate pad of its own to cross on, so it goes from the NMOS to the PMOS on a Metal2 jumper in routing column 0. The C strip splits the middle band, and A and B both have a gate on each side of it; the PMOS holds one free Metal1 track, which joins the two B gates, and a second Metal2 jumper on the NMOS gate contact row joins the two A gates. The Y pin is on column 0 beside the PMOS, the A, C and B pins are on columns 3, 4 and 6.
+
 What c4m-flexcell does not serve
 --------------------------------
 
@@ -47,6 +59,6 @@ c4m-flexcell draws each gate column as one poly line from the NMOS to the PMOS, 
 LEF views
 ---------
 
-``make views`` writes the LEF abstracts into build/lef with ``diffvoter/lef.py``. Each labelled Metal1 shape, with all Metal1 touching it, becomes the pin of that label, and every other Metal1 shape becomes an obstruction. The site comes from the template. ``make update-views`` copies them into lef/, where they are committed, and signoff's ``rebuilt`` check holds the committed files equal to the rebuilt ones.
+``make views`` writes the LEF abstracts into build/lef with ``diffvoter/lef.py``. Each labelled Metal1 shape, with all Metal1 touching it, becomes the pin of that label, and every other Metal1 shape becomes an obstruction. Metal2 and Via1 inside a cell, which only dv_maj3_1's jumpers use, are written as obstructions too, so the router keeps its Metal2 off them. The site comes from the template. ``make update-views`` copies them into lef/, where they are committed, and signoff's ``rebuilt`` check holds the committed files equal to the rebuilt ones.
 
 The writer fails with a message for a missing GDS file, a file that is not GDS, a cell with no label for one of its pins, a label that names no pin, a label off Metal1, and two pins on one piece of Metal1.

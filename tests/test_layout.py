@@ -75,3 +75,58 @@ def test_every_edge_on_the_grid(name, tmp_path):
                 if point.x % 5 or point.y % 5:
                     off.append((layout.get_info(index).to_s(), point.x, point.y))
     assert off == []
+
+
+def _drawn(row_cell, tmp_path):
+    """GDS layout of a RowCell drawn in a test"""
+    from c4m.pdk.ihpsg13g2 import gds_layers, textgds_layers
+    from pdkmaster.io.klayout import export2db
+
+    layout = export2db(row_cell.cell, gds_layers=gds_layers, textgds_layers=textgds_layers,
+                       add_pin_label=True, merge=True)
+    path = tmp_path / f"{row_cell.name}.gds"
+    layout.cell(row_cell.name).write(str(path))
+    drawn = db.Layout()
+    drawn.read(str(path))
+    return drawn
+
+
+def _boxes(layout, layer):
+    return sorted((box.left, box.bottom, box.right, box.top) for box in
+                  (polygon.bbox() for polygon in
+                   db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*layer))).each()))
+
+
+def test_via1_pads_and_jumper(tmp_path):
+    device = Device("MN0", "n", gate="A", left="VSS", right="Y", width=0.5, x=0.945)
+    cell = RowCell("dv_jumper_1", sites=4, devices=[device], ports=["A", "Y"])
+    low = cell.via1("Y", 0.72, 0.84)
+    high = cell.via1("Y", 0.72, 2.52, endcap="x")
+    cell.metal2("Y", low.left, low.bottom, low.right, high.top)
+    layout = _drawn(cell, tmp_path)
+    # Via1 0.19 um; Metal1 0.01 and 0.05 around it, Metal2 0.005 and 0.05
+    assert _boxes(layout, (19, 0)) == [(625, 745, 815, 935), (625, 2425, 815, 2615)]
+    metal1 = _boxes(layout, (8, 0))
+    assert (615, 695, 825, 985) in metal1 and (575, 2415, 865, 2625) in metal1
+    # one Metal2 piece: the jumper, 0.2 um wide, and the wider pad of the second via
+    metal2 = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(10, 0)))
+    assert metal2.count() == 1
+    assert metal2.bbox() == db.Box(575, 695, 865, 2620)
+    assert (db.Region(db.Box(620, 695, 820, 2620)) - metal2).is_empty()
+    assert (db.Region(db.Box(575, 2420, 865, 2620)) - metal2).is_empty()
+
+
+def test_via1_endcap_refused():
+    cell = RowCell("dv_jumper_1", sites=1, devices=[], ports=[])
+    with pytest.raises(ValueError, match="dv_jumper_1: endcap must be 'x' or 'y'"):
+        cell.via1("VDD", 0.24, 5.04, endcap="z")
+
+
+def test_narrow_gate_contact(tmp_path):
+    device = Device("MN0", "n", gate="A", left="VSS", right="Y", width=0.74, x=0.945)
+    cell = RowCell("dv_narrow_1", sites=4, devices=[device], ports=["A", "Y"])
+    cell.gate_contact_narrow(device, 0.72)
+    layout = _drawn(cell, tmp_path)
+    # the pad's Metal1 is as wide as the Cont and reaches 0.05 um above and below it
+    assert (640, 1400, 800, 1660) in _boxes(layout, (8, 0))
+    assert (640, 1450, 800, 1610) in _boxes(layout, (6, 0))

@@ -77,3 +77,30 @@ def test_unknown_cell_fails(tmp_path):
 def test_site():
     text = lef.site_lef()
     assert "SITE dv_site" in text and "SIZE 0.480 BY 5.040 ;" in text and "SYMMETRY Y ;" in text
+
+
+def test_jumper_written_as_obstruction(tmp_path):
+    path = _gds(tmp_path / "dv_inv_1.gds", RAILS + [("A", 720, 2140), ("Y", 1200, 2320)])
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.top_cell()
+    cell.shapes(layout.layer(10, 0)).insert(db.Box(620, 700, 820, 3500))
+    for y in (750, 3260):
+        cell.shapes(layout.layer(19, 0)).insert(db.Box(625, y, 815, y + 190))
+    layout.write(str(path))
+    text = lef.cell_lef(path)
+    obstruction = text.split("  OBS\n")[1].split("  END\n")[0]
+    assert "LAYER Metal2 ;\n        RECT 0.620 0.700 0.820 3.500 ;" in obstruction
+    assert "LAYER Via1 ;" in obstruction and obstruction.count("RECT 0.625") == 2
+    for pin in ("A", "Y", "VDD", "VSS"):
+        port = text.split(f"  PIN {pin}\n")[1].split(f"  END {pin}\n")[0]
+        assert "Metal2" not in port and "Via1" not in port
+
+
+def test_voter_jumpers_are_obstructions(tmp_path):
+    print("drawing dv_maj3_1")
+    text = lef.cell_lef(export.write_gds("dv_maj3_1", tmp_path))
+    obstruction = text.split("  OBS\n")[1].split("  END\n")[0]
+    assert "LAYER Metal2 ;" in obstruction and "LAYER Via1 ;" in obstruction
+    assert text.count("LAYER Metal2 ;") == 1 and text.count("LAYER Via1 ;") == 1
+    assert "SIZE 3.840 BY 5.040 ;" in text

@@ -17,6 +17,7 @@ SIZING = Path(__file__).resolve().parents[1] / "sizing.toml"
 
 GENERATORS = {
     "dv_inv_1": static.dv_inv_1,
+    "dv_maj3_1": static.dv_maj3_1,
     "dv_tie_1": physical.dv_tie_1,
     "dv_fill_1": physical.dv_fill_1,
 }

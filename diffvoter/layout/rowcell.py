@@ -19,6 +19,12 @@ PSD = PRIMS["pSD"]
 NWELL = PRIMS["NWell"]
 NMOS = PRIMS["sg13g2_lv_nmos"]
 PMOS = PRIMS["sg13g2_lv_pmos"]
+VIA1 = PRIMS["Via1"]
+METAL2 = PRIMS["Metal2"]
+
+# Metal2 enclosure of Via1 (M2.c, and M2.c1 at an endcap), in um
+M2_ENCLOSURE = 0.005
+M2_ENDCAP = 0.05
 
 
 def snap(value: float) -> float:
@@ -268,3 +274,45 @@ class RowCell:
             raise _tpl.TemplateError(
                 f"{self.name}: pin {net} holds {len(heights)} Via1 position(s), needs 2")
         return heights
+
+    def gate_contact_narrow(self, device: Device, x: float):
+        """As gate_contact, but the Metal1 endcap stands along y, so the pad's
+        Metal1 is only as wide as the Cont: for a pad that a vertical Metal1
+        strip of the same net covers, near a tie pad"""
+        t = self.template
+        bottom, top = self.window(device)
+        half_gate = t.gate_length / 2
+        half = t.contact / 2
+        poly = _tpl.RULES["Cnt.d"]
+        if device.kind == "n":
+            y = t.ngate_contact
+            self.rect(device.gate, POLY, device.x - half_gate, top, device.x + half_gate, y)
+        else:
+            y = t.pgate_contact
+            self.rect(device.gate, POLY, device.x - half_gate, y + t.contact,
+                      device.x + half_gate, bottom)
+        left = min(x - half - poly, device.x - half_gate)
+        right = max(x + half + poly, device.x + half_gate)
+        self.rect(device.gate, POLY, left, y - poly, right, y + t.contact + poly)
+        self.layouter.add_wire(
+            net=self.nets[device.gate], wire=CONT, bottom=POLY, x=snap(x),
+            y=snap(y + half), top_enclosure=_prp.Enclosure((0.0, _tpl.RULES["M1.c1"])))
+        return y, y + t.contact
+
+    def via1(self, net: str, x: float, y: float, endcap: str = "y"):
+        """One Via1 with its Metal1 and Metal2 pads, both with their endcaps
+        along `endcap` ("x" or "y"); returns the Metal2 pad"""
+        m1 = (_tpl.RULES["V1.c1"], _tpl.RULES["V1.c"])
+        m2 = (M2_ENDCAP, M2_ENCLOSURE)
+        if endcap == "y":
+            m1, m2 = m1[::-1], m2[::-1]
+        elif endcap != "x":
+            raise ValueError(f"{self.name}: endcap must be 'x' or 'y', not {endcap!r}")
+        layout = self.layouter.add_wire(
+            net=self.nets[net], wire=VIA1, x=snap(x), y=snap(y),
+            bottom_enclosure=_prp.Enclosure(m1), top_enclosure=_prp.Enclosure(m2))
+        return layout.bounds(mask=METAL2.mask)
+
+    def metal2(self, net, left, bottom, right, top):
+        """A Metal2 jumper inside the cell; the LEF writes it as an obstruction"""
+        self.rect(net, METAL2, left, bottom, right, top)

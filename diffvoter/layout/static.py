@@ -1,6 +1,7 @@
 """Static CMOS cells"""
 
-from diffvoter.layout.rowcell import Device, RowCell
+from diffvoter import template as _tpl
+from diffvoter.layout.rowcell import Device, RowCell, snap
 
 
 def dv_inv_1(sizes: dict) -> RowCell:
@@ -30,4 +31,144 @@ def dv_inv_1(sizes: dict) -> RowCell:
 
     # output column
     cell.pin_strip("Y", 2, n_drain[0], p_drain[1])
+    return cell
+
+
+def dv_maj3_1(sizes: dict) -> RowCell:
+    """Majority voter, Y = AB + BC + AC: the mirror carry gate gives YN, an
+    inverter gives Y.
+
+    Both regions hold one diffusion string, in the same gate order:
+
+        NMOS  Y [YN] VSS [B] n1 [A] YN [C] n2 [A] VSS [B] n2
+        PMOS  Y [YN] VDD [B] p1 [A] YN [C] p2 [A] VDD [B] p2
+
+    n1 and p1 are shared without a contact. Every gate has its own pad, so
+    each pad row is full and no Metal1 can pass a row between the pads: the
+    output crosses from the NMOS to the PMOS on a Metal2 jumper in column 0.
+    The C strip splits the middle band, and the PMOS holds one free track
+    (under the YN and p2 wires), which joins the two B gate columns; the two
+    A gate columns are joined by a second Metal2 jumper across the C strip,
+    on the NMOS pad row.
+    """
+    t = _tpl.TEMPLATE
+    sites = 8
+    width = t.width(sites)
+    step = 2 * t.contact_to_gate                 # gate to gate across a contact
+    shared = t.gate_length + _tpl.RULES["Gat.b"]  # gate to gate across n1
+    span = 4 * step + shared
+    first = snap((width - span) / 2)
+    gx = [first, first + step, first + step + shared]
+    gx += [gx[-1] + step * k for k in (1, 2, 3)]
+    gx = [snap(x) for x in gx]
+    cx = [snap(gx[0] - step / 2)] + [snap(x + step / 2) for x in gx]
+    # contact columns: Y, VSS, (n1 has none), YN, n2, VSS, n2
+    c_y, c_rail, c_yn, c_n2, c_rail2, c_n2b = cx[0], cx[1], cx[3], cx[4], cx[5], cx[6]
+
+    order = [("YN", "Y", "{rail}"), ("B", "{rail}", "{mid}1"), ("A", "{mid}1", "YN"),
+             ("C", "YN", "{mid}2"), ("A", "{mid}2", "{rail}"), ("B", "{rail}", "{mid}2")]
+    names = {"n": ["MN5", "MN1", "MN0", "MN2", "MN3", "MN4"],
+             "p": ["MP5", "MP1", "MP0", "MP2", "MP3", "MP4"]}
+    devices = []
+    for kind, rail, mid in (("n", "VSS", "n"), ("p", "VDD", "p")):
+        for name, (gate, left, right), x in zip(names[kind], order, gx):
+            devices.append(Device(name, kind, gate=gate,
+                                  left=left.format(rail=rail, mid=mid),
+                                  right=right.format(rail=rail, mid=mid),
+                                  width=sizes[name], x=x))
+    cell = RowCell("dv_maj3_1", sites=sites, devices=devices, ports=["A", "B", "C", "Y"])
+    nmos, pmos = devices[:6], devices[6:]
+
+    half = t.contact / 2
+    m1b = _tpl.RULES["M1.b"]
+    wire = _tpl.RULES["M1.a"]
+    endcap = _tpl.RULES["M1.c1"]
+    one = t.contact + 2 * _tpl.RULES["Cnt.c"]    # Activ height that holds one contact
+    pin_half = 0.21 / 2                          # half a pin strip (RowCell.pin_strip)
+    via_side = _tpl.RULES["V1.a"] / 2 + _tpl.RULES["V1.c"]   # Via1 pad, half across
+    via_end = _tpl.RULES["V1.a"] / 2 + _tpl.RULES["V1.c1"]   # Via1 pad, half along
+
+    # gate pads: YN beside the left tie pads, B midway between its neighbours,
+    # the others on routing columns 3 to 6
+    tie_pad_right = t.tie_pad_centres(sites)[0] + t.tie_pad / 2
+    pad_x = [snap(tie_pad_right + m1b + half), snap((gx[0] + gx[2]) / 2)]
+    pad_x += [t.pin_x(k) for k in (3, 4, 5, 6)]
+
+    # --- NMOS ---
+    n_low, n_high = cell.window(nmos[0])
+    # Nt, the wire along the top of the NMOS, level with a top contact's Metal1
+    nt_top = snap(n_high - _tpl.RULES["Cnt.c"] + endcap)
+    nt = (snap(nt_top - wire), nt_top)
+    # sources to VSS, one contact at the bottom so the Nt wires pass above
+    cell.diffusion("n", "VSS", c_rail, n_low, n_low + one, metal_bottom=0.0)
+    cell.diffusion("n", "VSS", c_rail2, n_low, n_low + one, metal_bottom=0.0)
+    # YN and n2, whole columns, joined along Nt
+    cell.diffusion("n", "YN", c_yn, n_low, n_high)
+    cell.diffusion("n", "n2", c_n2, n_low, n_high)
+    cell.diffusion("n", "n2", c_n2b, n_low, n_high)
+    cell.metal("n2", c_n2 - half, nt[0], c_n2b + half, nt[1])
+    # Y, one contact at the bottom, landing for the output jumper in column 0
+    y_low, y_high = cell.diffusion("n", "Y", c_y, n_low, n_low + one)
+    jumper_x = t.pin_x(0)
+    n_via = snap((y_low + y_high) / 2)
+    cell.metal("Y", jumper_x - via_side, n_via - via_end, c_y + half, n_via + via_end)
+
+    # --- PMOS ---
+    p_low, p_high = cell.window(pmos[0])
+    pb = (p_low, snap(p_low + wire))                          # free track, joins B
+    pm_bottom = snap(pb[1] + m1b + endcap)                    # lowest Cont above Pb
+    pm = (snap(pm_bottom - endcap), snap(pm_bottom - endcap + wire))  # YN and p2 wires
+    p_top_contact = snap(p_high - one)
+    # sources to VDD, one contact at the top so the Pm wires pass below
+    cell.diffusion("p", "VDD", c_rail, p_top_contact, p_high, metal_top=t.row_height)
+    cell.diffusion("p", "VDD", c_rail2, p_top_contact, p_high, metal_top=t.row_height)
+    # YN and p2 from Pm up, joined along Pm
+    cell.diffusion("p", "YN", c_yn, pm_bottom - _tpl.RULES["Cnt.c"], p_high)
+    cell.diffusion("p", "p2", c_n2, pm_bottom - _tpl.RULES["Cnt.c"], p_high)
+    cell.diffusion("p", "p2", c_n2b, pm_bottom - _tpl.RULES["Cnt.c"], p_high)
+    cell.metal("p2", c_n2 - half, pm[0], c_n2b + half, pm[1])
+    # Y, one contact at the top, clear of the YN strip below it
+    cell.diffusion("p", "Y", c_y, p_top_contact, p_high)
+
+    # --- YN: gate pads of the inverter, the strip between them and the wires
+    # to both YN contacts ---
+    n_pad = cell.gate_contact_narrow(nmos[0], pad_x[0])
+    p_pad = cell.gate_contact_narrow(pmos[0], pad_x[0])
+    yn_left, yn_right = pad_x[0] - half, pad_x[0] + half
+    cell.metal("YN", yn_left, nt[0], yn_right, pm[1])
+    cell.metal("YN", yn_left, nt[0], c_yn + half, nt[1])
+    cell.metal("YN", yn_left, pm[0], c_yn + half, pm[1])
+
+    # --- inputs: every pad, then a strip across the band for each column ---
+    for k in range(1, 6):
+        cell.gate_contact(nmos[k], pad_x[k])
+        cell.gate_contact(pmos[k], pad_x[k])
+    band = (n_pad[0], p_pad[1])
+    # B: left column is a plain strip, the right column is the pin; both run
+    # up to Pb, which joins them over the A and C pads
+    cell.metal("B", pad_x[1] - wire / 2, band[0], pad_x[1] + wire / 2, pb[1])
+    cell.metal("B", pad_x[1] - wire / 2, pb[0], pad_x[5] + pin_half, pb[1])
+    cell.pin_strip("B", 6, band[0], pb[1])
+    # A: left column is the pin, right column a plain strip; the jumper on the
+    # NMOS pad row joins them across the C strip
+    # (the via's Metal1 stays M1.b clear of the Nt wires below)
+    a_via = snap(nt[1] + m1b + via_side)
+    m2_left = cell.via1("A", pad_x[2], a_via, endcap="x")
+    m2_right = cell.via1("A", pad_x[4], a_via, endcap="x")
+    cell.metal2("A", m2_left.left, m2_left.bottom, m2_right.right, m2_right.top)
+    cell.pin_strip("A", 3, band[0], band[1])
+    cell.metal("A", pad_x[4] - wire / 2, band[0], pad_x[4] + wire / 2, band[1])
+    # C
+    cell.pin_strip("C", 4, band[0], band[1])
+
+    # --- Y: output jumper up column 0 to the pin strip beside the PMOS ---
+    y_bottom = snap(t.ntap_pad_top + m1b)        # clear of the ntap pad below
+    p_via = snap(y_bottom + via_end)
+    m2_low = cell.via1("Y", jumper_x, n_via)
+    m2_high = cell.via1("Y", jumper_x, p_via)
+    cell.metal2("Y", m2_low.left, m2_low.bottom, m2_high.right, m2_high.top)
+    y_top = snap(t.via_heights[-1] + via_end)
+    cell.pin_strip("Y", 0, y_bottom, y_top)
+    cell.metal("Y", jumper_x, p_top_contact + _tpl.RULES["Cnt.c"] - endcap,
+               c_y + half, p_high - _tpl.RULES["Cnt.c"] + endcap)
     return cell
