@@ -6,9 +6,20 @@ GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := build/lef/dv_site.lef $(CELLS:%=build/lef/%.lef)
 LAYOUT_SOURCES := diffvoter/template.py diffvoter/sizing.toml $(wildcard diffvoter/layout/*.py)
 
-.PHONY: all venv cells views update-views test signoff clean
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+LOGIC_CELLS := $(filter-out dv_fill_1,$(CELLS))
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+CHARACTERISER := $(wildcard diffvoter/characterise/*.py) diffvoter/characterise/tables.toml \
+	diffvoter/library.py signoff/diffvoter.limits.toml
+LIBS := $(CORNERS:%=build/lib/diffvoter_%.lib)
 
-all: cells views block
+# Verilog specify delays are the typical tables' entries at this point
+VERILOG_CORNER := typ_1p20V_25C
+VERILOG_POINT := --slew 0.2 --load 0.04
+
+.PHONY: all venv cells views extract liberty update-views test signoff clean
+
+all: cells views liberty block
 
 venv: build/venv/.done
 
@@ -32,8 +43,35 @@ build/lef/dv_site.lef: diffvoter/lef.py diffvoter/template.py build/venv/.done
 build/lef/%.lef: build/gds/%.gds diffvoter/lef.py diffvoter/library.py
 	$(PYTHON) -m diffvoter.lef $< --out build/lef
 
-update-views: views
+# extracted netlists, the ones that signoff simulates
+extract: $(EXTRACTED)
+
+$(EXTRACTED) &: $(GDS) $(CELLS:%=cells/%.cdl) signoff/diffvoter.toml
+	signoff extract signoff/diffvoter.toml $(CELLS)
+
+# characterisation: one ngspice process for each cell and corner
+define corner_rules
+build/char/$(1)/%.json: build/extracted/%.spice $(CHARACTERISER) build/venv/.done
+	$(PYTHON) -m diffvoter.characterise $$* --corner $(1) --netlist $$< --out build/char
+
+build/lib/diffvoter_$(1).lib: $(LOGIC_CELLS:%=build/char/$(1)/%.json) diffvoter/liberty.py
+	$(PYTHON) -m diffvoter.liberty $(LOGIC_CELLS:%=build/char/$(1)/%.json) --out $$@
+endef
+$(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
+
+# Liberty at both corners and the Verilog models
+liberty: $(LIBS) build/verilog/.done
+
+build/verilog/.done: build/lib/diffvoter_$(VERILOG_CORNER).lib diffvoter/verilog.py diffvoter/liberty.py
+	rm -rf build/verilog
+	$(PYTHON) -m diffvoter.verilog $< --out build/verilog $(VERILOG_POINT)
+	touch $@
+
+update-views: views liberty
 	cp $(BUILT_LEF) lef/
+	mkdir -p lib verilog
+	cp $(LIBS) lib/
+	cp build/verilog/*.v verilog/
 
 include block/flow.mk
 
@@ -44,4 +82,4 @@ signoff:
 	signoff run signoff/diffvoter.toml
 
 clean:
-	rm -rf build/gds build/lef build/block build/signoff build/extracted
+	rm -rf build/gds build/lef build/block build/signoff build/extracted build/char build/lib build/verilog

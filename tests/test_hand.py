@@ -25,8 +25,8 @@ def inverter(corner="mos_tt", scale=1.0):
 def test_dv_inv_1_near_simulation():
     print("estimating pin A of dv_inv_1 at mos_tt")
     wiring = hand.read_wiring(CASES / "dv_inv_1.spice", "dv_inv_1", "A", "Y")
-    assert wiring.fixed == pytest.approx(4.5361e-16)
-    assert wiring.to_output == pytest.approx(2.0692e-16)
+    assert wiring.fixed == pytest.approx(4.5e-16)
+    assert wiring.to_output == pytest.approx(2e-16)
     estimate = hand.input_capacitance(*inverter(), wiring)
     print(f"  rise {estimate.rise * 1e15:.3f} fF, fall {estimate.fall * 1e15:.3f} fF")
     assert estimate.rise > 0 and estimate.fall > 0

@@ -1,11 +1,10 @@
-* dv_inv_1, extracted by Magic (copy of build/extracted/dv_inv_1.spice for the hand-estimate tests)
+* Case: dv_inv_1 with round wiring values, for the hand-estimate reader tests
 .subckt dv_inv_1 A Y VDD VSS
-X0 Y A VSS VSS sg13_lv_nmos ad=0.2516p pd=2.16u as=0.2516p ps=2.16u w=0.74u l=0.13u pre_layout=0
-X1 Y A VDD VDD sg13_lv_pmos ad=0.3808p pd=2.92u as=0.3808p ps=2.92u w=1.12u l=0.13u pre_layout=0
-Cw0 A VDD 1.9984e-16
-Cw1 A VSS 2.5377e-16
-Cw2 A Y 2.0692e-16
-Cw3 VDD VSS 2.0978e-16
-Cw4 VDD Y 2.0698e-16
-Cw5 VSS Y 2.5197e-16
+X0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u pre_layout=0
+X1 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u pre_layout=0
+Cw0 A VDD 2e-16
+Cw1 A VSS 2.5e-16
+Cw2 A Y 2e-16
+Cw3 VDD VSS 2e-16
+Cw4 VDD Y 2e-16
 .ends dv_inv_1

@@ -1,0 +1,292 @@
+"""Characterisation of one cell at one corner"""
+
+import hashlib
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from diffvoter import library
+from diffvoter.characterise import logic
+from diffvoter.characterise.measure import MeasurementError, delay, integral, read_table, settled, slew
+from diffvoter.characterise.session import Session, SpiceError
+
+ROOT = Path(__file__).resolve().parents[2]
+LIMITS = ROOT / "signoff/diffvoter.limits.toml"
+TABLES = Path(__file__).with_name("tables.toml")
+
+# ramp start, and the settling time allowed per pF of load before a longer run is tried
+START_NS = 0.05
+SETTLE_NS = 1.0
+SETTLE_NS_PER_PF = 25.0
+LONGER_RUNS = 3
+
+# a midpoint that interpolation misses by more than both of these (the sign-off
+# tolerance of an arc) is a sharp bend, and joins the index
+BEND_PCT = 5.0
+BEND_PS = 2.0
+
+OPTIONS = ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.2e-09"
+
+
+class CharacteriseError(RuntimeError):
+    """A cell could not be characterised"""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def corners(path: Path = LIMITS) -> dict[str, Corner]:
+    with open(path, "rb") as stream:
+        table = tomllib.load(stream)
+    return {entry["name"]: Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+            for entry in table.get("corner", [])}
+
+
+def index_points(cell: str, path: Path = TABLES) -> tuple[list[float], list[float]]:
+    with open(path, "rb") as stream:
+        table = tomllib.load(stream)
+    entry = table.get(cell, table["default"])
+    return [float(value) for value in entry["slews_ns"]], [float(value) for value in entry["loads_pf"]]
+
+
+def refine(points: list[float]) -> list[float]:
+    """Each index point and the midpoint after it"""
+    fine = []
+    for low, high in zip(points, points[1:]):
+        fine += [low, (low + high) / 2]
+    return fine + [points[-1]]
+
+
+def subckt_ports(netlist: Path, name: str) -> list[str]:
+    if not netlist.is_file():
+        raise CharacteriseError(f"{netlist}: no extracted netlist (run signoff extract)")
+    text = netlist.read_text().replace("\n+", " ")
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", text, re.IGNORECASE | re.MULTILINE)
+    if not match:
+        raise CharacteriseError(f"{netlist}: no .subckt {name}")
+    return match.group(1).split()
+
+
+class Characteriser:
+    """Runs every measurement of one cell at one corner in one ngspice session"""
+
+    def __init__(self, cell: library.Cell, corner: Corner, netlist: Path, folder: Path, pdk_root: Path):
+        self.cell = cell
+        self.corner = corner
+        self.netlist = netlist
+        self.folder = folder
+        self.pdk_root = pdk_root
+        self.vdd = corner.vdd
+        self.ports = subckt_ports(netlist, cell.name)
+        expected = set(cell.inputs) | set(cell.outputs) | {"VDD", "VSS"}
+        if set(self.ports) != expected:
+            raise CharacteriseError(f"{cell.name}: netlist ports {self.ports}, expected {sorted(expected)}")
+        self.functions = {pin: logic.evaluator(cell.function(pin), cell.inputs) for pin in cell.outputs}
+        self.slews, self.loads = index_points(cell.name)
+        self.runs = 0
+
+    # --- deck ---
+
+    def deck(self) -> str:
+        models = self.pdk_root / "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
+        if not models.is_file():
+            raise CharacteriseError(f"{models}: the kit's MOS models are missing")
+        lines = [f"* {self.cell.name} at {self.corner.name}",
+                 f".lib {models} mos_{self.corner.process}",
+                 f".temp {self.corner.temp:g}",
+                 f".include {self.netlist.resolve()}",
+                 f"xdut {' '.join(port.lower() for port in self.ports)} {self.cell.name}",
+                 f"vvdd vdd 0 {self.vdd:g}",
+                 "vvss vss 0 0"]
+        lines += [f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)" for pin in self.cell.inputs]
+        lines += [f"cload_{pin.lower()} {pin.lower()} 0 {self.loads[0]:g}p" for pin in self.cell.outputs]
+        # a cell with no input holds its outputs by feedback, so DC is led to the right state
+        if not self.cell.inputs:
+            lines += [f".nodeset v({pin.lower()})={self.vdd if self.functions[pin]({}) else 0:g}"
+                      for pin in self.cell.outputs]
+        lines += [OPTIONS, ".end", ""]
+        return "\n".join(lines)
+
+    def hold(self, pin: str, level: int) -> str:
+        volts = self.vdd if level else 0.0
+        return f"alter @v{pin.lower()}[pwl] = [ 0 {volts:g} 1 {volts:g} ]"
+
+    def ramp(self, pin: str, rising: bool, slew_ns: float) -> str:
+        """A straight ramp whose 20 to 80% time is the table's slew"""
+        low, high = (0.0, self.vdd) if rising else (self.vdd, 0.0)
+        end = START_NS + slew_ns / 0.6
+        return (f"alter @v{pin.lower()}[pwl] = [ 0 {low:g} {START_NS:g}n {low:g} "
+                f"{end:.6g}n {high:g} 1 {high:g} ]")
+
+    # --- measurements ---
+
+    def leakage(self, session: Session) -> list[dict]:
+        """Power from every source in each input state, in pW"""
+        found = []
+        for state in logic.states(self.cell.inputs):
+            commands = [self.hold(pin, level) for pin, level in state.items()]
+            names = ["i(vvdd)"] + [f"i(v{pin.lower()})" for pin in self.cell.inputs]
+            commands += ["op", "print " + " ".join(names), "destroy all"]
+            where = f"{self.cell.name} {self.corner.name} leakage {logic.when(state) or 'state'}"
+            try:
+                currents = self.values(session, commands, names)
+            except (SpiceError, MeasurementError) as error:
+                raise CharacteriseError(f"{where}: {error}") from None
+            power = -self.vdd * currents["i(vvdd)"]
+            power -= sum((self.vdd if state[pin] else 0.0) * currents[f"i(v{pin.lower()})"]
+                         for pin in self.cell.inputs)
+            if not power > 0:
+                raise CharacteriseError(f"{where}: leakage power {power:.4g} W is not positive")
+            found.append({"when": logic.when(state), "power_pw": power * 1e12})
+        return found
+
+    def values(self, session, commands, names):
+        return session.values(commands, names)
+
+    def point(self, session: Session, arc: logic.Arc, side: dict, output_rising: bool,
+              slew_ns: float, load_pf: float) -> dict:
+        """One transient: delay, slew, energy and input charge of one edge"""
+        related = arc.related
+        source_rising = self.functions[arc.output]({**side, related: 1}) == int(output_rising)
+        edge = "rise" if output_rising else "fall"
+        where = (f"{self.cell.name} {self.corner.name} {related}->{arc.output} {edge} "
+                 f"side {logic.when(side) or 'none'} slew {slew_ns:g} ns load {load_pf:g} pF")
+        stop = START_NS + slew_ns / 0.6 + SETTLE_NS + SETTLE_NS_PER_PF * load_pf
+        for attempt in range(LONGER_RUNS + 1):
+            self.runs += 1
+            data = self.folder / "point.txt"
+            data.unlink(missing_ok=True)
+            step = min(stop / 400, slew_ns / 0.6 / 4)
+            columns = [f"v({related.lower()})", f"v({arc.output.lower()})",
+                       f"i(v{related.lower()})", "i(vvdd)"]
+            commands = [self.hold(pin, level) for pin, level in side.items()]
+            commands += [self.ramp(related, source_rising, slew_ns),
+                         f"alter cload_{arc.output.lower()} = {load_pf:g}p",
+                         f"tran {step:.6g}n {stop:.6g}n 0 {step:.6g}n",
+                         f"wrdata {data.name} {' '.join(columns)}",
+                         "destroy all",
+                         f"alter cload_{arc.output.lower()} = {self.loads[0]:g}p"]
+            try:
+                session.run(commands)
+                table = read_table(data, columns)
+                figures = self.measure(table, columns, source_rising, output_rising, load_pf)
+            except (SpiceError, MeasurementError) as error:
+                raise CharacteriseError(f"{where}: {error}") from None
+            if figures is not None:
+                return figures
+            stop *= 2
+        raise CharacteriseError(f"{where}: the output had not settled after {LONGER_RUNS + 1} runs "
+                                f"of up to {stop / 2:.4g} ns")
+
+    def measure(self, table, columns, source_rising, output_rising, load_pf) -> dict | None:
+        time = table["time"]
+        source, output, source_current, supply_current = (table[name] for name in columns)
+        if not settled(output, self.vdd, output_rising):
+            return None
+        start = START_NS * 1e-9
+        power = -self.vdd * supply_current
+        leakage = (power[0] + power[-1]) / 2
+        energy = integral(time, power, start) - leakage * (time[-1] - start)
+        if output_rising:
+            energy -= load_pf * 1e-12 * self.vdd ** 2
+        charge = -integral(time, source_current, start)
+        capacitance = charge / self.vdd if source_rising else -charge / self.vdd
+        if not capacitance > 0:
+            raise MeasurementError(f"input charge over swing {capacitance:.4g} F is not positive")
+        return {"delay_ns": delay(time, source, output, self.vdd, source_rising, output_rising, start) * 1e9,
+                "slew_ns": slew(time, output, self.vdd, output_rising) * 1e9,
+                "energy_pj": energy * 1e12,
+                "capacitance_pf": capacitance * 1e12,
+                "source_rising": bool(source_rising)}
+
+    # --- tables ---
+
+    def edge_table(self, session: Session, arc: logic.Arc, output_rising: bool) -> dict:
+        """Slowest side state at the centre point, then its table with sharp bends added"""
+        centre_slew, centre_load = self.slews[len(self.slews) // 2], self.loads[len(self.loads) // 2]
+        sides = arc.side_states()
+        centre = {index: self.point(session, arc, side, output_rising, centre_slew, centre_load)
+                  for index, side in enumerate(sides)}
+        chosen = logic.slowest({index: figures["delay_ns"] for index, figures in centre.items()})
+        side = sides[chosen]
+
+        fine_slews, fine_loads = refine(self.slews), refine(self.loads)
+        grid = [[self.point(session, arc, side, output_rising, slew_ns, load_pf) for load_pf in fine_loads]
+                for slew_ns in fine_slews]
+        rows, columns = bends(grid, fine_slews, fine_loads)
+        pick = lambda key: [[grid[row][column][key] for column in columns] for row in rows]
+        return {"side": side,
+                "centre_delays_ns": {logic.when(sides[index]) or "none": figures["delay_ns"]
+                                     for index, figures in centre.items()},
+                "centre": centre[chosen],
+                "slews_ns": [fine_slews[row] for row in rows],
+                "loads_pf": [fine_loads[column] for column in columns],
+                "delay_ns": pick("delay_ns"),
+                "slew_ns": pick("slew_ns"),
+                "energy_pj": pick("energy_pj")}
+
+    def characterise(self) -> dict:
+        arcs = logic.arcs(self.cell.inputs, {pin: self.cell.function(pin) for pin in self.cell.outputs})
+        with Session(self.deck(), self.folder, self.pdk_root) as session:
+            leakage = self.leakage(session)
+            timing = []
+            for arc in arcs:
+                print(f"  {self.cell.name} {self.corner.name}: {arc.related} -> {arc.output}", flush=True)
+                timing.append({"related": arc.related, "output": arc.output, "sense": arc.sense,
+                               "rise": self.edge_table(session, arc, True),
+                               "fall": self.edge_table(session, arc, False)})
+        return {"cell": self.cell.name,
+                "corner": vars(self.corner),
+                "netlist": str(self.netlist),
+                "netlist_sha256": hashlib.sha256(self.netlist.read_bytes()).hexdigest(),
+                "slews_ns": self.slews,
+                "loads_pf": self.loads,
+                "leakage": leakage,
+                "capacitance": pin_capacitance(timing),
+                "timing": timing,
+                "runs": self.runs}
+
+
+def pin_capacitance(timing: list[dict]) -> dict:
+    """Charge over swing of each input, rising and falling, at the centre point"""
+    found: dict[str, dict] = {}
+    for arc in timing:
+        for edge in ("rise", "fall"):
+            centre = arc[edge]["centre"]
+            key = "rise_pf" if centre["source_rising"] else "fall_pf"
+            pin = found.setdefault(arc["related"], {})
+            pin[key] = max(pin.get(key, 0.0), centre["capacitance_pf"])
+    return found
+
+
+def bends(grid: list[list[dict]], slews: list[float], loads: list[float]) -> tuple[list[int], list[int]]:
+    """Rows and columns of the fine grid to keep: every even one, and each
+    midpoint that linear interpolation between its neighbours misses"""
+    rows = set(range(0, len(slews), 2))
+    columns = set(range(0, len(loads), 2))
+    for key in ("delay_ns", "slew_ns"):
+        values = np.array([[point[key] for point in row] for row in grid])
+        for row in range(1, len(slews), 2):
+            weight = (slews[row] - slews[row - 1]) / (slews[row + 1] - slews[row - 1])
+            guess = values[row - 1] + weight * (values[row + 1] - values[row - 1])
+            if np.any(missed(values[row], guess)):
+                rows.add(row)
+        for column in range(1, len(loads), 2):
+            weight = (loads[column] - loads[column - 1]) / (loads[column + 1] - loads[column - 1])
+            guess = values[:, column - 1] + weight * (values[:, column + 1] - values[:, column - 1])
+            if np.any(missed(values[:, column], guess)):
+                columns.add(column)
+    return sorted(rows), sorted(columns)
+
+
+def missed(value: np.ndarray, guess: np.ndarray) -> np.ndarray:
+    error = np.abs(value - guess)
+    return (error > BEND_PCT / 100 * np.abs(value)) & (error > BEND_PS / 1000)

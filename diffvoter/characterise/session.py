@@ -1,0 +1,119 @@
+"""ngspice session in pipe mode"""
+
+import os
+import queue
+import re
+import shutil
+import subprocess
+import threading
+from pathlib import Path
+
+# a hung simulator is a failure, never a pass
+BATCH_TIMEOUT_S = 600
+
+ERROR = re.compile(r"^(?:error\b|.*\berror:|.*no such command|.*timestep too small|.*simulation\(s\) aborted"
+                   r"|.*singular matrix|.*could not find a valid modelname|.*unknown (?:subckt|model))",
+                   re.IGNORECASE)
+VALUE = re.compile(r"^\s*([\w().#@\[\]:]+)\s*=\s*(\S+)\s*$")
+
+
+class SpiceError(RuntimeError):
+    """ngspice failed, or said something that cannot be read"""
+
+
+def spiceinit(pdk_root: Path) -> str:
+    """The kit's .spiceinit with one thread and full precision"""
+    kit = pdk_root / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    if not kit.is_file():
+        raise SpiceError(f"{kit}: the kit's .spiceinit is missing")
+    return kit.read_text() + "\nset num_threads=1\nset numdgt=10\nset ng_nomodcheck\n"
+
+
+class Session:
+    """One ngspice process that keeps its circuit and models between runs"""
+
+    def __init__(self, deck: str, folder: Path, pdk_root: Path):
+        self.folder = folder
+        folder.mkdir(parents=True, exist_ok=True)
+        if shutil.which("ngspice") is None:
+            raise SpiceError("ngspice is not on the PATH")
+        (folder / ".spiceinit").write_text(spiceinit(pdk_root))
+        (folder / "cell.sp").write_text(deck)
+        self.log = open(folder / "ngspice.log", "w")
+        environment = dict(os.environ, PDK_ROOT=str(pdk_root), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", "cell.sp"], cwd=folder, env=environment, text=True, bufsize=1,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        # read on a thread, because select() does not see lines already buffered
+        self.lines: queue.Queue = queue.Queue()
+        threading.Thread(target=self._read, daemon=True).start()
+        self.batches = 0
+        try:
+            self.run(["set wr_singlescale", "set wr_vecnames"])
+        except SpiceError:
+            self.close()
+            raise
+
+    def _read(self):
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def run(self, commands: list[str]) -> list[str]:
+        """Send commands and return what ngspice printed; any error fails"""
+        self.batches += 1
+        marker = f"@@batch{self.batches}"
+        try:
+            self.process.stdin.write("\n".join(commands + [f"echo {marker}"]) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SpiceError(f"ngspice has exited; see {self.folder / 'ngspice.log'}") from None
+        lines = []
+        while True:
+            try:
+                line = self.lines.get(timeout=BATCH_TIMEOUT_S)
+            except queue.Empty:
+                self.process.kill()
+                raise SpiceError(f"ngspice gave no answer in {BATCH_TIMEOUT_S} s") from None
+            if line is None:
+                raise SpiceError(f"ngspice exited during: {'; '.join(commands)[:200]}")
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            lines.append(line.rstrip("\n"))
+        errors = [line for line in lines if ERROR.match(line.split("->")[-1].strip())]
+        if errors:
+            raise SpiceError("; ".join(errors[:3]))
+        return lines
+
+    def values(self, commands: list[str], names: list[str]) -> dict[str, float]:
+        """Run commands ending in print and read name = value lines"""
+        found = {}
+        for line in self.run(commands):
+            match = VALUE.match(line)
+            if match and match.group(1) in names:
+                try:
+                    found[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    raise SpiceError(f"cannot read {line.strip()!r}") from None
+        missing = [name for name in names if name not in found]
+        if missing:
+            raise SpiceError(f"ngspice printed no value for {', '.join(missing)}")
+        return found
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+                self.process.wait(timeout=30)
+            except (BrokenPipeError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
