@@ -17,7 +17,7 @@ LIBS := $(CORNERS:%=build/lib/diffvoter_%.lib)
 VERILOG_CORNER := typ_1p20V_25C
 VERILOG_POINT := --slew 0.2 --load 0.04
 
-.PHONY: all venv cells views extract liberty update-views test signoff clean
+.PHONY: all venv cells views extract liberty kit-compare update-views test signoff clean
 
 all: cells views liberty block
 
@@ -67,6 +67,19 @@ build/verilog/.done: build/lib/diffvoter_$(VERILOG_CORNER).lib diffvoter/verilog
 	$(PYTHON) -m diffvoter.verilog $< --out build/verilog $(VERILOG_POINT)
 	touch $@
 
+# dv_inv_1 against the kit's sg13g2_inv_1, extracted and characterised alike
+KIT_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
+
+kit-compare: $(CORNERS:%=build/char/%/dv_inv_1.json) $(CORNERS:%=build/kit/%/sg13g2_inv_1.json)
+	$(PYTHON) -m diffvoter.characterise.compare --ours $(CORNERS:%=build/char/%/dv_inv_1.json) \
+	  --kit $(CORNERS:%=build/kit/%/sg13g2_inv_1.json) --kit-lef $(KIT_LEF) --out study/kit/dv_inv_1.rst
+
+build/extracted/sg13g2_inv_1.spice:
+	signoff extract signoff/diffvoter.toml sg13g2_inv_1
+
+build/kit/%/sg13g2_inv_1.json: build/extracted/sg13g2_inv_1.spice $(CHARACTERISER) build/venv/.done
+	$(PYTHON) -m diffvoter.characterise sg13g2_inv_1 --corner $* --netlist $< --out build/kit
+
 update-views: views liberty
 	cp $(BUILT_LEF) lef/
 	mkdir -p lib verilog
@@ -82,4 +95,4 @@ signoff:
 	signoff run signoff/diffvoter.toml
 
 clean:
-	rm -rf build/gds build/lef build/block build/signoff build/extracted build/char build/lib build/verilog
+	rm -rf build/gds build/lef build/block build/signoff build/extracted build/char build/kit build/lib build/verilog

@@ -42,8 +42,21 @@ PLANNED = (
 )
 
 
+# kit cells characterised on the same footing, for comparison
+KIT = (
+    Cell("sg13g2_inv_1", inputs=("A",), outputs=("Y",), sites=3, functions=("!A",)),
+)
+
+
 def cell(name: str) -> Cell:
     for candidate in CELLS:
         if candidate.name == name:
             return candidate
     raise KeyError(f"{name} is not a cell of the library")
+
+
+def kit_cell(name: str) -> Cell:
+    for candidate in KIT:
+        if candidate.name == name:
+            return candidate
+    raise KeyError(f"{name} is not a kit cell the library compares with")

@@ -31,7 +31,7 @@ First review
      - Hold against the rising edge lets data change during evaluate.
      - serious
      - Setup against the rising edge, hold against the falling edge, a minimum CLK high pulse width; the block clocks the dynamic cells with the inverted clock.
-     - not built: brief:view:characteriser, brief:cell:dv_ldcml_maj3_1
+     - not built: brief:case:dynamic_constraints, brief:cell:dv_ldcml_maj3_1 (the characteriser exists, without constraint arcs yet)
    * - R4
      - At near threshold the ss 125 C corner is faster than tt.
      - serious
@@ -76,7 +76,7 @@ First review
      - Liberty at two corners took 16 to 152 minutes.
      - serious
      - Slowest side state at the centre point only, 3 by 3 constraints, one ngspice process per cell and corner.
-     - not built: brief:view:characteriser
+     - the measured time of ``make liberty`` in doc/characterisation.rst (the static cells only; constraint tables come with the dynamic cells)
    * - r1
      - Uncontacted middle stripes fail LU.d on a wide cell.
      - minor
@@ -91,7 +91,7 @@ First review
      - Every gate needs its own poly contact pad, which sets the width of series stacks.
      - minor
      - Stated in doc/template.rst; the area column of the ranking carries it.
-     - not built: brief:cell:dv_maj3_1, brief:study:ranking
+     - dv_maj3_1 is 8 sites wide for its six gate columns (doc/generation.rst); the ranking is not built: brief:study:ranking
    * - r4
      - The inverter's area was read as 4/3 of the kit's.
      - minor

@@ -521,3 +521,26 @@ def test_real_ngspice_session(tmp_path):
         with pytest.raises(SpiceError, match="no such device"):
             session.run(["alter rnokit = 2k"])
         assert session.values(["op", "print v(in)"], ["v(in)"]) == {"v(in)": 0.0}
+
+
+# Side state through a whole edge table
+
+@pytest.mark.parametrize("slow_side", [0, 1])
+def test_edge_table_takes_the_slowest_side(tmp_path, monkeypatch, slow_side):
+    print(f"building the A->Y rise table of dv_maj3_1 with side state {slow_side} slower")
+    maker = characteriser(tmp_path, "dv_maj3_1")
+    arc = next(arc for arc in logic.arcs(("A", "B", "C"), {"Y": MAJ}) if arc.related == "A")
+    slow = arc.side_states()[slow_side]
+    used = []
+
+    def point(session, arc, side, output_rising, slew_ns, load_pf):
+        used.append(dict(side))
+        value = 0.2 if side == slow else 0.1
+        return {"delay_ns": value + slew_ns + load_pf, "slew_ns": 0.1 + load_pf, "energy_pj": 0.001,
+                "capacitance_pf": 0.003, "source_rising": True}
+
+    monkeypatch.setattr(maker, "point", point)
+    table = maker.edge_table(None, arc, True)
+    assert table["side"] == slow
+    assert all(side == slow for side in used[len(arc.sides):])
+    assert table["delay_ns"][0][0] == pytest.approx(0.2 + 0.02 + 0.001)

@@ -54,3 +54,18 @@ def test_switching_energy_at_largest_load(inverter):
     expected = (load * 1e3 + self_load_ff) * VDD ** 2
     print(f"dv_inv_1 at {load * 1e3:g} fF: supply {supply:.1f} fJ, (C_load + C_self) VDD^2 {expected:.1f} fJ")
     assert 0.95 <= supply / expected <= 1.1
+
+
+def test_rise_energy_charges_the_cell_itself(inverter):
+    # With a fast ramp the short-circuit share is small, so rise_power is about the
+    # energy that charges the cell's own output, C_self VDD^2, and fall_power is
+    # near zero. A swap of the two tables fails here.
+    timing = inverter.child("pin", "Y").child("internal_power")
+    rise, fall = timing.child("rise_power"), timing.child("fall_power")
+    rise_energy = liberty.values(rise)[0][-1] * 1e3
+    fall_energy = liberty.values(fall)[0][-1] * 1e3
+    self_energy = 2.0 * VDD ** 2
+    print(f"dv_inv_1 at 20 ps, 300 fF: rise {rise_energy:.2f} fJ, fall {fall_energy:.2f} fJ, "
+          f"C_self VDD^2 {self_energy:.2f} fJ")
+    assert 0.5 <= rise_energy / self_energy <= 2.5
+    assert abs(fall_energy) < 0.5 * rise_energy

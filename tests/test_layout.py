@@ -125,7 +125,7 @@ def test_via1_endcap_refused():
 def test_narrow_gate_contact(tmp_path):
     device = Device("MN0", "n", gate="A", left="VSS", right="Y", width=0.74, x=0.945)
     cell = RowCell("dv_narrow_1", sites=4, devices=[device], ports=["A", "Y"])
-    cell.gate_contact_narrow(device, 0.72)
+    cell.gate_contact(device, 0.72, narrow=True)
     layout = _drawn(cell, tmp_path)
     # the pad's Metal1 is as wide as the Cont and reaches 0.05 um above and below it
     assert (640, 1400, 800, 1660) in _boxes(layout, (8, 0))

@@ -26,7 +26,7 @@ def main(argv=None) -> int:
         print("characterise: PDK_ROOT is not set", file=sys.stderr)
         return 1
     try:
-        cell = library.cell(args.cell)
+        cell = library.kit_cell(args.cell) if args.cell.startswith("sg13g2_") else library.cell(args.cell)
         if not cell.logic:
             raise CharacteriseError(f"{cell.name} has no logic to characterise")
         known = corners()

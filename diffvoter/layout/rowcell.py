@@ -237,13 +237,16 @@ class RowCell:
             self.rect(net, METAL1, metal.left, low, metal.right, high)
         return low, high
 
-    def gate_contact(self, device: Device, x: float):
-        """Poly from the gate into the contact band, a poly pad at x and its Cont"""
+    def gate_contact(self, device: Device, x: float, narrow: bool = False):
+        """Poly from the gate into the contact band, a poly pad at x and its Cont.
+        A narrow pad stands its Metal1 endcap along y, so its Metal1 is only as
+        wide as the Cont, for a pad that a strip of its own net covers"""
         t = self.template
         bottom, top = self.window(device)
         half_gate = t.gate_length / 2
         half = t.contact / 2
         poly = _tpl.RULES["Cnt.d"]
+        endcap = (0.0, _tpl.RULES["M1.c1"]) if narrow else (_tpl.RULES["M1.c1"], 0.0)
         if device.kind == "n":
             y = t.ngate_contact
             self.rect(device.gate, POLY, device.x - half_gate, top, device.x + half_gate, y)
@@ -256,7 +259,7 @@ class RowCell:
         self.rect(device.gate, POLY, left, y - poly, right, y + t.contact + poly)
         self.layouter.add_wire(
             net=self.nets[device.gate], wire=CONT, bottom=POLY, x=snap(x),
-            y=snap(y + half), top_enclosure=_prp.Enclosure((_tpl.RULES["M1.c1"], 0.0)))
+            y=snap(y + half), top_enclosure=_prp.Enclosure(endcap))
         return y, y + t.contact
 
     def metal(self, net, left, bottom, right, top, pin=False):
@@ -274,30 +277,6 @@ class RowCell:
             raise _tpl.TemplateError(
                 f"{self.name}: pin {net} holds {len(heights)} Via1 position(s), needs 2")
         return heights
-
-    def gate_contact_narrow(self, device: Device, x: float):
-        """As gate_contact, but the Metal1 endcap stands along y, so the pad's
-        Metal1 is only as wide as the Cont: for a pad that a vertical Metal1
-        strip of the same net covers, near a tie pad"""
-        t = self.template
-        bottom, top = self.window(device)
-        half_gate = t.gate_length / 2
-        half = t.contact / 2
-        poly = _tpl.RULES["Cnt.d"]
-        if device.kind == "n":
-            y = t.ngate_contact
-            self.rect(device.gate, POLY, device.x - half_gate, top, device.x + half_gate, y)
-        else:
-            y = t.pgate_contact
-            self.rect(device.gate, POLY, device.x - half_gate, y + t.contact,
-                      device.x + half_gate, bottom)
-        left = min(x - half - poly, device.x - half_gate)
-        right = max(x + half + poly, device.x + half_gate)
-        self.rect(device.gate, POLY, left, y - poly, right, y + t.contact + poly)
-        self.layouter.add_wire(
-            net=self.nets[device.gate], wire=CONT, bottom=POLY, x=snap(x),
-            y=snap(y + half), top_enclosure=_prp.Enclosure((0.0, _tpl.RULES["M1.c1"])))
-        return y, y + t.contact
 
     def via1(self, net: str, x: float, y: float, endcap: str = "y"):
         """One Via1 with its Metal1 and Metal2 pads, both with their endcaps

@@ -35,22 +35,11 @@ def dv_inv_1(sizes: dict) -> RowCell:
 
 
 def dv_maj3_1(sizes: dict) -> RowCell:
-    """Majority voter, Y = AB + BC + AC: the mirror carry gate gives YN, an
-    inverter gives Y.
-
-    Both regions hold one diffusion string, in the same gate order:
-
-        NMOS  Y [YN] VSS [B] n1 [A] YN [C] n2 [A] VSS [B] n2
-        PMOS  Y [YN] VDD [B] p1 [A] YN [C] p2 [A] VDD [B] p2
-
-    n1 and p1 are shared without a contact. Every gate has its own pad, so
-    each pad row is full and no Metal1 can pass a row between the pads: the
-    output crosses from the NMOS to the PMOS on a Metal2 jumper in column 0.
-    The C strip splits the middle band, and the PMOS holds one free track
-    (under the YN and p2 wires), which joins the two B gate columns; the two
-    A gate columns are joined by a second Metal2 jumper across the C strip,
-    on the NMOS pad row.
-    """
+    # Mirror carry gate to YN, then an inverter. Both regions hold one string:
+    #   NMOS  Y [YN] VSS [B] n1 [A] YN [C] n2 [A] VSS [B] n2
+    #   PMOS  Y [YN] VDD [B] p1 [A] YN [C] p2 [A] VDD [B] p2
+    # The gate pad rows leave no room for Metal1 to pass, so Y crosses the middle
+    # and A crosses the C strip on Metal2 jumpers.
     t = _tpl.TEMPLATE
     sites = 8
     width = t.width(sites)
@@ -132,8 +121,8 @@ def dv_maj3_1(sizes: dict) -> RowCell:
 
     # --- YN: gate pads of the inverter, the strip between them and the wires
     # to both YN contacts ---
-    n_pad = cell.gate_contact_narrow(nmos[0], pad_x[0])
-    p_pad = cell.gate_contact_narrow(pmos[0], pad_x[0])
+    n_pad = cell.gate_contact(nmos[0], pad_x[0], narrow=True)
+    p_pad = cell.gate_contact(pmos[0], pad_x[0], narrow=True)
     yn_left, yn_right = pad_x[0] - half, pad_x[0] + half
     cell.metal("YN", yn_left, nt[0], yn_right, pm[1])
     cell.metal("YN", yn_left, nt[0], c_yn + half, nt[1])

@@ -1,0 +1,118 @@
+Characterisation
+================
+
+The Liberty and Verilog views of the library are made from the project's own ngspice runs on the netlists that ``signoff extract`` writes, because other extractions differ from the one that signoff simulates by more than the 5% it allows on an arc. You build them with::
+
+   make extract
+   make -j2 liberty
+   make update-views
+
+``make extract`` writes build/extracted/CELL.spice for every cell. ``make liberty`` characterises each cell that has logic at both corners of the specification and writes build/lib/diffvoter_CORNER.lib and the Verilog models in build/verilog. ``make update-views`` copies them, with the LEF views, into lib/ and verilog/, where they are committed. signoff's ``rebuilt`` check holds the committed files equal to the rebuilt ones.
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - corner
+     - MOS models
+     - VDD
+     - temperature
+   * - typ_1p20V_25C
+     - mos_tt
+     - 1.2 V
+     - 25 C
+   * - slow_1p08V_125C
+     - mos_ss
+     - 1.08 V
+     - 125 C
+
+The corners are read from signoff/diffvoter.limits.toml, so the characteriser and signoff cannot disagree on them.
+
+How a cell is run
+-----------------
+
+``python -m diffvoter.characterise CELL --corner NAME`` starts one ngspice process in pipe mode for the cell and corner, in its own run folder build/char/CORNER/CELL with a copy of the kit's .spiceinit, set to one thread. The models and the netlist load once, and every table point is a transient run in that session, with the input ramp and the load changed by ``alter``. A make target exists for each cell and corner, so ``make -j`` runs them side by side.
+
+The input is a straight ramp whose 20 to 80% time is the table's input slew, as signoff drives it. Other inputs are held at a side state, and every output carries the table's load as a capacitor. A run lasts 1 ns plus 25 ns per pF of load after the ramp. If the output has not settled within 1% of its rail by then, the run is repeated with twice the time, three times at most, and the cell fails after that.
+
+.. list-table:: Measurements
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - delay
+     - input at 50% of VDD to output at 50% of VDD
+   * - slew
+     - output from 20% to 80% of VDD
+   * - rise_power, fall_power
+     - energy from VDD from the start of the ramp to the end of the run, less the leakage over that time, and less C_load VDD\ :sup:`2` on a rising output
+   * - pin capacitance
+     - charge delivered by the input source over the whole run, over VDD, at the centre point, for a rising and a falling input
+   * - leakage
+     - power from every source, the inputs included, in a DC operating point, for every input state
+
+Note that fall_power is negative at fast ramps and light loads, because the rising input pushes charge back into VDD through the gate-drain capacitance. The sum of rise_power and fall_power, which signoff checks, is positive.
+
+Tables and side states
+----------------------
+
+The tables are indexed by input slew and load. The index points are in diffvoter/characterise/tables.toml.
+
+.. list-table::
+   :header-rows: 1
+
+   * - index
+     - points
+   * - input slew (ns)
+     - 0.02, 0.07, 0.2, 0.6, 1.5
+   * - load (pF)
+     - 0.001, 0.01, 0.04, 0.12, 0.3
+
+An arc whose output responds to its input in more than one state of the other inputs is first run in each of those side states at the centre point (0.2 ns, 0.04 pF), separately for a rising and a falling output. Only the slowest state gets the full table, so the Liberty delay is that of the slowest state. dv_maj3_1 has two side states on each arc (the other two inputs unequal).
+
+The table is then simulated on a grid with the midpoint between each pair of index points added. A midpoint is kept as an index point where linear interpolation between its neighbours misses the simulated delay or slew by more than both 5% and 2 ps, which is the tolerance of signoff's arcs check. On dv_inv_1 this adds a load point at 5.5 fF, where the delay under a slow ramp bends sharply, and on some arcs one at 25 fF.
+
+max_capacitance of each output is the largest table load and max_transition of each input the largest table slew.
+
+Liberty and Verilog
+-------------------
+
+lib/diffvoter_typ_1p20V_25C.lib and lib/diffvoter_slow_1p08V_125C.lib hold every cell with logic. dv_fill_1 has no outputs, so it has no Liberty group and no Verilog model, and signoff's logic check notes it as a cell with nothing to simulate. dv_tie_1 has functions ``1`` and ``0`` and no arcs.
+
+The Verilog models in verilog/ are written from the typical Liberty file by diffvoter/verilog.py. Each output is a continuous assignment of the Liberty function. Each specify path carries the cell_rise and cell_fall entries of its arc at 0.2 ns and 0.04 pF, and a comment above it names the two table entries, which tests/test_verilog.py holds to the Liberty file.
+
+Failures
+--------
+
+A run fails, and writes nothing, on any ngspice error line, a time-out of 600 s on one batch of commands, a waveform file that is missing, garbled or too short, an output that does not cross a threshold, an output that never settles, a pin capacitance or leakage that is not positive, and a netlist whose ports differ from the cell's. The message names the cell, the corner, the arc, the side state and the table point. No figure is ever written as zero in place of a failed one.
+
+Checks against hand calculations
+--------------------------------
+
+signoff simulates the delays, slews, pin capacitances, leakage and the sum of the two energies again. Three figures are also held to hand calculations in tests/test_figures.py, on the committed typical Liberty.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - hand calculation
+     - Liberty
+     - bound in the test
+   * - pin A capacitance of dv_inv_1
+     - 4.222 fF from the gate area, the kit's PSP oxide, overlap and fringe parameters with pre_layout=0, full Miller doubling of the gate-drain part, and the extracted wiring (diffvoter/characterise/hand.py)
+     - 3.529 fF
+     - hand over Liberty from 1.0 to 1.45 (1.196)
+   * - supply energy of one rise and one fall of dv_inv_1 at 300 fF and 20 ps
+     - (C_load + 2 fF) VDD\ :sup:`2` = 434.9 fJ, with 2 fF for the cell's own output (drain junctions, overlap and wiring)
+     - rise_power + fall_power + C_load VDD\ :sup:`2` = 436.5 fJ
+     - 0.95 to 1.1 (1.004)
+   * - rise_power and fall_power of dv_inv_1 at 300 fF and 20 ps
+     - 2 fF VDD\ :sup:`2` = 2.88 fJ for the rise, which charges the cell's own output, and near zero for the fall
+     - 4.74 fJ and -0.25 fJ
+     - rise from 0.5 to 2.5 times the hand figure (1.65), fall under half the rise
+
+The hand estimate of the capacitance is high because it takes the whole oxide capacitance for the channel and a complete Miller doubling. A factor of 2 in the capacitance or the supply energy, or rise_power and fall_power swapped, falls outside its bound.
+
+Comparison with the kit's inverter
+----------------------------------
+
+dv_inv_1 has the same two transistors as the kit's sg13g2_inv_1. ``make kit-compare`` extracts sg13g2_inv_1 with the same ``signoff extract`` commands, characterises it with the same code at both corners and writes study/kit/dv_inv_1.rst. At a 70 ps input slew, dv_inv_1 is 4.6% slower at 1 fF at the typical corner (4.3% at the slow corner), because the ring template's longer gate and drain wiring adds about 1.3 fF, and 0.1% slower at 300 fF. Its area is 9.6768 um\ :sup:`2` against 5.4432 um\ :sup:`2`, a ratio of 1.78.

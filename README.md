@@ -8,11 +8,12 @@ Every cell has the prefix `dv_` and sits on the library's own row template: rows
 
 | cell | function | state |
 | --- | --- | --- |
-| dv_inv_1 | Y = !A | drawn, DRC and LVS clean, in the routed block |
-| dv_tie_1 | HI = 1, LO = 0 | drawn, DRC and LVS clean, in the routed block |
+| dv_inv_1 | Y = !A | drawn, DRC and LVS clean, characterised at both corners, in the routed block |
+| dv_tie_1 | HI = 1, LO = 0 | drawn, DRC and LVS clean, characterised at both corners, in the routed block |
+| dv_maj3_1 | Y = (A & B) \| (B & C) \| (A & C), static CMOS | drawn, DRC and LVS clean, characterised at both corners, in the routed block |
 | dv_fill_1 | rails and rings only | drawn, DRC clean, placed as filler in the routed block |
 
-The voters, the universal gate, the buffer, the TMR flip-flop and the SET filter of the plan are listed as open items in signoff/pending until they are drawn.
+The dynamic voters, the universal gate, the buffer, the TMR flip-flop and the SET filter of the plan are listed as open items in signoff/pending until they are drawn.
 
 ## Building
 
@@ -21,14 +22,17 @@ You need the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3.11, OpenROAD,
 | command | what it does |
 | --- | --- |
 | `make venv` | installs the pinned Python packages of requirements.txt into build/venv |
-| `make` | builds the cell layouts (build/gds), the LEF views (build/lef) and the routed block (build/block) |
+| `make` | builds the cell layouts (build/gds), the LEF views (build/lef), the Liberty and Verilog views (build/lib, build/verilog) and the routed block (build/block) |
+| `make extract` | writes the extracted netlists that signoff simulates (build/extracted) |
+| `make -j2 liberty` | characterises every cell with logic at both corners and writes Liberty and Verilog |
+| `make kit-compare` | characterises the kit's sg13g2_inv_1 the same way and writes study/kit/dv_inv_1.rst |
 | `make test` | runs the tests |
-| `make update-views` | copies the rebuilt LEF views over the committed ones in lef/ |
+| `make update-views` | copies the rebuilt LEF, Liberty and Verilog views over the committed ones in lef/, lib/ and verilog/ |
 | `make signoff` | runs `signoff run signoff/diffvoter.toml` |
 
-The committed views are lef/ (site and cell abstracts) and block/tmr_slice.v. GDS, DEF, SPEF and waveforms are never committed.
+The committed views are lef/ (site and cell abstracts), lib/ (Liberty at typ_1p20V_25C and slow_1p08V_125C), verilog/ (one model per cell with logic) and block/tmr_slice.v. GDS, DEF, SPEF, extracted netlists and waveforms are never committed.
 
-`bash .ci/run` does what CI does: it installs what it uses, builds everything, runs `make test` and `signoff run`, and prints the open items of signoff/pending.
+`bash .ci/run` does what CI does: it installs what it uses, builds everything, runs `make test` and `signoff run`, and prints the open items of signoff/pending and the time of each step.
 
 ## Documents
 
@@ -36,6 +40,8 @@ The committed views are lef/ (site and cell abstracts) and block/tmr_slice.v. GD
 | --- | --- |
 | doc/template.rst | the row template and the kit rule behind each number |
 | doc/generation.rst | how the layouts are generated and which PDKMaster steps served |
+| doc/characterisation.rst | how the Liberty and Verilog views are made, and their checks against hand calculations and the kit's inverter |
 | doc/block.rst | the routed test block |
 | doc/design_review.rst | review findings of the plan and what covers each |
 | study/review | the ngspice runs behind the review findings |
+| study/kit | the library's cells against the kit's, extracted and characterised alike |
