@@ -116,3 +116,23 @@ Comparison with the kit's inverter
 ----------------------------------
 
 dv_inv_1 has the same two transistors as the kit's sg13g2_inv_1. ``make kit-compare`` extracts sg13g2_inv_1 with the same ``signoff extract`` commands, characterises it with the same code at both corners and writes study/kit/dv_inv_1.rst. At a 70 ps input slew, dv_inv_1 is 4.6% slower at 1 fF at the typical corner (4.3% at the slow corner), because the ring template's longer gate and drain wiring adds about 1.3 fF, and 0.1% slower at 300 fF. Its area is 9.6768 um\ :sup:`2` against 5.4432 um\ :sup:`2`, a ratio of 1.78.
+
+Run times
+---------
+
+dv_maj3_1 takes most of the time, with 498 transient runs for each corner against 164 for dv_inv_1, and its two corners run side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - 2 cores
+     - 8 cores
+   * - ``make -j liberty``, three cells at two corners
+     - 121 s
+     - 117 s
+   * - whole ``.ci/run``
+     - 284 s
+     - 254 s
+
+Both columns come from ``.ci/run`` on a clean clone with an empty HOME on this project's 8-core machine, the 2-core column pinned to two cores with ``taskset -c 0,1`` (commit 6074f58), the 8-core column unpinned (commit bde207b). The plan's budget for Liberty at two corners is 9 minutes on 2 cores.

@@ -137,7 +137,7 @@ class Characteriser:
             commands += ["op", "print " + " ".join(names), "destroy all"]
             where = f"{self.cell.name} {self.corner.name} leakage {logic.when(state) or 'state'}"
             try:
-                currents = self.values(session, commands, names)
+                currents = session.values(commands, names)
             except (SpiceError, MeasurementError) as error:
                 raise CharacteriseError(f"{where}: {error}") from None
             power = -self.vdd * currents["i(vvdd)"]
@@ -147,9 +147,6 @@ class Characteriser:
                 raise CharacteriseError(f"{where}: leakage power {power:.4g} W is not positive")
             found.append({"when": logic.when(state), "power_pw": power * 1e12})
         return found
-
-    def values(self, session, commands, names):
-        return session.values(commands, names)
 
     def point(self, session: Session, arc: logic.Arc, side: dict, output_rising: bool,
               slew_ns: float, load_pf: float) -> dict:
