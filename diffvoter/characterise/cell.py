@@ -157,7 +157,7 @@ class Characteriser:
         where = (f"{self.cell.name} {self.corner.name} {related}->{arc.output} {edge} "
                  f"side {logic.when(side) or 'none'} slew {slew_ns:g} ns load {load_pf:g} pF")
         stop = START_NS + slew_ns / 0.6 + SETTLE_NS + SETTLE_NS_PER_PF * load_pf
-        for attempt in range(LONGER_RUNS + 1):
+        for _ in range(LONGER_RUNS + 1):
             self.runs += 1
             data = self.folder / "point.txt"
             data.unlink(missing_ok=True)
