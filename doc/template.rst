@@ -1,7 +1,7 @@
 Row template
 ============
 
-Every diffvoter cell is drawn on one row template, fixed in ``diffvoter/template.py``. The generators, the LEF writer and the routed block read their numbers from that module, and the generators refuse to draw with a template that breaks one of the kit rules below. The numbers were confirmed by the kit's KLayout DRC on dv_inv_1, dv_tie_1 and dv_fill_1 and on their abutment rows, in ``signoff run signoff/diffvoter.toml``.
+Every diffvoter cell is drawn on one row template, fixed in ``diffvoter/template.py``. The generators, the LEF writer and the routed block read their numbers from that module, and the generators refuse to draw with a template that breaks one of the kit rules below. The numbers were confirmed by the kit's KLayout DRC on dv_inv_1, dv_tie_1, dv_maj3_1 and dv_fill_1 and on their abutment rows, in ``signoff run signoff/diffvoter.toml``.
 
 A row is 5.04 um high and is cut into sites of 0.48 um. Each cell carries a continuous ptap ring around its NMOS and a continuous ntap ring around its PMOS. The stripes under the rails are shared with the flipped row above or below, and the side stripes straddle the cell edge, so two abutted cells draw the same stripe twice and the copies overlap exactly. Poly never crosses a stripe, so every input has one poly contact in the NMOS band and one in the PMOS band, joined in Metal1 across the two middle stripes.
 
