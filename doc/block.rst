@@ -115,8 +115,8 @@ The router's seed is fixed, so a rerun gives the same DEF and the same GDS.
 Results
 -------
 
-The numbers below come from ``make block`` on the cells of the current
-library, run on two cores with a clean ``build/`` directory.
+The numbers below come from ``make block`` at commit c4f392e (the commit that
+added dv_maj3_1), run on two cores with a clean ``build/`` directory.
 
 .. list-table:: Block results
    :header-rows: 1

@@ -69,7 +69,7 @@ The tables are indexed by input slew and load. The index points are in diffvoter
 
 An arc whose output responds to its input in more than one state of the other inputs is first run in each of those side states at the centre point (0.2 ns, 0.04 pF), separately for a rising and a falling output. Only the slowest state gets the full table, so the Liberty delay is that of the slowest state. dv_maj3_1 has two side states on each arc (the other two inputs unequal).
 
-The table is then simulated on a grid with the midpoint between each pair of index points added. A midpoint is kept as an index point where linear interpolation between its neighbours misses the simulated delay or slew by more than both 5% and 2 ps, which is the tolerance of signoff's arcs check. On dv_inv_1 this adds a load point at 5.5 fF, where the delay under a slow ramp bends sharply, and on some arcs one at 25 fF.
+The table is then simulated on a grid with the midpoint between each pair of index points added. A midpoint is kept as an index point where linear interpolation between its neighbours misses the simulated delay or slew by more than both 5% and 2 ps, which is the tolerance of signoff's arcs check. In the committed Liberty (commit 6074f58) this adds a load point at 5.5 fF on dv_inv_1, where the delay under a slow ramp bends sharply, and on some arcs one at 25 fF.
 
 max_capacitance of each output is the largest table load and max_transition of each input the largest table slew.
 
@@ -88,7 +88,7 @@ A run fails, and writes nothing, on any ngspice error line, a time-out of 600 s 
 Checks against hand calculations
 --------------------------------
 
-signoff simulates the delays, slews, pin capacitances, leakage and the sum of the two energies again. Three figures are also held to hand calculations in tests/test_figures.py, on the committed typical Liberty.
+signoff simulates the delays, slews, pin capacitances, leakage and the sum of the two energies again. Three figures are also held to hand calculations in tests/test_figures.py, on the committed typical Liberty. The figures below are those it printed under ``pytest -s tests/test_figures.py`` at commit 6074f58.
 
 .. list-table::
    :header-rows: 1
@@ -115,7 +115,7 @@ The hand estimate of the capacitance is high because it takes the whole oxide ca
 Comparison with the kit's inverter
 ----------------------------------
 
-dv_inv_1 has the same two transistors as the kit's sg13g2_inv_1. ``make kit-compare`` extracts sg13g2_inv_1 with the same ``signoff extract`` commands, characterises it with the same code at both corners and writes study/kit/dv_inv_1.rst. At a 70 ps input slew, dv_inv_1 is 4.6% slower at 1 fF at the typical corner (4.3% at the slow corner), because the ring template's longer gate and drain wiring adds about 1.3 fF, and 0.1% slower at 300 fF. Its area is 9.6768 um\ :sup:`2` against 5.4432 um\ :sup:`2`, a ratio of 1.78.
+dv_inv_1 has the same two transistors as the kit's sg13g2_inv_1. ``make kit-compare`` extracts sg13g2_inv_1 with the same ``signoff extract`` commands, characterises it with the same code at both corners and writes study/kit/dv_inv_1.rst. In that report, as written at commit 6074f58, at a 70 ps input slew dv_inv_1 is 4.6% slower at 1 fF at the typical corner (4.3% at the slow corner), because the ring template's longer gate and drain wiring adds about 1.3 fF, and 0.1% slower at 300 fF. Its area is 9.6768 um\ :sup:`2` against 5.4432 um\ :sup:`2`, a ratio of 1.78.
 
 Run times
 ---------

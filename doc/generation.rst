@@ -49,7 +49,7 @@ Each region holds one diffusion string, in the same gate order::
    NMOS  Y [YN] VSS [B] n1 [A] YN [C] n2 [A] VSS [B] n2
    PMOS  Y [YN] VDD [B] p1 [A] YN [C] p2 [A] VDD [B] p2
 
-n1 and p1 are shared between their two gates without a contact, and the two n2 and p2 contacts are joined in Metal1 over the VSS and VDD contacts between them. The cell is 8 sites wide (3.84 um by 5.04 um, 19.35 um\ :sup:`2`). Its six gate pads in each gate contact band sit at or near the least pitch that poly spacing allows (0.48 um), so no Metal1 of another net can pass between them, and the tie pads close both ends of the bands. The output has no gate pad of its own to cross on, so it goes from the NMOS to the PMOS on a Metal2 jumper in routing column 0. The C strip splits the middle band, and A and B both have a gate on each side of it; the PMOS holds one free Metal1 track, which joins the two B gates, and a second Metal2 jumper on the NMOS gate contact row joins the two A gates. The Y pin is on column 0 beside the PMOS, the A, C and B pins are on columns 3, 4 and 6.
+n1 and p1 are shared between their two gates without a contact, and the two n2 and p2 contacts are joined in Metal1 over the VSS and VDD contacts between them. The cell is 8 sites wide (3.84 um by 5.04 um, 19.354 um\ :sup:`2`, the figure dv_maj3_1.area_um2 of ``signoff run`` at commit f5e1d55). Its six gate pads in each gate contact band sit at or near the least pitch that poly spacing allows (0.48 um), so no Metal1 of another net can pass between them, and the tie pads close both ends of the bands. The output has no gate pad of its own to cross on, so it goes from the NMOS to the PMOS on a Metal2 jumper in routing column 0. The C strip splits the middle band, and A and B both have a gate on each side of it; the PMOS holds one free Metal1 track, which joins the two B gates, and a second Metal2 jumper on the NMOS gate contact row joins the two A gates. The Y pin is on column 0 beside the PMOS, the A, C and B pins are on columns 3, 4 and 6.
 
 What c4m-flexcell does not serve
 --------------------------------

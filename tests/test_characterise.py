@@ -319,40 +319,23 @@ def first_arc(chosen):
     return logic.arcs(chosen.cell.inputs, {pin: chosen.cell.function(pin) for pin in chosen.cell.outputs})[0]
 
 
-def test_point_garbled_table(tmp_path):
-    print("running a point whose wrdata file is garbled")
-    chosen = characteriser(tmp_path)
-    session = FakeSession(tmp_path, table="point_garbled.txt")
+@pytest.mark.parametrize("name, fault, side, rising, slew_ns, load_pf, parts", [
+    ("dv_inv_1", {"table": "point_garbled.txt"}, {}, True, 0.2, 0.04,
+     ("dv_inv_1", "typ_1p20V_25C", "A->Y rise", "side none", "slew 0.2 ns", "load 0.04 pF", "is not numbers")),
+    ("dv_maj3_1", {"table": "point_garbled.txt"}, {"B": 0, "C": 1}, False, 0.07, 0.01,
+     ("dv_maj3_1", "A->Y fall", "side !B&C", "slew 0.07 ns", "load 0.01 pF")),
+    ("dv_inv_1", {"error": "timestep too small"}, {}, False, 1.5, 0.3,
+     ("dv_inv_1", "A->Y fall", "side none", "slew 1.5 ns", "load 0.3 pF", "timestep too small")),
+])
+def test_point_failure_named(tmp_path, name, fault, side, rising, slew_ns, load_pf, parts):
+    print(f"running a {name} point that fails with {fault}")
+    chosen = characteriser(tmp_path, name)
+    session = FakeSession(tmp_path, **fault)
     with pytest.raises(CharacteriseError) as caught:
-        chosen.point(session, first_arc(chosen), {}, True, 0.2, 0.04)
+        chosen.point(session, first_arc(chosen), side, rising, slew_ns, load_pf)
     message = str(caught.value)
     print(f"  {message}")
-    for part in ("dv_inv_1", "typ_1p20V_25C", "A->Y rise", "side none", "slew 0.2 ns", "load 0.04 pF",
-                 "is not numbers"):
-        assert part in message
-
-
-def test_point_names_side_state(tmp_path):
-    print("running a majority point whose wrdata file is garbled")
-    chosen = characteriser(tmp_path, "dv_maj3_1")
-    session = FakeSession(tmp_path, table="point_garbled.txt")
-    with pytest.raises(CharacteriseError) as caught:
-        chosen.point(session, first_arc(chosen), {"B": 0, "C": 1}, False, 0.07, 0.01)
-    message = str(caught.value)
-    print(f"  {message}")
-    for part in ("dv_maj3_1", "A->Y fall", "side !B&C", "slew 0.07 ns", "load 0.01 pF"):
-        assert part in message
-
-
-def test_point_spice_error(tmp_path):
-    print("running a point that ngspice fails")
-    chosen = characteriser(tmp_path)
-    session = FakeSession(tmp_path, error="timestep too small")
-    with pytest.raises(CharacteriseError) as caught:
-        chosen.point(session, first_arc(chosen), {}, False, 1.5, 0.3)
-    message = str(caught.value)
-    print(f"  {message}")
-    for part in ("dv_inv_1", "A->Y fall", "side none", "slew 1.5 ns", "load 0.3 pF", "timestep too small"):
+    for part in parts:
         assert part in message
 
 
