@@ -1,7 +1,7 @@
 # diffvoter: cells, views, routed block, tests and sign-off
 
 PYTHON ?= build/venv/bin/python
-CELLS := dv_inv_1 dv_tie_1 dv_maj3_1 dv_fill_1
+CELLS := dv_inv_1 dv_tie_1 dv_maj3_1 dv_fill_1 dv_ldcml_ug_1 dv_ldcml_maj3_1
 GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := build/lef/dv_site.lef $(CELLS:%=build/lef/%.lef)
 LAYOUT_SOURCES := diffvoter/template.py diffvoter/sizing.toml $(wildcard diffvoter/layout/*.py)

@@ -6,6 +6,7 @@ module tmr_slice (
   a,
   b,
   c,
+  clk,
   y_a,
   y_a_n,
   y_b,
@@ -14,11 +15,16 @@ module tmr_slice (
   y_c_n,
   y_zero,
   y_one,
-  y_maj3
+  y_maj3,
+  y_ug,
+  y_ug_n,
+  y_ldcml_maj3,
+  y_ldcml_maj3_n
 );
   input a;
   input b;
   input c;
+  input clk;
   output y_a;
   output y_a_n;
   output y_b;
@@ -28,6 +34,10 @@ module tmr_slice (
   output y_zero;
   output y_one;
   output y_maj3;
+  output y_ug;
+  output y_ug_n;
+  output y_ldcml_maj3;
+  output y_ldcml_maj3_n;
 
   wire a_n;
   wire b_n;
@@ -37,6 +47,7 @@ module tmr_slice (
   wire c_d;
   wire tie_hi;
   wire tie_lo;
+  wire clk_n;
 
   dv_inv_1 u_a_n (
     .A(a),
@@ -118,5 +129,32 @@ module tmr_slice (
     .B(b),
     .C(c),
     .Y(y_maj3)
+  );
+
+  dv_inv_1 u_clk_n (
+    .A(clk),
+    .Y(clk_n)
+  );
+
+  dv_ldcml_ug_1 u_ug (
+    .A(a),
+    .A_N(a_n),
+    .B(b),
+    .B_N(b_n),
+    .CLK(clk_n),
+    .Y(y_ug),
+    .Y_N(y_ug_n)
+  );
+
+  dv_ldcml_maj3_1 u_ldcml_maj3 (
+    .A(a),
+    .A_N(a_n),
+    .B(b),
+    .B_N(b_n),
+    .C(c),
+    .C_N(c_n),
+    .CLK(clk_n),
+    .Y(y_ldcml_maj3),
+    .Y_N(y_ldcml_maj3_n)
   );
 endmodule

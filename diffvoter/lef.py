@@ -105,7 +105,9 @@ def macro(path: Path, name: str | None = None) -> str:
              f"  SIZE {width:.3f} BY {TEMPLATE.row_height:.3f} ;",
              "  SYMMETRY X Y ;",
              "  SITE dv_site ;"]
-    for pin in sorted(pins, key=lambda p: (p in POWER, p)):
+    # pins in the schematic's order, which LVS takes as the port order
+    order = list(cell.inputs) + list(cell.outputs) + list(POWER)
+    for pin in sorted(pins, key=order.index):
         if pin in POWER:
             direction, use = "INOUT", POWER[pin]
         elif pin in cell.inputs:

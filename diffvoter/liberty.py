@@ -98,6 +98,48 @@ def header(corner: dict, results: list[dict]) -> list[str]:
                       f'    index_1 ("{row(data["slews_ns"])}");',
                       f'    index_2 ("{row(data["loads_pf"])}");',
                       "  }"]
+    constraints = {}
+    for result in results:
+        for constraint in result.get("constraints", []):
+            for edge in ("rise", "fall"):
+                data = constraint[edge]
+                constraints.setdefault(constraint_template(data), data)
+    for name, data in sorted(constraints.items()):
+        lines += [f"  lu_table_template ({name}) {{",
+                  "    variable_1 : constrained_pin_transition;",
+                  "    variable_2 : related_pin_transition;",
+                  f'    index_1 ("{row(data["data_slews_ns"])}");',
+                  f'    index_2 ("{row(data["clock_slews_ns"])}");',
+                  "  }"]
+    return lines
+
+
+def constraint_template(data: dict) -> str:
+    return f"constraint_{len(data['data_slews_ns'])}x{len(data['clock_slews_ns'])}"
+
+
+def constraint_groups(result: dict, pin: str) -> list[str]:
+    """Setup against the rising and hold against the falling CLK edge. A
+    complement takes its true input's tables with the edges exchanged,
+    because the two always switch together."""
+    cell = library.cell(result["cell"])
+    true = {**{complement: true for true, complement in cell.pairs}, **{true: true for true, _ in cell.pairs}}[pin]
+    swapped = pin != true
+    lines = []
+    for kind, timing_type in (("setup", "setup_rising"), ("hold", "hold_falling")):
+        found = [entry for entry in result["constraints"] if entry["pin"] == true and entry["kind"] == kind]
+        if len(found) != 1:
+            raise LibertyError(f"{cell.name}: {len(found)} {kind} results for {true}")
+        entry = found[0]
+        lines += ["      timing () {",
+                  f'        related_pin : "{cell.clock}";',
+                  f"        timing_type : {timing_type};"]
+        for group, edge in (("rise_constraint", "fall" if swapped else "rise"),
+                            ("fall_constraint", "rise" if swapped else "fall")):
+            data = entry[edge]
+            lines += table(group, constraint_template(data), data["data_slews_ns"], data["clock_slews_ns"],
+                           data["values_ns"], "        ")
+        lines.append("      }")
     return lines
 
 
@@ -125,12 +167,21 @@ def cell_group(result: dict) -> list[str]:
         if "rise_pf" not in capacitance or "fall_pf" not in capacitance:
             raise LibertyError(f"{cell.name}: pin {pin} has no measured capacitance")
         lines += [f"    pin ({pin}) {{",
-                  "      direction : input;",
-                  f"      capacitance : {number((capacitance['rise_pf'] + capacitance['fall_pf']) / 2)};",
+                  "      direction : input;"]
+        if pin == cell.clock:
+            lines.append("      clock : true;")
+        if pin in dict(cell.pairs):
+            lines.append(f'      complementary_pin : "{dict(cell.pairs)[pin]}";')
+        lines += [f"      capacitance : {number((capacitance['rise_pf'] + capacitance['fall_pf']) / 2)};",
                   f"      rise_capacitance : {number(capacitance['rise_pf'])};",
                   f"      fall_capacitance : {number(capacitance['fall_pf'])};",
-                  f"      max_transition : {number(largest_slew)};",
-                  "    }"]
+                  f"      max_transition : {number(largest_slew)};"]
+        if pin == cell.clock:
+            width = result["clock"]["min_pulse_width_high"]["width_ns"]
+            lines.append(f"      min_pulse_width_high : {number(width)};")
+        elif cell.dynamic:
+            lines += constraint_groups(result, pin)
+        lines.append("    }")
 
     # outputs
     for pin in cell.outputs:
@@ -142,17 +193,18 @@ def cell_group(result: dict) -> list[str]:
             lines.append(f"      max_capacitance : {number(max(result['loads_pf']))};")
         for arc in arcs:
             rise, fall = arc["rise"], arc["fall"]
+            when = [f'        when : "{arc["when"]}";'] if arc.get("when") else []
             lines += ["      timing () {",
                       f'        related_pin : "{arc["related"]}";',
                       f"        timing_sense : {arc['sense']};",
-                      "        timing_type : combinational;"]
+                      "        timing_type : combinational;", *when]
             for kind, edge, key in (("cell_rise", rise, "delay_ns"), ("rise_transition", rise, "slew_ns"),
                                     ("cell_fall", fall, "delay_ns"), ("fall_transition", fall, "slew_ns")):
                 lines += table(kind, template_name("delay", edge), edge["slews_ns"], edge["loads_pf"],
                                edge[key], "        ")
             lines += ["      }",
                       "      internal_power () {",
-                      f'        related_pin : "{arc["related"]}";']
+                      f'        related_pin : "{arc["related"]}";', *when]
             for kind, edge in (("rise_power", rise), ("fall_power", fall)):
                 lines += table(kind, template_name("energy", edge), edge["slews_ns"], edge["loads_pf"],
                                edge["energy_pj"], "        ")

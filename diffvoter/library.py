@@ -14,10 +14,41 @@ class Cell:
     # Liberty function of each output, in pin order
     functions: tuple[str, ...] = ()
 
+    # precharged cells: the clock pin, the data function that Y takes in
+    # evaluate, and each true input with its complement
+    clock: str = ""
+    evaluates: str = ""
+    pairs: tuple[tuple[str, str], ...] = ()
+
     def function(self, pin: str) -> str:
         if len(self.functions) != len(self.outputs):
             raise KeyError(f"{self.name} has no function for each output")
         return dict(zip(self.outputs, self.functions))[pin]
+
+    @property
+    def dynamic(self) -> bool:
+        return bool(self.clock)
+
+    @property
+    def legal(self) -> str:
+        """Allowed inputs, as the sign-off configuration states them"""
+        return " & ".join(f"({true} ^ {complement})" for true, complement in self.pairs)
+
+    def falls_when(self, pin: str) -> str:
+        """Data condition under which a precharged output falls in evaluate"""
+        if pin == self.outputs[0]:
+            return f"!({self.evaluates})"
+        if pin == self.outputs[1]:
+            return self.evaluates
+        raise KeyError(f"{self.name} has no output {pin}")
+
+
+def precharged(name: str, pairs: tuple[tuple[str, str], ...], evaluates: str, sites: int) -> Cell:
+    """A differential cell that precharges Y and Y_N high while CLK is low"""
+    inputs = tuple(pin for pair in pairs for pin in pair) + ("CLK",)
+    return Cell(name, inputs=inputs, outputs=("Y", "Y_N"), sites=sites,
+                functions=(f"!CLK | ({evaluates})", f"!CLK | !({evaluates})"),
+                clock="CLK", evaluates=evaluates, pairs=pairs)
 
 
 MAJ = "(A & B) | (B & C) | (A & C)"
@@ -28,12 +59,12 @@ CELLS = (
     Cell("dv_tie_1", inputs=(), outputs=("HI", "LO"), sites=4, functions=("1", "0")),
     Cell("dv_maj3_1", inputs=("A", "B", "C"), outputs=("Y",), sites=8, functions=(MAJ,)),
     Cell("dv_fill_1", inputs=(), outputs=(), sites=1, logic=False),
+    precharged("dv_ldcml_ug_1", (("A", "A_N"), ("B", "B_N")), "A & B", sites=8),
+    precharged("dv_ldcml_maj3_1", (("A", "A_N"), ("B", "B_N"), ("C", "C_N")), MAJ, sites=15),
 )
 
 # planned, not drawn yet
 PLANNED = (
-    "dv_ldcml_ug_1",
-    "dv_ldcml_maj3_1",
     "dv_dcml_maj3_1",
     "dv_dfcml_maj3_1",
     "dv_buf_2",

@@ -54,12 +54,16 @@ def module(cell: Group, corner: str, slew: float, load: float) -> str:
     # delays at one table point: (rise, fall) of the output, as Verilog orders them
     paths = []
     for pin in pins:
+        if pin.names[0] not in outputs:
+            continue
         for timing in pin.children("timing"):
             related = timing.attributes["related_pin"]
             rise = entry(timing.child("cell_rise"), slew, load)
             fall = entry(timing.child("cell_fall"), slew, load)
+            condition = timing.attributes.get("when")
+            prefix = f"if ({expression(condition)}) " if condition else ""
             paths += [f"    // cell_rise[{rise[0]}][{rise[1]}] cell_fall[{fall[0]}][{fall[1]}]",
-                      f"    ({related} => {pin.names[0]}) = ({rise[2]:.6g}, {fall[2]:.6g});"]
+                      f"    {prefix}({related} => {pin.names[0]}) = ({rise[2]:.6g}, {fall[2]:.6g});"]
     if paths:
         lines += ["", "  specify",
                   f"    // {corner}, input slew {slew:g} ns, load {load:g} pF", *paths,

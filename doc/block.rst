@@ -11,7 +11,12 @@ exist, and it always uses every row cell of the library.
 
 Today the block contains complement and buffer chains of dv_inv_1 on three
 inputs, one dv_tie_1 whose HI and LO each drive a dv_inv_1, one dv_maj3_1 that
-votes the three inputs, and dv_fill_1 in every gap of the rows.
+votes the three inputs, the latched DCML universal gate dv_ldcml_ug_1 on a and
+b, the latched DCML voter dv_ldcml_maj3_1 on a, b and c, and dv_fill_1 in every
+gap of the rows. The two latched DCML cells take their complement inputs from
+the dv_inv_1 complements and their clock through one more dv_inv_1, so they
+precharge while clk is high, when the data that feeds them may change, and
+evaluate while it is low. The block is not timed, and no clock tree is built.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -34,6 +39,15 @@ votes the three inputs, and dv_fill_1 in every gap of the rows.
    * - y_maj3
      - output
      - the majority of a, b and c, from dv_maj3_1
+   * - clk
+     - input
+     - clock of the precharged cells, inverted by dv_inv_1 u_clk_n
+   * - y_ug, y_ug_n
+     - output
+     - a AND b and its complement while clk is low, both high while clk is high, from dv_ldcml_ug_1
+   * - y_ldcml_maj3, y_ldcml_maj3_n
+     - output
+     - the majority of a, b and c and its complement while clk is low, both high while clk is high, from dv_ldcml_maj3_1
    * - VDD, VSS
      - supply
      - Metal5 straps, taken to the die edge

@@ -67,11 +67,47 @@ The tables are indexed by input slew and load. The index points are in diffvoter
    * - load (pF)
      - 0.001, 0.01, 0.04, 0.12, 0.3
 
-An arc whose output responds to its input in more than one state of the other inputs is first run in each of those side states at the centre point (0.2 ns, 0.04 pF), separately for a rising and a falling output. Only the slowest state gets the full table, so the Liberty delay is that of the slowest state. dv_maj3_1 has two side states on each arc (the other two inputs unequal).
+An arc whose output responds to its input in more than one state of the other inputs is first run in each of those side states at the centre point (0.2 ns, 0.04 pF) and at the four corners of the index, separately for a rising and a falling output. The state with the longest delay at the centre gets the full table.
 
-The table is then simulated on a grid with the midpoint between each pair of index points added. A midpoint is kept as an index point where linear interpolation between its neighbours misses the simulated delay or slew by more than both 5% and 2 ps, which is the tolerance of signoff's arcs check. In the committed Liberty (commit 6074f58) this adds a load point at 5.5 fF on dv_inv_1, where the delay under a slow ramp bends sharply, and on some arcs one at 25 fF.
+The table is simulated on a grid with the midpoint between each pair of index points added. A midpoint is kept as an index point where linear interpolation between its neighbours misses the simulated delay or slew by more than both 5% and 2 ps, which is the tolerance of signoff's arcs check. In the committed Liberty (commit 6074f58) this adds a load point at 5.5 fF on dv_inv_1, where the delay under a slow ramp bends sharply, and on some arcs one at 25 fF.
+
+Any other state that has the longest delay, or a longer slew than the first state, at one of the five points is then run at every point the table keeps, and each point takes the longest delay and the longest slew of those states, with the energy of the state that gives the delay. The Liberty delay is thus that of the slowest state at every table point, which signoff's arcs check asks for. dv_maj3_1 has two side states on each arc (the other two inputs unequal). The order can change across a table: on the precharge edge of Y_N of dv_ldcml_maj3_1, A = B = C = 1 is the slowest state at 20 ps and 1 fF but not at the centre.
 
 max_capacitance of each output is the largest table load and max_transition of each input the largest table slew.
+
+Precharged cells
+----------------
+
+dv_ldcml_ug_1 and dv_ldcml_maj3_1 precharge Y and Y_N high while CLK is low and pull one of them low while CLK is high, so CLK is part of their function (``Y = !CLK | f``, ``Y_N = !CLK | !f``). The characteriser (diffvoter/characterise/dynamic.py) drives each complement opposite its true input, so only the legal vectors are ever simulated, and the sign-off configuration states the same pairs as ``legal`` with ``precharge = "!CLK"``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Liberty entry
+     - how it is measured
+   * - CLK to Y and CLK to Y_N, negative_unate, with ``when``
+     - cell_fall is the evaluate edge (CLK rising from a precharged state) and cell_rise the precharge edge (CLK falling from an evaluated state). The ``when`` is the data condition under which that output falls, for example ``!(A & B)`` on Y of the universal gate. Every vector that meets it is run at the centre point, and the slowest gets the full table, separately for each edge.
+   * - capacitance of a data pin
+     - charge over swing with CLK low, the complement switching the other way at the same time, the largest over the vectors in which the pin decides the outputs
+   * - capacitance of CLK
+     - charge over swing of the CLK source in the CLK arcs at the centre point
+   * - leakage
+     - every legal vector with CLK low and with CLK high
+   * - setup_rising and hold_falling on every data pin
+     - see below
+   * - min_pulse_width_high on CLK
+     - the longest time from CLK at 50% to the falling output at 10% of VDD, at the largest table load (0.3 pF), over every vector and the CLK slews 0.02, 0.2 and 1.5 ns
+
+Setup is taken against the rising edge of CLK and hold against the falling edge, because the data must be still for the whole evaluate phase. A search moves the 50% point of the data edge, with its complement, against the CLK edge and judges each run:
+
+- The cell is disturbed when the output that must stay high dips below half the swing, or when the observed edge comes more than 1% later than in a reference run with the data settled. The observed edge is the evaluate edge for setup and the precharge edge of the output that evaluated low for hold.
+- The search starts from a passing bound, where the data ramp and the CLK ramp are 0.3 ns apart, and a failing bound, where the data changes half a window after the CLK edge. The window is four times the slowest CLK-to-output evaluate delay at the constraint load and CLK slew, plus 0.1 ns. Both bounds are simulated first, and the run fails if the passing bound is disturbed or the failing bound is not. Ten bisection steps follow, and the constraint is the last passing value.
+- Each table is 3 by 3, over the data slew and the CLK slew at 0.02, 0.2 and 1.5 ns, at the centre load of 0.04 pF. The vectors are those in which the pin decides the outputs (the other inputs unequal, for the voter), and the one with the largest constraint at the centre point gets the table.
+- A complement always switches with its true input, so it takes the true input's tables with the rising and falling entries exchanged.
+
+Hold comes out negative: the data may change some hundreds of ps before CLK falls. Note that this is the edge of disturbance as defined above, so a data change exactly at the hold limit can pull the output that stays high down by up to half the swing just before it is precharged. Keep the data still until CLK has fallen where a following stage needs the full level to the end of evaluate.
+
+signoff's arcs check notes that it simulates no setup, hold or pulse width of a cell with ``precharge``, so these entries are checked by the project's own bench, which is not written yet (brief:case:dynamic_constraints in signoff/pending). The minimum CLK low pulse width and its bench come with it.
 
 Liberty and Verilog
 -------------------

@@ -26,12 +26,12 @@ First review
      - The dynamic cells' functions left out CLK, so the logic check fails during precharge.
      - serious
      - Functions carry the clock: ``Y = !CLK | f``, ``Y_N = !CLK | !f``.
-     - not built: brief:cell:dv_ldcml_ug_1, brief:cell:dv_ldcml_maj3_1
+     - signoff logic and liberty on dv_ldcml_ug_1 and dv_ldcml_maj3_1 at both corners; tests/test_dynamic.py (test_liberty_functions_precharge and test_verilog_functions_precharge hold both outputs high in every input state with CLK low, in the committed Liberty and in the committed Verilog under Icarus Verilog). The DCML and DFCML voters join these tests when they are drawn.
    * - R3
      - Hold against the rising edge lets data change during evaluate.
      - serious
      - Setup against the rising edge, hold against the falling edge, a minimum CLK high pulse width; the block clocks the dynamic cells with the inverted clock.
-     - not built: brief:case:dynamic_constraints, brief:cell:dv_ldcml_maj3_1 (the characteriser exists, without constraint arcs yet)
+     - tests/test_dynamic.py (test_change_two_ns_into_evaluate_is_a_hold_violation: on the extracted dv_ldcml_ug_1 and dv_ldcml_maj3_1, A swapped 2 ns into a 4 ns evaluate is judged disturbed, and every committed hold lies after that change); setup_rising and hold_falling tables and min_pulse_width_high in lib/; block/instances.toml (u_clk_n). signoff's arcs check notes that it does not simulate the constraints of these cells, so they are open under brief:case:dynamic_constraints until the project's own constraint bench exists.
    * - R4
      - At near threshold the ss 125 C corner is faster than tt.
      - serious

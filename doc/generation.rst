@@ -51,6 +51,81 @@ Each region holds one diffusion string, in the same gate order::
 
 n1 and p1 are shared between their two gates without a contact, and the two n2 and p2 contacts are joined in Metal1 over the VSS and VDD contacts between them. The cell is 8 sites wide (3.84 um by 5.04 um, 19.354 um\ :sup:`2`, the figure dv_maj3_1.area_um2 of ``signoff run`` at commit f5e1d55). Its six gate pads in each gate contact band sit at or near the least pitch that poly spacing allows (0.48 um), so no Metal1 of another net can pass between them, and the tie pads close both ends of the bands. The output has no gate pad of its own to cross on, so it goes from the NMOS to the PMOS on a Metal2 jumper in routing column 0. The C strip splits the middle band, and A and B both have a gate on each side of it; the PMOS holds one free Metal1 track, which joins the two B gates, and a second Metal2 jumper on the NMOS gate contact row joins the two A gates. The Y pin is on column 0 beside the PMOS, the A, C and B pins are on columns 3, 4 and 6.
 
+The latched DCML cells
+----------------------
+
+dv_ldcml_ug_1 and dv_ldcml_maj3_1 precharge both outputs high through MP0 and MP1 while CLK is low. When CLK rises, the footer of two NMOS fingers between t and VSS lets one pull-down network discharge its output, and the cross-coupled keepers MP2 and MP3 hold the other output high.
+
+Both cells draw the same two PMOS strings, each with a keeper and a precharge device::
+
+   PMOS  Y_N [Y] VDD [CLK] Y_N    Y [Y_N] VDD [CLK] Y
+
+The keeper and the precharge device of a string share the VDD contact, so each string has an output at both ends. The two ends are joined by a Metal1 wire under the precharge device, whose contacts start above that wire. The VDD column is as tall as the precharge device, and the keeper gate stands 0.285 um from it instead of 0.255 um, so the taller Activ stays Gat.d clear of the keeper's poly. MP2 takes Y_N on a poly pad over its own drain. MP3 takes Y on a poly line that runs 0.18 um above the endcaps of both precharge gates to a pad beyond the Y drain. That pad holds MP3's only gate contact, which the fault patch tests/faults/ldcml_keeper_open.patch removes.
+
+The NMOS of dv_ldcml_ug_1 is one string::
+
+   NMOS  Y_N [A] n1 [B] t [A_N] Y [B_N] t [CLK] VSS [CLK] t
+
+n1 is shared without a contact, and the three t contacts are joined along the top of the NMOS. The NMOS of dv_ldcml_maj3_1 is one string too, mirrored about the footer's VSS contact::
+
+   NMOS  n2 [C] Y_N [A] n1 [B] t [B] n2 [A] t [CLK] VSS
+         [CLK] t [A_N] m2 [B_N] t [B_N] m1 [A_N] Y [C_N] m2
+
+n1 and m1 are shared without a contact. The two n2 and the two m2 contacts are joined along the bottom of the NMOS, and the four t contacts along the top. Both B gates share one poly pad, and so do both B_N gates. The middle tie pads sit above the VSS contact, so the two CLK gates have their pads on columns 6 and 8, and a poly strap under the tie pad joins them. The two A pads are joined in Metal1 over the B pin, and the two A_N pads over the B_N pin.
+
+In both cells the gate pads fill the NMOS contact band and the tie pads close its ends, so no Metal1 can pass from an output's NMOS contact to the PMOS. Each output therefore crosses on a Metal2 jumper, and no other Metal2 is drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - Y_N jumper
+     - Y jumper
+   * - dv_ldcml_ug_1
+     - column 0
+     - column 4
+   * - dv_ldcml_maj3_1
+     - column 0
+     - column 14
+
+The pins are on these routing columns. Inputs sit between the NMOS and PMOS contact bands, and the output pins beside the PMOS. Every pin holds at least two Via1 positions clear of the jumpers' Metal2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - dv_ldcml_ug_1
+     - dv_ldcml_maj3_1
+   * - A
+     - 1
+     - 2 and 5
+   * - A_N
+     - 3
+     - 9 and 12
+   * - B
+     - 2
+     - 3
+   * - B_N
+     - 5
+     - 11
+   * - C
+     -
+     - 1
+   * - C_N
+     -
+     - 13
+   * - CLK
+     - 6
+     - 6 and 8
+   * - Y
+     - 6
+     - 14
+   * - Y_N
+     - 0
+     - 0
+
+dv_ldcml_ug_1 is 8 sites wide (3.84 um by 5.04 um, 19.354 um\ :sup:`2`), the least its NMOS string allows, since the string takes 3.16 um of the 3.17 um between the device edges. dv_ldcml_maj3_1 is 15 sites wide (7.20 um by 5.04 um, 36.288 um\ :sup:`2`). Its string would fit in 14 sites, but there the middle tie pad sits over the footer, and even a narrow CLK pad, kept Gat.b clear of the A gate beside it, comes 0.025 um short of M1.b to the tie pad. The areas are the figures dv_ldcml_ug_1.area_um2 and dv_ldcml_maj3_1.area_um2 of ``signoff run signoff/diffvoter.toml`` in the commit that added the two cells.
+
 What c4m-flexcell does not serve
 --------------------------------
 
@@ -59,6 +134,6 @@ c4m-flexcell draws each gate column as one poly line from the NMOS to the PMOS, 
 LEF views
 ---------
 
-``make views`` writes the LEF abstracts into build/lef with ``diffvoter/lef.py``. Each labelled Metal1 shape, with all Metal1 touching it, becomes the pin of that label, and every other Metal1 shape becomes an obstruction. Metal2 and Via1 inside a cell, which only dv_maj3_1's jumpers use, are written as obstructions too, so the router keeps its Metal2 off them. The site comes from the template. ``make update-views`` copies them into lef/, where they are committed, and signoff's ``rebuilt`` check holds the committed files equal to the rebuilt ones.
+``make views`` writes the LEF abstracts into build/lef with ``diffvoter/lef.py``. Each labelled Metal1 shape, with all Metal1 touching it, becomes the pin of that label, and every other Metal1 shape becomes an obstruction. Metal2 and Via1 inside a cell, which the jumpers of dv_maj3_1 and the two latched DCML cells use, are written as obstructions too, so the router keeps its Metal2 off them. Pins are written in the schematic's port order, which LVS takes as the port order of the cell. The site comes from the template. ``make update-views`` copies them into lef/, where they are committed, and signoff's ``rebuilt`` check holds the committed files equal to the rebuilt ones.
 
 The writer fails with a message for a missing GDS file, a file that is not GDS, a cell with no label for one of its pins, a label that names no pin, a label off Metal1, and two pins on one piece of Metal1.

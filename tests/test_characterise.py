@@ -12,6 +12,7 @@ import pytest
 
 from diffvoter import library
 from diffvoter.characterise import cell, logic
+from diffvoter.characterise import session as session_module
 from diffvoter.characterise.cell import Characteriser, CharacteriseError
 from diffvoter.characterise.logic import FunctionError
 from diffvoter.characterise.measure import MeasurementError, crossing, delay, integral, read_table, settled, slew
@@ -524,6 +525,51 @@ def test_edge_table_takes_the_slowest_side(tmp_path, monkeypatch, slow_side):
 
     monkeypatch.setattr(maker, "point", point)
     table = maker.edge_table(None, arc, True)
-    assert table["side"] == slow
-    assert all(side == slow for side in used[len(arc.sides):])
+    assert table["sides"] == [slow]
+    # both states at the centre and the four corners, then the slow one alone
+    assert len(used) == 5 * len(arc.sides) + 9 * 9 - 5
+    assert all(side == slow for side in used[5 * len(arc.sides):])
     assert table["delay_ns"][0][0] == pytest.approx(0.2 + 0.02 + 0.001)
+
+
+@pytest.mark.parametrize("light_side", [0, 1])
+def test_edge_table_takes_the_slowest_side_at_each_point(tmp_path, monkeypatch, light_side):
+    print(f"building a table where side state {light_side} is slower at light loads only")
+    maker = characteriser(tmp_path, "dv_maj3_1")
+    arc = next(arc for arc in logic.arcs(("A", "B", "C"), {"Y": MAJ}) if arc.related == "A")
+    light = arc.side_states()[light_side]
+
+    def point(session, arc, side, output_rising, slew_ns, load_pf):
+        # the light-load state starts 10 ps slower and gains 0.5 ns/pF less
+        delay = 0.11 + 0.5 * load_pf if side == light else 0.10 + 1.0 * load_pf
+        slew = 0.05 + (0.2 if side == light else 1.0) * load_pf
+        return {"delay_ns": delay, "slew_ns": slew, "energy_pj": 0.001 if side == light else 0.002,
+                "capacitance_pf": 0.003, "source_rising": True}
+
+    monkeypatch.setattr(maker, "point", point)
+    table = maker.edge_table(None, arc, True)
+    assert len(table["sides"]) == 2
+    first, last = table["loads_pf"].index(0.001), table["loads_pf"].index(0.3)
+    assert table["delay_ns"][0][first] == pytest.approx(0.11 + 0.0005)
+    assert table["energy_pj"][0][first] == pytest.approx(0.001)
+    assert table["delay_ns"][0][last] == pytest.approx(0.10 + 0.3)
+    assert table["energy_pj"][0][last] == pytest.approx(0.002)
+    assert table["slew_ns"][0][last] == pytest.approx(0.05 + 0.3)
+
+
+# Warnings that ngspice recovers from
+
+@pytest.mark.parametrize("lines, expected", [
+    (["ngspice 1 -> op", "Warning: singular matrix:  check node xdut.n1", "Note: Starting dynamic gmin stepping",
+      "Note: Dynamic gmin stepping completed", "ngspice 2 -> print i(vvdd)"], []),
+    (["ngspice 1 -> op", "Warning: singular matrix:  check node xdut.n1", "ngspice 2 -> print i(vvdd)",
+      "Note: Dynamic gmin stepping completed"], ["Warning: singular matrix:  check node xdut.n1"]),
+    (["Warning: singular matrix:  check node xdut.n1", "Note: Dynamic gmin stepping failed"],
+     ["Warning: singular matrix:  check node xdut.n1"]),
+    (["Warning: singular matrix:  check node a", "Warning: singular matrix:  check node b",
+      "Note: Dynamic gmin stepping completed"], ["Warning: singular matrix:  check node a"]),
+    (["ngspice 3 -> tran 1p 1n", "Error: timestep too small"], ["Error: timestep too small"]),
+])
+def test_problems_of_a_batch(lines, expected):
+    print(f"reading a batch of {len(lines)} lines")
+    assert session_module.problems(lines) == expected

@@ -1,5 +1,9 @@
-"""Liberty figures against hand calculations"""
+"""Liberty figures against hand calculations and plain decks"""
 
+import os
+import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -69,3 +73,141 @@ def test_rise_energy_charges_the_cell_itself(inverter):
           f"C_self VDD^2 {self_energy:.2f} fJ")
     assert 0.5 <= rise_energy / self_energy <= 2.5
     assert abs(fall_energy) < 0.5 * rise_energy
+
+
+# Constraints and pulse width of the universal gate, from a plain deck written
+# apart from the characteriser
+
+GATE = ROOT / "build/extracted/dv_ldcml_ug_1.spice"
+RAMP = 0.2 / 0.6
+LOAD_PF = 0.04
+
+DECK = """* dv_ldcml_ug_1 {title}
+.lib {models} mos_tt
+.temp 25
+.include {netlist}
+xdut a a_n b b_n clk y y_n vdd vss dv_ldcml_ug_1
+vvdd vdd 0 1.2
+vvss vss 0 0
+vb b 0 1.2
+vb_n b_n 0 0
+va a 0 pwl(0 {a0} {data_start}n {a0} {data_end}n {a1})
+va_n a_n 0 pwl(0 {n0} {data_start}n {n0} {data_end}n {n1})
+vclk clk 0 pwl({clock})
+cy y 0 {load}p
+cy_n y_n 0 {load}p
+.option method=gear reltol=1e-4
+.tran 1p {stop}n
+.control
+run
+{measures}
+.endc
+.end
+"""
+
+
+def run_deck(tmp_path, title, measures, **values):
+    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    assert GATE.is_file(), f"{GATE} is missing: run make extract first"
+    folder = tmp_path / title.replace(" ", "_")
+    folder.mkdir()
+    shutil.copy(pdk_root / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    deck = DECK.format(title=title, netlist=GATE, measures="\n".join(measures),
+                       models=pdk_root / "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib", **values)
+    (folder / "deck.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
+                         env=dict(os.environ, PDK_ROOT=str(pdk_root), PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+    found = dict(re.findall(r"^(\w+)\s*=\s*([-+\d.eE]+)", run.stdout, re.MULTILINE))
+    names = [line.split()[2] for line in measures]
+    missing = [name for name in names if name not in found]
+    assert not missing, f"{title}: ngspice printed no {missing}:\n{run.stdout[-2000:]}"
+    return {name: float(found[name]) for name in names}
+
+
+def clock(rise, fall):
+    knots = [(0, 0), (rise - RAMP / 2, 0), (rise + RAMP / 2, VDD), (fall - RAMP / 2, VDD), (fall + RAMP / 2, 0)]
+    return " ".join(f"{time:.6g}n {volts:g}" for time, volts in knots)
+
+
+@pytest.fixture(scope="module")
+def gate():
+    return liberty.read(TYPICAL).child("cell", "dv_ldcml_ug_1")
+
+
+def centre_constraint(gate, timing_type):
+    timing = [timing for timing in gate.child("pin", "A").children("timing")
+              if timing.attributes["timing_type"] == timing_type][0]
+    table = timing.child("rise_constraint")
+    row = liberty.index(table, "index_1").index(0.2)
+    column = liberty.index(table, "index_2").index(0.2)
+    return liberty.values(table)[row][column]
+
+
+def setup_run(tmp_path, lead):
+    # A rises with B high, so Y_N must fall in evaluate and Y stay high
+    edge = 3.0
+    data = edge - lead
+    found = run_deck(tmp_path, f"setup lead {lead:.4f}", [
+        f"meas tran delay trig v(clk) val=0.6 rise=1 targ v(y_n) val=0.6 fall=1",
+        f"meas tran lowest min v(y) from={edge - RAMP / 2}n to=6n"],
+        a0=0, a1=VDD, n0=VDD, n1=0, data_start=f"{data - RAMP / 2:.6g}", data_end=f"{data + RAMP / 2:.6g}",
+        clock=clock(edge, 20.0), load=LOAD_PF, stop=6)
+    return found["delay"], found["lowest"]
+
+
+def hold_run(tmp_path, lag):
+    # A rises after a 3 ns evaluate with B high: Y evaluated low, Y_N must stay high
+    rise, fall = 1.0, 4.0
+    data = fall + lag
+    found = run_deck(tmp_path, f"hold lag {lag:.4f}", [
+        f"meas tran delay trig v(clk) val=0.6 fall=1 targ v(y) val=0.6 rise=1",
+        f"meas tran lowest min v(y_n) from={rise - RAMP / 2}n to=7n"],
+        a0=0, a1=VDD, n0=VDD, n1=0, data_start=f"{data - RAMP / 2:.6g}", data_end=f"{data + RAMP / 2:.6g}",
+        clock=clock(rise, fall), load=LOAD_PF, stop=7)
+    return found["delay"], found["lowest"]
+
+
+def disturbed(delay, lowest, reference):
+    return lowest < VDD / 2 or delay > 1.01 * reference
+
+
+# two simulations of one point differ by their time steps: 0.5% of the delay
+# and 1% of VDD are allowed at the Liberty value itself
+DELAY_SLACK = 1.005
+LEVEL_SLACK_V = 0.012
+
+
+@pytest.mark.parametrize("timing_type, run, settled", [
+    ("setup_rising", setup_run, 2.0),
+    ("hold_falling", hold_run, 1.0),
+])
+def test_constraint_in_a_plain_deck(gate, tmp_path, timing_type, run, settled):
+    # At the Liberty value the cell works: the output that must stay high keeps
+    # half the swing and the observed edge (evaluate for setup, precharge for
+    # hold) is at most 1% late. Earlier by the largest of 30%, a tenth of the
+    # delay and 2 ps, it is disturbed. Hold is negative, so the data may change
+    # before CLK falls.
+    value = centre_constraint(gate, timing_type)
+    reference, _ = run(tmp_path, settled)
+    at, at_lowest = run(tmp_path, value)
+    short = value - max(0.3 * abs(value), 0.1 * reference * 1e9, 0.002)
+    early, early_lowest = run(tmp_path, short)
+    print(f"dv_ldcml_ug_1 A rise {timing_type} {value * 1e3:.1f} ps: edge {reference * 1e12:.1f} ps settled, "
+          f"{at * 1e12:.1f} ps and {at_lowest:.3f} V at the value, {early * 1e12:.1f} ps and "
+          f"{early_lowest:.3f} V at {short * 1e3:.1f} ps")
+    assert not disturbed(at, at_lowest + LEVEL_SLACK_V, reference * DELAY_SLACK)
+    assert disturbed(early, early_lowest, reference)
+
+
+def test_evaluate_width_in_a_plain_deck(gate, tmp_path):
+    # min_pulse_width_high: CLK at 50% to the falling output at 10% of VDD, at the
+    # largest load, for the vector and CLK slew the characteriser found worst
+    width = float(gate.child("pin", "CLK").attributes["min_pulse_width_high"])
+    ramp = 1.5 / 0.6
+    knots = f"0 0 1n 0 {1 + ramp:.6g}n {VDD:g}"
+    found = run_deck(tmp_path, "evaluate width", [
+        "meas tran width trig v(clk) val=0.6 rise=1 targ v(y_n) val=0.12 fall=1"],
+        a0=VDD, a1=VDD, n0=0, n1=0, data_start="1", data_end="2", clock=knots, load=0.3, stop=12)
+    print(f"dv_ldcml_ug_1 evaluate to 10% at 300 fF, CLK slew 1.5 ns: plain deck {found['width'] * 1e9:.4f} ns, "
+          f"Liberty {width:.4f} ns")
+    assert found["width"] * 1e9 == pytest.approx(width, rel=0.02)

@@ -1,5 +1,7 @@
 """Cell generators"""
 
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
@@ -7,6 +9,20 @@ from diffvoter import library
 from diffvoter.layout import export
 from diffvoter.layout.rowcell import Device, RowCell
 from diffvoter.template import TemplateError, with_values
+
+SCHEMATICS = Path(__file__).resolve().parents[1] / "cells"
+
+
+def _ports(name):
+    """Ports on the .SUBCKT line of a cell's schematic"""
+    for line in (SCHEMATICS / f"{name}.cdl").read_text().splitlines():
+        if line.upper().startswith(".SUBCKT"):
+            return set(line.split()[2:])
+    raise AssertionError(f"{name}: no .SUBCKT line")
+
+
+def test_every_cell_has_a_generator():
+    assert sorted(export.GENERATORS) == sorted(cell.name for cell in library.CELLS)
 
 
 @pytest.mark.parametrize("name", [cell.name for cell in library.CELLS])
@@ -18,7 +34,7 @@ def test_cell_draws_with_labels(name, tmp_path):
     top = layout.top_cell()
     labels = {shape.text.string for shape in top.shapes(layout.layer(8, 25)).each()}
     cell = library.cell(name)
-    assert labels == set(cell.inputs) | set(cell.outputs) | {"VDD", "VSS"}
+    assert labels == set(cell.inputs) | set(cell.outputs) | {"VDD", "VSS"} == _ports(name)
     boundary = top.shapes(layout.layer(189, 4))
     assert boundary.size() == 1
     box = next(iter(boundary.each())).bbox()
@@ -114,6 +130,12 @@ def test_via1_pads_and_jumper(tmp_path):
     assert metal2.bbox() == db.Box(575, 695, 865, 2620)
     assert (db.Region(db.Box(620, 695, 820, 2620)) - metal2).is_empty()
     assert (db.Region(db.Box(575, 2420, 865, 2620)) - metal2).is_empty()
+
+
+def test_diffusion_fill_kind_refused():
+    cell = RowCell("dv_step_1", sites=2, devices=[], ports=[])
+    with pytest.raises(ValueError, match="dv_step_1: kind must be 'n' or 'p', not 'N'"):
+        cell.diffusion_fill("N", "VSS", 0.3, 0.5, 0.6, 1.2)
 
 
 def test_via1_endcap_refused():

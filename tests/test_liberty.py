@@ -112,8 +112,78 @@ def test_committed_library(corner):
     for cell in top.children("cell"):
         for pin in cell.children("pin"):
             for timing in pin.children("timing"):
-                for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                constraint = timing.attributes["timing_type"] in ("setup_rising", "hold_falling")
+                kinds = (("rise_constraint", "fall_constraint") if constraint else
+                         ("cell_rise", "cell_fall", "rise_transition", "fall_transition"))
+                for kind in kinds:
                     table = timing.child(kind)
                     rows = liberty.values(table)
                     assert len(rows) == len(liberty.index(table, "index_1"))
                     assert all(len(line) == len(liberty.index(table, "index_2")) for line in rows)
+
+
+# Precharged cells
+
+def dynamic_result():
+    return json.loads((CASES / "dv_ldcml_ug_1.json").read_text())
+
+
+def test_precharged_cell():
+    print("writing the universal gate")
+    cell = liberty.parse(liberty.write([dynamic_result()])).child("cell", "dv_ldcml_ug_1")
+    assert cell.child("pin", "A").attributes["complementary_pin"] == "A_N"
+    assert "complementary_pin" not in cell.child("pin", "A_N").attributes
+    clock = cell.child("pin", "CLK")
+    assert clock.attributes["clock"] == "true"
+    assert float(clock.attributes["min_pulse_width_high"]) == pytest.approx(3.5)
+    assert not clock.children("timing")
+    for output, when in (("Y", "!(A & B)"), ("Y_N", "A & B")):
+        pin = cell.child("pin", output)
+        assert pin.attributes["function"].startswith("!CLK | ")
+        timing = pin.child("timing")
+        assert timing.attributes["related_pin"] == "CLK"
+        assert timing.attributes["timing_sense"] == "negative_unate"
+        assert timing.attributes["when"] == when
+        assert pin.child("internal_power").attributes["when"] == when
+
+
+def constraint(cell, pin, timing_type, group):
+    timings = [timing for timing in cell.child("pin", pin).children("timing")
+               if timing.attributes["timing_type"] == timing_type]
+    assert len(timings) == 1 and timings[0].attributes["related_pin"] == "CLK"
+    return liberty.values(timings[0].child(group))
+
+
+@pytest.mark.parametrize("pin, offset", [("A", 0.0), ("B", 0.001)])
+def test_constraints_of_a_pair(pin, offset):
+    print(f"reading the setup and hold tables of {pin} and its complement")
+    cell = liberty.parse(liberty.write([dynamic_result()])).child("cell", "dv_ldcml_ug_1")
+    complement = pin + "_N"
+    for timing_type, rise, fall in (("setup_rising", 0.01, 0.02), ("hold_falling", -0.3, -0.4)):
+        assert constraint(cell, pin, timing_type, "rise_constraint")[0][0] == pytest.approx(rise + offset)
+        assert constraint(cell, pin, timing_type, "fall_constraint")[0][0] == pytest.approx(fall + offset)
+        # the complement falls as its true input rises
+        assert constraint(cell, complement, timing_type, "rise_constraint")[0][0] == pytest.approx(fall + offset)
+        assert constraint(cell, complement, timing_type, "fall_constraint")[0][0] == pytest.approx(rise + offset)
+
+
+def test_constraint_template():
+    print("reading the constraint template")
+    top = liberty.parse(liberty.write([dynamic_result()]))
+    template = top.child("lu_table_template", "constraint_2x2")
+    assert template.attributes["variable_1"] == "constrained_pin_transition"
+    assert template.attributes["variable_2"] == "related_pin_transition"
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data["constraints"].pop(1), "0 hold results for A"),
+    (lambda data: data["constraints"].append(copy.deepcopy(data["constraints"][0])), "2 setup results for A"),
+    (lambda data: data["constraints"][0]["rise"]["values_ns"].pop(), "1-row table for 2 by 2"),
+    (lambda data: data.pop("clock"), "clock"),
+])
+def test_incomplete_precharged_result_fails(change, message):
+    data = dynamic_result()
+    change(data)
+    print(f"writing a precharged result that should fail with {message!r}")
+    with pytest.raises((LibertyError, KeyError), match=message):
+        liberty.write([data])

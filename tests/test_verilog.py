@@ -11,7 +11,7 @@ from diffvoter.liberty import LibertyError
 ROOT = Path(__file__).resolve().parents[1]
 TYPICAL = ROOT / "lib/diffvoter_typ_1p20V_25C.lib"
 CLAIM = re.compile(r"//\s*(\w+)\[(\d+)\]\[(\d+)\]\s+(\w+)\[(\d+)\]\[(\d+)\]\s*\n"
-                   r"\s*\((\w+)\s*=>\s*(\w+)\)\s*=\s*\(([^,]+),\s*([^)]+)\);")
+                   r"\s*(?:if\s*\((.+?)\)\s+)?\((\w+)\s*=>\s*(\w+)\)\s*=\s*\(([^,]+),\s*([^)]+)\);")
 
 
 def specify_problems(text: str, top: liberty.Group) -> list[str]:
@@ -22,7 +22,8 @@ def specify_problems(text: str, top: liberty.Group) -> list[str]:
     claims = CLAIM.findall(text)
     if text.count("=>") != len(claims):
         problems.append(f"{module}: {text.count('=>')} paths, {len(claims)} with a readable claim")
-    for rise_kind, rise_row, rise_column, fall_kind, fall_row, fall_column, related, output, rise, fall in claims:
+    for (rise_kind, rise_row, rise_column, fall_kind, fall_row, fall_column, condition, related, output,
+         rise, fall) in claims:
         if (rise_kind, fall_kind) != ("cell_rise", "cell_fall"):
             problems.append(f"{module} {related}=>{output}: claims {rise_kind}, {fall_kind}")
             continue
@@ -31,6 +32,9 @@ def specify_problems(text: str, top: liberty.Group) -> list[str]:
         if len(timing) != 1:
             problems.append(f"{module} {related}=>{output}: no single Liberty arc")
             continue
+        when = timing[0].attributes.get("when")
+        if (verilog.expression(when) if when else "") != condition:
+            problems.append(f"{module} {related}=>{output}: condition {condition!r} is not Liberty's when {when!r}")
         for kind, row, column, value in ((rise_kind, rise_row, rise_column, rise),
                                          (fall_kind, fall_row, fall_column, fall)):
             expected = liberty.values(timing[0].child(kind))[int(row)][int(column)]
@@ -73,6 +77,14 @@ def test_wrong_entry_caught(typical):
     text = (ROOT / "verilog/dv_inv_1.v").read_text()
     moved = re.sub(r"cell_rise\[(\d+)\]\[(\d+)\]", lambda match: f"cell_rise[{match.group(1)}][0]", text)
     assert any("is not cell_rise" in problem for problem in specify_problems(moved, typical))
+
+
+def test_wrong_condition_caught(typical):
+    print("exchanging the conditions of dv_ldcml_ug_1's two CLK paths")
+    text = (ROOT / "verilog/dv_ldcml_ug_1.v").read_text()
+    swapped = text.replace("if (~(A & B))", "if (Q)").replace("if (A & B)", "if (~(A & B))").replace("if (Q)", "if (A & B)")
+    assert swapped != text
+    assert any("is not Liberty's when" in problem for problem in specify_problems(swapped, typical))
 
 
 @pytest.mark.parametrize("function, expected", [

@@ -9,6 +9,7 @@ from pathlib import Path
 
 from diffvoter import library
 from diffvoter.characterise.cell import Characteriser, CharacteriseError, corners
+from diffvoter.characterise.dynamic import DynamicCharacteriser
 from diffvoter.characterise.logic import FunctionError
 from diffvoter.characterise.session import SpiceError
 
@@ -36,7 +37,8 @@ def main(argv=None) -> int:
         folder = args.out / args.corner / cell.name
         started = time.monotonic()
         print(f"characterise {cell.name} at {args.corner}", flush=True)
-        result = Characteriser(cell, known[args.corner], netlist, folder, pdk_root).characterise()
+        kind = DynamicCharacteriser if cell.dynamic else Characteriser
+        result = kind(cell, known[args.corner], netlist, folder, pdk_root).characterise()
     except (KeyError, CharacteriseError, FunctionError, SpiceError) as error:
         print(f"characterise: {str(error).strip(chr(39))}", file=sys.stderr)
         return 1

@@ -128,10 +128,10 @@ class Characteriser:
 
     # --- measurements ---
 
-    def leakage(self, session: Session) -> list[dict]:
+    def leakage(self, session: Session, states: list[dict] | None = None) -> list[dict]:
         """Power from every source in each input state, in pW"""
         found = []
-        for state in logic.states(self.cell.inputs):
+        for state in logic.states(self.cell.inputs) if states is None else states:
             commands = [self.hold(pin, level) for pin, level in state.items()]
             names = ["i(vvdd)"] + [f"i(v{pin.lower()})" for pin in self.cell.inputs]
             commands += ["op", "print " + " ".join(names), "destroy all"]
@@ -207,23 +207,43 @@ class Characteriser:
     # --- tables ---
 
     def edge_table(self, session: Session, arc: logic.Arc, output_rising: bool) -> dict:
-        """Slowest side state at the centre point, then its table with sharp bends added"""
+        """Every side state at the centre and the four corners of the index. The
+        slowest at the centre gets the full grid, which finds the sharp bends.
+        Any other state that is slowest at a corner is run at the points kept,
+        and each point takes the slowest state there."""
         centre_slew, centre_load = self.slews[len(self.slews) // 2], self.loads[len(self.loads) // 2]
+        probes = [(centre_slew, centre_load)] + [(slew_ns, load_pf) for slew_ns in (self.slews[0], self.slews[-1])
+                                                 for load_pf in (self.loads[0], self.loads[-1])]
         sides = arc.side_states()
-        centre = {index: self.point(session, arc, side, output_rising, centre_slew, centre_load)
-                  for index, side in enumerate(sides)}
-        chosen = logic.slowest({index: figures["delay_ns"] for index, figures in centre.items()})
-        side = sides[chosen]
+        probed = {(index, probe): self.point(session, arc, side, output_rising, *probe)
+                  for probe in probes for index, side in enumerate(sides)}
+        chosen = []
+        for probe in probes:
+            by_delay = logic.slowest({index: probed[index, probe]["delay_ns"] for index in range(len(sides))})
+            by_slew = logic.slowest({index: probed[index, probe]["slew_ns"] for index in range(len(sides))})
+            longer_slew = probed[by_slew, probe]["slew_ns"] > probed[by_delay, probe]["slew_ns"]
+            for index in (by_delay, by_slew) if longer_slew else (by_delay,):
+                if index not in chosen:
+                    chosen.append(index)
 
+        def at(index, slew_ns, load_pf):
+            known = probed.get((index, (slew_ns, load_pf)))
+            return known or self.point(session, arc, sides[index], output_rising, slew_ns, load_pf)
+
+        # full grid of the slowest state at the centre
         fine_slews, fine_loads = refine(self.slews), refine(self.loads)
-        grid = [[self.point(session, arc, side, output_rising, slew_ns, load_pf) for load_pf in fine_loads]
-                for slew_ns in fine_slews]
+        grid = [[at(chosen[0], slew_ns, load_pf) for load_pf in fine_loads] for slew_ns in fine_slews]
         rows, columns = bends(grid, fine_slews, fine_loads)
-        pick = lambda key: [[grid[row][column][key] for column in columns] for row in rows]
-        return {"side": side,
-                "centre_delays_ns": {logic.when(sides[index]) or "none": figures["delay_ns"]
-                                     for index, figures in centre.items()},
-                "centre": centre[chosen],
+
+        # the other states at the points kept
+        table = [[slowest_point([grid[row][column]] + [at(index, fine_slews[row], fine_loads[column])
+                                                        for index in chosen[1:]])
+                  for column in columns] for row in rows]
+        pick = lambda key: [[point[key] for point in line] for line in table]
+        return {"sides": [sides[index] for index in chosen],
+                "centre_delays_ns": {logic.when(sides[index]) or "none": probed[index, probes[0]]["delay_ns"]
+                                     for index in range(len(sides))},
+                "centre": probed[chosen[0], probes[0]],
                 "slews_ns": [fine_slews[row] for row in rows],
                 "loads_pf": [fine_loads[column] for column in columns],
                 "delay_ns": pick("delay_ns"),
@@ -240,16 +260,27 @@ class Characteriser:
                 timing.append({"related": arc.related, "output": arc.output, "sense": arc.sense,
                                "rise": self.edge_table(session, arc, True),
                                "fall": self.edge_table(session, arc, False)})
+        return {**self.summary(),
+                "leakage": leakage,
+                "capacitance": pin_capacitance(timing),
+                "timing": timing,
+                "runs": self.runs}
+
+
+    def summary(self) -> dict:
         return {"cell": self.cell.name,
                 "corner": vars(self.corner),
                 "netlist": str(self.netlist),
                 "netlist_sha256": hashlib.sha256(self.netlist.read_bytes()).hexdigest(),
                 "slews_ns": self.slews,
-                "loads_pf": self.loads,
-                "leakage": leakage,
-                "capacitance": pin_capacitance(timing),
-                "timing": timing,
-                "runs": self.runs}
+                "loads_pf": self.loads}
+
+
+def slowest_point(points: list[dict]) -> dict:
+    """One table point from several side states: the longest delay and the
+    longest slew, with the energy of the state that gives the delay"""
+    slow = max(points, key=lambda point: point["delay_ns"])
+    return {**slow, "slew_ns": max(point["slew_ns"] for point in points)}
 
 
 def pin_capacitance(timing: list[dict]) -> dict:

@@ -17,6 +17,28 @@ ERROR = re.compile(r"^(?:error\b|.*\berror:|.*no such command|.*timestep too sma
 VALUE = re.compile(r"^\s*([\w().#@\[\]:]+)\s*=\s*(\S+)\s*$")
 
 
+# a singular matrix in an operating point that gmin or source stepping then
+# solves is only a warning
+RECOVERED = re.compile(r"^(?:Note: )?.*(?:gmin|source) stepping completed", re.IGNORECASE)
+
+
+def problems(lines: list[str]) -> list[str]:
+    """Error lines of one batch"""
+    found = []
+    for index, line in enumerate(lines):
+        text = line.split("->")[-1].strip()
+        if not ERROR.match(text):
+            continue
+        if "singular matrix" in text.lower() and text.lower().startswith("warning"):
+            rest = lines[index + 1:]
+            ended = next((k for k, later in enumerate(rest) if "singular matrix" in later.lower()
+                          or later.startswith("ngspice ")), len(rest))
+            if any(RECOVERED.match(later.strip()) for later in rest[:ended]):
+                continue
+        found.append(text)
+    return found
+
+
 class SpiceError(RuntimeError):
     """ngspice failed, or said something that cannot be read"""
 
@@ -81,7 +103,7 @@ class Session:
             if line.strip() == marker:
                 break
             lines.append(line.rstrip("\n"))
-        errors = [line for line in lines if ERROR.match(line.split("->")[-1].strip())]
+        errors = problems(lines)
         if errors:
             raise SpiceError("; ".join(errors[:3]))
         return lines

@@ -9,7 +9,7 @@ import klayout.db as db
 from c4m.pdk.ihpsg13g2 import gds_layers, textgds_layers
 from pdkmaster.io.klayout import export2db
 
-from diffvoter.layout import physical, static
+from diffvoter.layout import ddsl, physical, static
 from diffvoter.template import TemplateError
 
 PR_BOUNDARY = (189, 4)
@@ -20,6 +20,8 @@ GENERATORS = {
     "dv_maj3_1": static.dv_maj3_1,
     "dv_tie_1": physical.dv_tie_1,
     "dv_fill_1": physical.dv_fill_1,
+    "dv_ldcml_ug_1": ddsl.dv_ldcml_ug_1,
+    "dv_ldcml_maj3_1": ddsl.dv_ldcml_maj3_1,
 }
 
 

@@ -295,3 +295,28 @@ class RowCell:
     def metal2(self, net, left, bottom, right, top):
         """A Metal2 jumper inside the cell; the LEF writes it as an obstruction"""
         self.rect(net, METAL2, left, bottom, right, top)
+
+    # --- diffusion and poly off the contact bands ---
+
+    def diffusion_fill(self, kind: str, net: str, left: float, bottom: float,
+                       right: float, top: float):
+        """Activ of a transistor's kind with no contact, such as the tall part
+        of a column whose contacts sit higher up"""
+        if kind not in ("n", "p"):
+            raise ValueError(f"{self.name}: kind must be 'n' or 'p', not {kind!r}")
+        params = {}
+        if kind == "p":
+            params = {"implant": PSD, "well": NWELL, "well_net": self.nets["VDD"]}
+        shape = _geo.Rect(left=snap(left), bottom=snap(bottom), right=snap(right), top=snap(top))
+        self.layouter.add_wire(net=self.nets[net], wire=ACTIV, shape=shape, **params)
+
+    def poly_contact(self, net: str, x: float, y: float) -> tuple[float, float]:
+        """A Cont centred on (x, y) in a square GatPoly pad, its Metal1 endcaps
+        along x; returns the bottom and top of the Cont"""
+        half = self.template.contact / 2
+        pad = half + _tpl.RULES["Cnt.d"]
+        self.rect(net, POLY, x - pad, y - pad, x + pad, y + pad)
+        self.layouter.add_wire(
+            net=self.nets[net], wire=CONT, bottom=POLY, x=snap(x), y=snap(y),
+            top_enclosure=_prp.Enclosure((_tpl.RULES["M1.c1"], 0.0)))
+        return snap(y - half), snap(y + half)

@@ -1,0 +1,393 @@
+"""Characterisation of precharged differential cells"""
+
+import tomllib
+from dataclasses import dataclass
+
+import numpy as np
+
+from diffvoter import library
+from diffvoter.characterise import logic
+from diffvoter.characterise.cell import (LONGER_RUNS, SETTLE_NS, SETTLE_NS_PER_PF, START_NS, TABLES,
+                                         CharacteriseError, Characteriser, pin_capacitance)
+from diffvoter.characterise.measure import MeasurementError, crossing, read_table
+from diffvoter.characterise.session import Session, SpiceError
+
+# constraint searches
+BISECTIONS = 10
+GUARD = 0.5          # a high output that dips below this share of VDD is disturbed
+PUSH_OUT = 0.01      # a delay longer than the reference by this share is disturbed
+SETTLED_NS = 0.3     # lead of the passing bound beyond both ramps
+STEP_PS = 50.0       # longest time step of a constraint transient
+# time allowed for an edge after the last ramp, in evaluate delays and ns
+WINDOW_DELAYS = 3.0
+WINDOW_NS = 0.1
+
+# the evaluating output has finished at this share of VDD
+EVALUATED = 0.1
+
+
+class SearchError(CharacteriseError):
+    """A constraint search whose bounds do not bracket the answer"""
+
+
+@dataclass(frozen=True)
+class Trial:
+    """One constraint transient: the observed edge's delay and the guarded output's lowest voltage"""
+    delay_ns: float | None
+    lowest_v: float
+
+    def disturbed(self, vdd: float, reference_ns: float) -> bool:
+        if self.delay_ns is None or self.lowest_v < GUARD * vdd:
+            return True
+        return self.delay_ns > reference_ns * (1 + PUSH_OUT)
+
+
+def bisect(trial, passing: float, failing: float, steps: int = BISECTIONS) -> float:
+    """Least value that passes, for a judge that passes above the boundary and
+    fails below it. Both bounds are tried first."""
+    if passing <= failing:
+        raise SearchError(f"the passing bound {passing:.4g} is not above the failing bound {failing:.4g}")
+    if not trial(passing):
+        raise SearchError(f"disturbed at the passing bound {passing:.4g} ns")
+    if trial(failing):
+        raise SearchError(f"not disturbed at the failing bound {failing:.4g} ns")
+    for _ in range(steps):
+        middle = (passing + failing) / 2
+        if trial(middle):
+            passing = middle
+        else:
+            failing = middle
+    return passing
+
+
+def constraint_slews(cell: str) -> list[float]:
+    with open(TABLES, "rb") as stream:
+        table = tomllib.load(stream)
+    entry = table.get(cell, table["default"])
+    return [float(value) for value in entry["constraint_slews_ns"]]
+
+
+def largest(values: dict[int, float]) -> int:
+    """Index of the largest constraint; the first on a tie"""
+    if not values:
+        raise ValueError("no side state was measured")
+    return max(values, key=lambda index: (values[index], -index))
+
+
+class DynamicCharacteriser(Characteriser):
+    """Clock arcs, data constraints and the evaluate pulse width of a cell that
+    precharges Y and Y_N while CLK is low"""
+
+    def __init__(self, cell: library.Cell, *arguments):
+        if not cell.dynamic:
+            raise CharacteriseError(f"{cell.name} is not a precharged cell")
+        super().__init__(cell, *arguments)
+        self.clock = cell.clock
+        self.partner = {**dict(cell.pairs), **{complement: true for true, complement in cell.pairs}}
+        self.constraint_slews = constraint_slews(cell.name)
+        self.constraint_load = self.loads[len(self.loads) // 2]
+
+    # --- states ---
+
+    def legal_states(self) -> list[dict[str, int]]:
+        """Every data vector with each complement opposite its true input"""
+        found = []
+        for state in logic.states(tuple(true for true, _ in self.cell.pairs)):
+            full = {}
+            for true, complement in self.cell.pairs:
+                full[true], full[complement] = state[true], 1 - state[true]
+            found.append(full)
+        return found
+
+    def falls(self, output: str, state: dict[str, int]) -> bool:
+        return self.functions[output]({**state, self.clock: 1}) == 0
+
+    def decisive(self, pin: str) -> list[dict[str, int]]:
+        """Vectors with pin low, in which pin decides the outputs"""
+        complement = self.partner[pin]
+        output = self.cell.outputs[0]
+        return [state for state in self.legal_states()
+                if state[pin] == 0
+                and self.falls(output, state) != self.falls(output, {**state, pin: 1, complement: 0})]
+
+    # --- waveforms ---
+
+    def edge(self, pin: str, rising: bool, middle_ns: float, slew_ns: float) -> str:
+        """A straight ramp centred on middle_ns"""
+        low, high = (0.0, self.vdd) if rising else (self.vdd, 0.0)
+        length = slew_ns / 0.6
+        start = middle_ns - length / 2
+        return (f"alter @v{pin.lower()}[pwl] = [ 0 {low:g} {start:.6g}n {low:g} "
+                f"{start + length:.6g}n {high:g} 1 {high:g} ]")
+
+    def pulse(self, rise_ns: float, fall_ns: float, slew_ns: float) -> str:
+        """CLK high from rise_ns to fall_ns, both times at 50%"""
+        length = slew_ns / 0.6
+        knots = [(0, 0.0), (rise_ns - length / 2, 0.0), (rise_ns + length / 2, self.vdd),
+                 (fall_ns - length / 2, self.vdd), (fall_ns + length / 2, 0.0)]
+        text = " ".join(f"{time:.6g}n {volts:g}" for time, volts in knots[1:])
+        return f"alter @v{self.clock.lower()}[pwl] = [ 0 0 {text} 1 0 ]"
+
+    def transient(self, session: Session, commands: list[str], outputs: list[str],
+                  stop_ns: float, step_ns: float, load_pf: float) -> dict[str, np.ndarray]:
+        data = self.folder / "trial.txt"
+        data.unlink(missing_ok=True)
+        columns = [f"v({self.clock.lower()})"] + [f"v({pin.lower()})" for pin in outputs]
+        loads = [f"alter cload_{pin.lower()} = {load_pf:g}p" for pin in self.cell.outputs]
+        resets = [f"alter cload_{pin.lower()} = {self.loads[0]:g}p" for pin in self.cell.outputs]
+        self.runs += 1
+        session.run(commands + loads + [f"tran {step_ns:.6g}n {stop_ns:.6g}n 0 {step_ns:.6g}n",
+                                        f"wrdata {data.name} {' '.join(columns)}", "destroy all"] + resets)
+        return read_table(data, columns)
+
+    # --- clock arcs ---
+
+    def clock_arcs(self) -> list[logic.Arc]:
+        found = []
+        for output in self.cell.outputs:
+            sides = tuple(tuple(state.items()) for state in self.legal_states() if self.falls(output, state))
+            if not sides:
+                raise CharacteriseError(f"{self.cell.name}: {output} never falls")
+            found.append(logic.Arc(self.clock, output, "negative_unate", sides))
+        return found
+
+    def data_capacitance(self, session: Session, pin: str, rising: bool) -> float:
+        """Charge over swing of a data pin whose pair switches while CLK is low, in pF;
+        the largest over the other pairs' vectors"""
+        complement = self.partner[pin]
+        slew_ns = self.slews[len(self.slews) // 2]
+        middle = START_NS + slew_ns / 0.6
+        stop = 2 * middle + SETTLE_NS
+        found = []
+        for state in self.decisive(pin):
+            state = {**state, pin: 0 if rising else 1, complement: 1 if rising else 0}
+            where = (f"{self.cell.name} {self.corner.name} capacitance {pin} "
+                     f"{'rise' if rising else 'fall'} from {logic.when(state)}")
+            data = self.folder / "charge.txt"
+            data.unlink(missing_ok=True)
+            commands = [self.hold(name, value) for name, value in state.items() if name not in (pin, complement)]
+            commands += [self.hold(self.clock, 0),
+                         self.edge(pin, rising, middle, slew_ns),
+                         self.edge(complement, not rising, middle, slew_ns),
+                         f"tran {stop / 400:.6g}n {stop:.6g}n 0 {stop / 400:.6g}n",
+                         f"wrdata {data.name} i(v{pin.lower()})", "destroy all"]
+            self.runs += 1
+            try:
+                session.run(commands)
+                table = read_table(data, [f"i(v{pin.lower()})"])
+            except (SpiceError, MeasurementError) as error:
+                raise CharacteriseError(f"{where}: {error}") from None
+            charge = -float(np.trapezoid(table[f"i(v{pin.lower()})"], table["time"]))
+            capacitance = (charge if rising else -charge) / self.vdd * 1e12
+            if not capacitance > 0:
+                raise CharacteriseError(f"{where}: charge over swing {capacitance:.4g} pF is not positive")
+            found.append(capacitance)
+        if not found:
+            raise CharacteriseError(f"{self.cell.name}: {pin} decides no vector")
+        return max(found)
+
+    # --- constraints ---
+
+    def split(self, vector: dict[str, int]) -> tuple[str, str]:
+        """The output that falls in evaluate from a vector, and the one that stays high"""
+        low = [out for out in self.cell.outputs if self.falls(out, vector)][0]
+        return low, [out for out in self.cell.outputs if out != low][0]
+
+    def pair_edge(self, pin: str, rising: bool, side: dict, middle_ns: float, slew_ns: float) -> list[str]:
+        """Commands that hold the other pairs and move pin and its complement"""
+        complement = self.partner[pin]
+        commands = [self.hold(name, value) for name, value in side.items() if name not in (pin, complement)]
+        return commands + [self.edge(pin, rising, middle_ns, slew_ns),
+                           self.edge(complement, not rising, middle_ns, slew_ns)]
+
+    def judged(self, table: dict, observed: str, rising: bool, observe_ns: float, edge_ns: float,
+               guarded: str, guard_ns: float) -> Trial:
+        """The observed output's first 50% crossing after observe_ns, as a delay
+        from edge_ns, and the lowest voltage of the guarded output after guard_ns"""
+        time = table["time"] * 1e9
+        lowest = float(np.min(table[f"v({guarded.lower()})"][time >= guard_ns]))
+        try:
+            crossed = crossing(table["time"], table[f"v({observed.lower()})"], self.vdd / 2, rising,
+                               observe_ns * 1e-9) * 1e9
+        except MeasurementError:
+            return Trial(None, lowest)
+        return Trial(crossed - edge_ns, lowest)
+
+    def setup_trial(self, session: Session, pin: str, rising: bool, side: dict, lead_ns: float,
+                    data_slew: float, clock_slew: float, window_ns: float) -> Trial:
+        """Data reaches 50% lead_ns before CLK rises; judged on the evaluate edge"""
+        falling, high = self.split({**side, pin: int(rising), self.partner[pin]: int(not rising)})
+        data_length, clock_length = data_slew / 0.6, clock_slew / 0.6
+        passing = self.bounds(data_slew, clock_slew, window_ns)[0]
+        clock = START_NS + max(clock_length / 2, passing + data_length / 2)
+        data = clock - lead_ns
+        stop = max(clock + clock_length / 2, data + data_length / 2) + window_ns
+        commands = self.pair_edge(pin, rising, side, data, data_slew) + [self.pulse(clock, stop + 1, clock_slew)]
+        table = self.transient(session, commands, [falling, high], stop, STEP_PS / 1000, self.constraint_load)
+        start = clock - clock_length / 2
+        return self.judged(table, falling, False, start, clock, high, start)
+
+    def hold_trial(self, session: Session, pin: str, rising: bool, side: dict, lag_ns: float,
+                   data_slew: float, clock_slew: float, window_ns: float,
+                   high_ns: float | None = None) -> Trial:
+        """Data reaches 50% lag_ns after CLK falls; judged on the output that
+        evaluated high and on the precharge of the other"""
+        old = {**side, pin: int(not rising), self.partner[pin]: int(rising)}
+        low, high = self.split(old)
+        data_length, clock_length = data_slew / 0.6, clock_slew / 0.6
+        if high_ns is None:
+            high_ns = clock_length + data_length + window_ns
+        rise = START_NS + clock_length / 2
+        fall = rise + high_ns
+        data = fall + lag_ns
+        if data - data_length / 2 < rise + clock_length / 2:
+            raise CharacteriseError(f"{self.cell.name}: a data change at {lag_ns:.4g} ns starts before "
+                                    f"CLK is high")
+        stop = max(fall + clock_length / 2, data + data_length / 2) + window_ns
+        commands = self.pair_edge(pin, rising, side, data, data_slew) + [self.pulse(rise, fall, clock_slew)]
+        table = self.transient(session, commands, [low, high], stop, STEP_PS / 1000, self.constraint_load)
+
+        # the old vector must have evaluated before the change counts
+        time = table["time"] * 1e9
+        evaluated = table[f"v({low.lower()})"][(time >= rise) & (time <= fall - clock_length / 2)]
+        if not np.any(evaluated < self.vdd / 2):
+            raise CharacteriseError(f"{self.cell.name}: {low} did not evaluate low from {logic.when(old)} "
+                                    f"in a {high_ns:.4g} ns CLK pulse")
+        return self.judged(table, low, True, fall - clock_length / 2, fall, high, rise - clock_length / 2)
+
+    @staticmethod
+    def bounds(data_slew: float, clock_slew: float, window_ns: float) -> tuple[float, float]:
+        """Passing and failing offset of the data from the CLK edge, as setup
+        (lead before the rise) and hold (lag after the fall) count them"""
+        ramps = (data_slew + clock_slew) / 0.6 / 2
+        return ramps + SETTLED_NS, -(ramps + window_ns / 2)
+
+    def window(self, timing: list[dict], clock_slew: float) -> float:
+        """Time allowed for an output edge: a multiple of the slowest evaluate
+        delay at the constraint load and this CLK slew"""
+        delays = []
+        for arc in timing:
+            fall = arc["fall"]
+            row = fall["slews_ns"].index(clock_slew) if clock_slew in fall["slews_ns"] else None
+            column = fall["loads_pf"].index(self.constraint_load) if self.constraint_load in fall["loads_pf"] else None
+            if row is None or column is None:
+                raise CharacteriseError(f"{self.cell.name}: the CLK table has no point at slew {clock_slew:g} ns, "
+                                        f"load {self.constraint_load:g} pF")
+            delays.append(fall["delay_ns"][row][column])
+        return WINDOW_DELAYS * max(delays) + WINDOW_NS
+
+    def constraint(self, session: Session, kind: str, pin: str, rising: bool, side: dict,
+                   data_slew: float, clock_slew: float, window_ns: float) -> float:
+        trial_of = self.setup_trial if kind == "setup" else self.hold_trial
+        passing, failing = self.bounds(data_slew, clock_slew, window_ns)
+        where = (f"{self.cell.name} {self.corner.name} {kind} {pin} {'rise' if rising else 'fall'} "
+                 f"side {logic.when(side)} data slew {data_slew:g} ns clock slew {clock_slew:g} ns")
+        try:
+            reference = trial_of(session, pin, rising, side, passing, data_slew, clock_slew, window_ns)
+            if reference.delay_ns is None:
+                raise SearchError("the observed output has no edge at the passing bound")
+
+            def works(value):
+                return not trial_of(session, pin, rising, side, value, data_slew, clock_slew,
+                                    window_ns).disturbed(self.vdd, reference.delay_ns)
+
+            return bisect(works, passing, failing)
+        except (SpiceError, MeasurementError, SearchError) as error:
+            raise CharacteriseError(f"{where}: {error}") from None
+
+    def constraint_table(self, session: Session, kind: str, pin: str, rising: bool,
+                         windows: dict[float, float]) -> dict:
+        """Side state with the largest constraint at the centre, then its table"""
+        centre = self.constraint_slews[len(self.constraint_slews) // 2]
+        others = [{name: value for name, value in state.items() if name not in (pin, self.partner[pin])}
+                  for state in self.decisive(pin)]
+        values = {index: self.constraint(session, kind, pin, rising, side, centre, centre, windows[centre])
+                  for index, side in enumerate(others)}
+        chosen = largest(values)
+        side = others[chosen]
+
+        # the centre point of the chosen vector is already known
+        grid = [[values[chosen] if data_slew == clock_slew == centre else
+                 self.constraint(session, kind, pin, rising, side, data_slew, clock_slew, windows[clock_slew])
+                 for clock_slew in self.constraint_slews] for data_slew in self.constraint_slews]
+        return {"side": side,
+                "centre_ns": {logic.when(others[index]): value for index, value in values.items()},
+                "data_slews_ns": self.constraint_slews,
+                "clock_slews_ns": self.constraint_slews,
+                "values_ns": grid}
+
+    # --- pulse width ---
+
+    def evaluate_width(self, session: Session) -> dict:
+        """Longest time from CLK at 50% to the falling output within 10% of VSS,
+        at the largest load, over every vector and the constraint clock slews"""
+        load = max(self.loads)
+        found = []
+        for output in self.cell.outputs:
+            for state in self.legal_states():
+                if not self.falls(output, state):
+                    continue
+                for clock_slew in self.constraint_slews:
+                    clock = START_NS + clock_slew / 0.6 / 2
+                    stop = clock + clock_slew / 0.6 + SETTLE_NS + SETTLE_NS_PER_PF * load
+                    where = (f"{self.cell.name} {self.corner.name} CLK high pulse width {output} from "
+                             f"{logic.when(state)} clock slew {clock_slew:g} ns")
+                    width = None
+                    for _ in range(LONGER_RUNS + 1):
+                        commands = [self.hold(name, value) for name, value in state.items()]
+                        commands.append(self.pulse(clock, stop + 1, clock_slew))
+                        try:
+                            table = self.transient(session, commands, [output], stop,
+                                                   min(stop / 400, clock_slew / 0.6 / 4), load)
+                            width = crossing(table["time"], table[f"v({output.lower()})"],
+                                             EVALUATED * self.vdd, False) * 1e9 - clock
+                            break
+                        except MeasurementError as error:
+                            if "does not fall" not in str(error):
+                                raise CharacteriseError(f"{where}: {error}") from None
+                            stop *= 2
+                        except SpiceError as error:
+                            raise CharacteriseError(f"{where}: {error}") from None
+                    if width is None:
+                        raise CharacteriseError(f"{where}: {output} had not reached "
+                                                f"{EVALUATED * self.vdd:.3g} V after {stop / 2:.4g} ns")
+                    found.append({"output": output, "when": logic.when(state),
+                                  "clock_slew_ns": clock_slew, "width_ns": width})
+        worst = max(found, key=lambda entry: entry["width_ns"])
+        return {"load_pf": load, "width_ns": worst["width_ns"], "worst": worst}
+
+    # --- all ---
+
+    def characterise(self) -> dict:
+        result = {}
+        with Session(self.deck(), self.folder, self.pdk_root) as session:
+            states = [{**state, self.clock: level} for level in (0, 1) for state in self.legal_states()]
+            result["leakage"] = self.leakage(session, states)
+            timing = []
+            for arc in self.clock_arcs():
+                print(f"  {self.cell.name} {self.corner.name}: {arc.related} -> {arc.output}", flush=True)
+                timing.append({"related": arc.related, "output": arc.output, "sense": arc.sense,
+                               "when": self.cell.falls_when(arc.output),
+                               "rise": self.edge_table(session, arc, True),
+                               "fall": self.edge_table(session, arc, False)})
+            capacitance = pin_capacitance(timing)
+            for true, complement in self.cell.pairs:
+                rise = self.data_capacitance(session, true, True)
+                fall = self.data_capacitance(session, true, False)
+                capacitance[true] = {"rise_pf": rise, "fall_pf": fall}
+                rise = self.data_capacitance(session, complement, True)
+                fall = self.data_capacitance(session, complement, False)
+                capacitance[complement] = {"rise_pf": rise, "fall_pf": fall}
+            windows = {slew: self.window(timing, slew) for slew in self.constraint_slews}
+            constraints = []
+            for true, _ in self.cell.pairs:
+                for kind in ("setup", "hold"):
+                    print(f"  {self.cell.name} {self.corner.name}: {kind} {true}", flush=True)
+                    constraints.append({"pin": true, "kind": kind,
+                                        "rise": self.constraint_table(session, kind, true, True, windows),
+                                        "fall": self.constraint_table(session, kind, true, False, windows)})
+            print(f"  {self.cell.name} {self.corner.name}: CLK high pulse width", flush=True)
+            pulse = self.evaluate_width(session)
+        return {**self.summary(), **result, "capacitance": capacitance, "timing": timing,
+                "constraints": constraints, "clock": {"pin": self.clock, "min_pulse_width_high": pulse},
+                "pairs": [list(pair) for pair in self.cell.pairs], "runs": self.runs}

@@ -1,0 +1,330 @@
+"""Precharged cells: states, searches, judges and the hold against the falling edge"""
+
+import os
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from diffvoter import library, liberty
+from diffvoter.characterise import cell, dynamic, logic
+from diffvoter.characterise.cell import CharacteriseError
+from diffvoter.characterise.dynamic import DynamicCharacteriser, SearchError, Trial, bisect, largest
+from diffvoter.characterise.session import Session, SpiceError
+
+ROOT = Path(__file__).resolve().parents[1]
+DYNAMIC = [entry.name for entry in library.CELLS if entry.dynamic]
+VDD = 1.2
+
+
+def characteriser(tmp_path, name="dv_ldcml_ug_1", netlist=None):
+    corner = cell.corners()["typ_1p20V_25C"]
+    return DynamicCharacteriser(library.cell(name), corner, netlist or ROOT / f"cells/{name}.cdl",
+                                tmp_path, Path(os.environ.get("PDK_ROOT", "/opt/pdk")))
+
+
+# Library entries
+
+def test_functions_carry_the_clock():
+    print("reading the functions of every precharged cell")
+    for name in DYNAMIC:
+        entry = library.cell(name)
+        for output in entry.outputs:
+            assert entry.function(output).startswith("!CLK | ")
+
+
+def test_configuration_states_legal_and_precharge():
+    print("comparing the sign-off configuration with the library")
+    with open(ROOT / "signoff/diffvoter.toml", "rb") as stream:
+        config = tomllib.load(stream)
+    entries = {entry["name"]: entry for entry in config.get("cell", [])}
+    for name in DYNAMIC:
+        assert entries[name]["legal"] == library.cell(name).legal
+        assert entries[name]["precharge"] == "!CLK"
+
+
+def test_static_cell_refused(tmp_path):
+    print("building a precharged-cell characteriser for dv_inv_1")
+    corner = cell.corners()["typ_1p20V_25C"]
+    with pytest.raises(CharacteriseError, match="dv_inv_1 is not a precharged cell"):
+        DynamicCharacteriser(library.cell("dv_inv_1"), corner, ROOT / "cells/dv_inv_1.cdl", tmp_path,
+                             Path("/opt/pdk"))
+
+
+# States
+
+def test_legal_states_of_the_voter(tmp_path):
+    print("listing the legal vectors of dv_ldcml_maj3_1")
+    states = characteriser(tmp_path, "dv_ldcml_maj3_1").legal_states()
+    assert len(states) == 8
+    for state in states:
+        assert state["A"] + state["A_N"] == state["B"] + state["B_N"] == state["C"] + state["C_N"] == 1
+
+
+def test_falling_output(tmp_path):
+    print("finding which output of the universal gate falls")
+    maker = characteriser(tmp_path)
+    both = {"A": 1, "A_N": 0, "B": 1, "B_N": 0}
+    assert maker.falls("Y_N", both) and not maker.falls("Y", both)
+    one = {"A": 1, "A_N": 0, "B": 0, "B_N": 1}
+    assert maker.falls("Y", one) and not maker.falls("Y_N", one)
+
+
+def test_decisive_vectors_of_the_voter(tmp_path):
+    print("finding the vectors in which A decides the voter")
+    found = characteriser(tmp_path, "dv_ldcml_maj3_1").decisive("A")
+    assert [(state["B"], state["C"]) for state in found] == [(0, 1), (1, 0)]
+    assert all(state["A"] == 0 and state["A_N"] == 1 for state in found)
+
+
+def test_decisive_vectors_of_a_complement(tmp_path):
+    print("finding the vectors in which B_N decides the universal gate")
+    found = characteriser(tmp_path).decisive("B_N")
+    assert found == [{"A": 1, "A_N": 0, "B": 1, "B_N": 0}]
+
+
+def test_clock_arcs(tmp_path):
+    print("listing the CLK arcs of the universal gate")
+    arcs = characteriser(tmp_path).clock_arcs()
+    assert [(arc.related, arc.output, arc.sense, len(arc.sides)) for arc in arcs] == [
+        ("CLK", "Y", "negative_unate", 3), ("CLK", "Y_N", "negative_unate", 1)]
+
+
+# Judge of a constraint trial
+
+@pytest.mark.parametrize("trial, disturbed", [
+    (Trial(0.1000, 0.60), False),          # the half swing itself
+    (Trial(0.1000, 0.599), True),          # a glitch just past half swing
+    (Trial(0.1010, 1.2), False),           # a push-out of exactly 1%
+    (Trial(0.10102, 1.2), True),           # just past 1%
+    (Trial(0.0500, 1.2), False),           # an earlier edge is no push-out
+    (Trial(None, 1.2), True),              # no edge at all
+])
+def test_trial_judge(trial, disturbed):
+    print(f"judging {trial} against a 100 ps reference")
+    assert trial.disturbed(VDD, 0.1) is disturbed
+
+
+# Bisection
+
+def test_bisect_finds_the_boundary():
+    print("searching a boundary at 0.123 ns between -1 and 1 ns")
+    tried = []
+
+    def works(value):
+        tried.append(value)
+        return value >= 0.123
+
+    found = bisect(works, 1.0, -1.0)
+    assert tried[:2] == [1.0, -1.0]
+    assert len(tried) == 2 + dynamic.BISECTIONS
+    assert 0.123 <= found <= 0.123 + 2.0 / 2 ** dynamic.BISECTIONS
+
+
+@pytest.mark.parametrize("boundary, message", [
+    (1.5, "disturbed at the passing bound"),
+    (-1.5, "not disturbed at the failing bound"),
+])
+def test_bisect_refuses_bounds_that_do_not_bracket(boundary, message):
+    print(f"searching a boundary at {boundary} ns outside the bounds")
+    with pytest.raises(SearchError, match=message):
+        bisect(lambda value: value >= boundary, 1.0, -1.0)
+
+
+def test_bisect_refuses_swapped_bounds():
+    print("searching with the passing bound below the failing one")
+    with pytest.raises(SearchError, match="is not above"):
+        bisect(lambda value: True, -1.0, 1.0)
+
+
+@pytest.mark.parametrize("values, expected", [
+    ({0: 0.10, 1: 0.20}, 1),
+    ({0: 0.20, 1: 0.10}, 0),
+    ({0: -0.30, 1: -0.10}, 1),
+    ({0: 0.15, 1: 0.15}, 0),
+])
+def test_largest(values, expected):
+    print(f"picking the largest constraint of {values}")
+    assert largest(values) == expected
+
+
+def test_largest_empty():
+    with pytest.raises(ValueError):
+        largest({})
+
+
+# Search window from the CLK tables
+
+def clock_tables(delays):
+    return [{"fall": {"slews_ns": [0.02, 0.2, 1.5], "loads_pf": [0.001, 0.04, 0.3],
+                      "delay_ns": [[0.0] * 3, [0.0, delay, 0.0], [0.0] * 3]}} for delay in delays]
+
+
+@pytest.mark.parametrize("delays", [(0.1, 0.3), (0.3, 0.1)])
+def test_window_from_the_slowest_output(tmp_path, delays):
+    print(f"sizing the search window from evaluate delays {delays} ns")
+    window = characteriser(tmp_path).window(clock_tables(delays), 0.2)
+    assert window == pytest.approx(dynamic.WINDOW_DELAYS * 0.3 + dynamic.WINDOW_NS)
+
+
+def test_window_without_the_point(tmp_path):
+    print("sizing the search window at a CLK slew the table lacks")
+    with pytest.raises(CharacteriseError, match="no point at slew 0.07 ns"):
+        characteriser(tmp_path).window(clock_tables((0.1,)), 0.07)
+
+
+# Failures inside a search name the search
+
+class FailingSession:
+    def __init__(self, folder, error=None, garbled=False):
+        self.folder = folder
+        self.error = error
+        self.garbled = garbled
+
+    def run(self, commands):
+        if self.error:
+            raise SpiceError(self.error)
+        if self.garbled and any(command.startswith("wrdata trial.txt") for command in commands):
+            (self.folder / "trial.txt").write_text("time v(clk) v(y_n) v(y)\n0 0 1.2 x\n")
+        return []
+
+
+@pytest.mark.parametrize("fault, words", [
+    ({"error": "timestep too small"}, "timestep too small"),
+    ({"garbled": True}, "is not numbers"),
+])
+def test_constraint_failure_named(tmp_path, fault, words):
+    print(f"running a setup search that fails with {fault}")
+    maker = characteriser(tmp_path)
+    with pytest.raises(CharacteriseError) as caught:
+        maker.constraint(FailingSession(tmp_path, **fault), "setup", "A", True, {"B": 1, "B_N": 0},
+                         0.2, 0.2, 1.0)
+    message = str(caught.value)
+    print(f"  {message}")
+    for part in ("dv_ldcml_ug_1", "typ_1p20V_25C", "setup A rise", "side B&!B_N", "data slew 0.2 ns",
+                 "clock slew 0.2 ns", words):
+        assert part in message
+
+
+# A data change during evaluate is a hold violation (design review R3)
+
+def committed_holds(name):
+    library_group = liberty.read(ROOT / "lib/diffvoter_typ_1p20V_25C.lib")
+    pins = library_group.child("cell", name).children("pin")
+    found = []
+    for pin in pins:
+        for timing in pin.children("timing"):
+            if timing.attributes.get("timing_type") == "hold_falling":
+                for group in ("rise_constraint", "fall_constraint"):
+                    found += [value for line in liberty.values(timing.child(group)) for value in line]
+    return found
+
+
+@pytest.mark.parametrize("name", DYNAMIC)
+def test_change_two_ns_into_evaluate_is_a_hold_violation(tmp_path, name):
+    netlist = ROOT / f"build/extracted/{name}.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing: run make extract")
+    print(f"swapping A of {name} 2 ns into a 4 ns evaluate")
+    maker = characteriser(tmp_path, name, netlist)
+    side = {key: value for key, value in maker.decisive("A")[0].items() if key not in ("A", "A_N")}
+    high_ns, change_ns = 4.0, 2.0
+    with Session(maker.deck(), tmp_path, maker.pdk_root) as session:
+        reference = maker.hold_trial(session, "A", True, side, 0.5, 0.07, 0.07, 1.0, high_ns=high_ns)
+        late = maker.hold_trial(session, "A", True, side, change_ns - high_ns, 0.07, 0.07, 1.0,
+                                high_ns=high_ns)
+    print(f"  reference {reference}, changed in evaluate {late}")
+    assert not reference.disturbed(maker.vdd, reference.delay_ns)
+    assert late.disturbed(maker.vdd, reference.delay_ns)
+
+    # timing analysis sees it too: every hold in Liberty is later than the change
+    holds = committed_holds(name)
+    print(f"  committed holds from {min(holds):.3f} to {max(holds):.3f} ns")
+    assert holds and min(holds) > change_ns - high_ns
+
+
+# Liberty and Verilog hold both outputs high while CLK is low (design review R2)
+
+@pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C"])
+def test_liberty_functions_precharge(corner):
+    print(f"evaluating the committed {corner} functions with CLK low")
+    library_group = liberty.read(ROOT / f"lib/diffvoter_{corner}.lib")
+    for name in DYNAMIC:
+        entry = library.cell(name)
+        group = library_group.child("cell", name)
+        for output in entry.outputs:
+            function = group.child("pin", output).attributes["function"]
+            value = logic.evaluator(function, entry.inputs)
+            for state in logic.states(entry.inputs):
+                expected = 1 if not state["CLK"] else int(logic.evaluator(entry.evaluates, entry.inputs)(state)
+                                                          == (output == "Y"))
+                assert value(state) == expected, f"{name} {output} {logic.when(state)}"
+
+
+VERILOG_BENCH = """
+module bench;
+  reg [{last}:0] inputs;
+  wire y, y_n;
+  integer k;
+  {name} dut ({connections}, .Y(y), .Y_N(y_n));
+  initial begin
+    for (k = 0; k < {count}; k = k + 1) begin
+      inputs = k;
+      #1 $display("%b %b %b", inputs, y, y_n);
+    end
+  end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("name", DYNAMIC)
+def test_verilog_functions_precharge(tmp_path, name):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not on the PATH")
+    print(f"simulating the committed Verilog of {name} over every input")
+    entry = library.cell(name)
+    pins = list(reversed(entry.inputs))
+    connections = ", ".join(f".{pin}(inputs[{bit}])" for bit, pin in enumerate(pins))
+    bench = tmp_path / "bench.v"
+    bench.write_text(VERILOG_BENCH.format(last=len(pins) - 1, name=name, connections=connections,
+                                          count=2 ** len(pins)))
+    subprocess.run(["iverilog", "-o", str(tmp_path / "bench"), str(bench), str(ROOT / f"verilog/{name}.v")],
+                   check=True)
+    lines = subprocess.run(["vvp", "-n", str(tmp_path / "bench")], check=True, capture_output=True,
+                           text=True).stdout.split()
+    rows = [lines[k:k + 3] for k in range(0, len(lines), 3)]
+    assert len(rows) == 2 ** len(pins)
+    evaluates = logic.evaluator(entry.evaluates, entry.inputs)
+    for bits, y, y_n in rows:
+        state = {pin: int(bit) for pin, bit in zip(entry.inputs, bits)}
+        if not state["CLK"]:
+            assert (y, y_n) == ("1", "1"), f"{name} {bits}"
+        else:
+            assert (y, y_n) == (str(evaluates(state)), str(1 - evaluates(state))), f"{name} {bits}"
+
+
+# Side vector of a constraint table
+
+@pytest.mark.parametrize("slow", [0, 1])
+def test_constraint_table_takes_the_largest_side(tmp_path, monkeypatch, slow):
+    print(f"building the setup table of A on dv_ldcml_maj3_1 with vector {slow} the larger")
+    maker = characteriser(tmp_path, "dv_ldcml_maj3_1")
+    sides = [{key: value for key, value in state.items() if key not in ("A", "A_N")}
+             for state in maker.decisive("A")]
+    calls = []
+
+    def constraint(session, kind, pin, rising, side, data_slew, clock_slew, window_ns):
+        calls.append((dict(side), data_slew, clock_slew))
+        return (0.2 if side == sides[slow] else 0.1) + data_slew + 10 * clock_slew
+
+    monkeypatch.setattr(maker, "constraint", constraint)
+    table = maker.constraint_table(None, "setup", "A", True, {0.02: 1.0, 0.2: 1.0, 1.5: 1.0})
+    assert table["side"] == sides[slow]
+    assert table["values_ns"][0][0] == pytest.approx(0.2 + 0.02 + 0.2)
+    assert table["values_ns"][1][1] == pytest.approx(0.2 + 0.2 + 2.0)
+    assert table["values_ns"][2][0] == pytest.approx(0.2 + 1.5 + 0.2)
+    # two vectors at the centre, then the eight other points of the chosen one
+    assert len(calls) == 2 + 8
+    assert all(side == sides[slow] for side, _, _ in calls[2:])

@@ -12,8 +12,12 @@ Every cell has the prefix `dv_` and sits on the library's own row template: rows
 | dv_tie_1 | HI = 1, LO = 0 | drawn, DRC and LVS clean, characterised at both corners, in the routed block |
 | dv_maj3_1 | Y = (A & B) \| (B & C) \| (A & C), static CMOS | drawn, DRC and LVS clean, characterised at both corners, in the routed block |
 | dv_fill_1 | rails and rings only | drawn, DRC clean, placed as filler in the routed block |
+| dv_ldcml_ug_1 | Y = !CLK \| (A & B), Y_N = !CLK \| !(A & B), latched DCML | drawn, DRC and LVS clean, characterised at both corners, in the routed block |
+| dv_ldcml_maj3_1 | Y = !CLK \| MAJ, Y_N = !CLK \| !MAJ, with MAJ the majority of A, B and C, latched DCML | drawn, DRC and LVS clean, characterised at both corners, in the routed block |
 
-The dynamic voters, the universal gate, the buffer, the TMR flip-flop and the SET filter of the plan are listed as open items in signoff/pending until they are drawn.
+The two latched DCML cells precharge Y and Y_N high while CLK is low and evaluate while CLK is high. Each data input has a complement pin (A and A_N), which must always be driven to the opposite level, and the data may change only while CLK is low: setup is taken against the rising edge of CLK and hold against the falling edge. Their setup, hold and pulse widths are not yet checked by a bench of the project's own (signoff/pending).
+
+The DCML and DFCML voters, the buffer, the TMR flip-flop and the SET filter of the plan are listed as open items in signoff/pending until they are drawn.
 
 ## Building
 
