@@ -13,6 +13,14 @@ CHARACTERISER := $(wildcard diffvoter/characterise/*.py) diffvoter/characterise/
 	diffvoter/library.py signoff/diffvoter.limits.toml
 LIBS := $(CORNERS:%=build/lib/diffvoter_%.lib)
 
+# Cells with logic, longest characterisation first, so that make -j2 starts
+# the two corners of the slowest cell together and keeps both cores busy
+LIBERTY_ORDER := dv_ldcml_maj3_1 dv_ldcml_ug_1 dv_maj3_1 dv_inv_1 dv_tie_1
+ifneq ($(sort $(LIBERTY_ORDER)),$(sort $(LOGIC_CELLS)))
+$(error LIBERTY_ORDER must list exactly the cells with logic: $(LOGIC_CELLS))
+endif
+CHARACTERISED := $(foreach cell,$(LIBERTY_ORDER),$(CORNERS:%=build/char/%/$(cell).json))
+
 # Verilog specify delays are the typical tables' entries at this point
 VERILOG_CORNER := typ_1p20V_25C
 VERILOG_POINT := --slew 0.2 --load 0.04
@@ -60,7 +68,7 @@ endef
 $(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
 
 # Liberty at both corners and the Verilog models
-liberty: $(LIBS) build/verilog/.done
+liberty: $(CHARACTERISED) $(LIBS) build/verilog/.done
 
 build/verilog/.done: build/lib/diffvoter_$(VERILOG_CORNER).lib diffvoter/verilog.py diffvoter/liberty.py
 	rm -rf build/verilog

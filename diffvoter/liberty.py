@@ -119,24 +119,18 @@ def constraint_template(data: dict) -> str:
 
 
 def constraint_groups(result: dict, pin: str) -> list[str]:
-    """Setup against the rising and hold against the falling CLK edge. A
-    complement takes its true input's tables with the edges exchanged,
-    because the two always switch together."""
+    """Setup against the rising and hold against the falling CLK edge"""
     cell = library.cell(result["cell"])
-    true = {**{complement: true for true, complement in cell.pairs}, **{true: true for true, _ in cell.pairs}}[pin]
-    swapped = pin != true
     lines = []
     for kind, timing_type in (("setup", "setup_rising"), ("hold", "hold_falling")):
-        found = [entry for entry in result["constraints"] if entry["pin"] == true and entry["kind"] == kind]
+        found = [entry for entry in result["constraints"] if entry["pin"] == pin and entry["kind"] == kind]
         if len(found) != 1:
-            raise LibertyError(f"{cell.name}: {len(found)} {kind} results for {true}")
-        entry = found[0]
+            raise LibertyError(f"{cell.name}: {len(found)} {kind} results for {pin}")
         lines += ["      timing () {",
                   f'        related_pin : "{cell.clock}";',
                   f"        timing_type : {timing_type};"]
-        for group, edge in (("rise_constraint", "fall" if swapped else "rise"),
-                            ("fall_constraint", "rise" if swapped else "fall")):
-            data = entry[edge]
+        for group, edge in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
+            data = found[0][edge]
             lines += table(group, constraint_template(data), data["data_slews_ns"], data["clock_slews_ns"],
                            data["values_ns"], "        ")
         lines.append("      }")

@@ -86,7 +86,7 @@ dv_ldcml_ug_1 and dv_ldcml_maj3_1 precharge Y and Y_N high while CLK is low and 
    * - Liberty entry
      - how it is measured
    * - CLK to Y and CLK to Y_N, negative_unate, with ``when``
-     - cell_fall is the evaluate edge (CLK rising from a precharged state) and cell_rise the precharge edge (CLK falling from an evaluated state). The ``when`` is the data condition under which that output falls, for example ``!(A & B)`` on Y of the universal gate. Every vector that meets it is run at the centre point, and the slowest gets the full table, separately for each edge.
+     - cell_fall is the evaluate edge (CLK rising from a precharged state) and cell_rise the precharge edge (CLK falling from an evaluated state). The ``when`` is the data condition under which that output falls, for example ``!(A & B)`` on Y of the universal gate. Every vector that meets it is a side state, chosen as under Tables and side states, separately for each edge.
    * - capacitance of a data pin
      - charge over swing with CLK low, the complement switching the other way at the same time, the largest over the vectors in which the pin decides the outputs
    * - capacitance of CLK
@@ -96,16 +96,18 @@ dv_ldcml_ug_1 and dv_ldcml_maj3_1 precharge Y and Y_N high while CLK is low and 
    * - setup_rising and hold_falling on every data pin
      - see below
    * - min_pulse_width_high on CLK
-     - the longest time from CLK at 50% to the falling output at 10% of VDD, at the largest table load (0.3 pF), over every vector and the CLK slews 0.02, 0.2 and 1.5 ns
+     - see below
 
-Setup is taken against the rising edge of CLK and hold against the falling edge, because the data must be still for the whole evaluate phase. A search moves the 50% point of the data edge, with its complement, against the CLK edge and judges each run:
+Setup is taken against the rising edge of CLK and hold against the falling edge, because the data must be still for the whole evaluate phase. A search moves the 50% point of one data pin against the CLK edge and judges each run:
 
 - The cell is disturbed when the output that must stay high dips below half the swing, or when the observed edge comes more than 1% later than in a reference run with the data settled. The observed edge is the evaluate edge for setup and the precharge edge of the output that evaluated low for hold.
-- The search starts from a passing bound, where the data ramp and the CLK ramp are 0.3 ns apart, and a failing bound, where the data changes half a window after the CLK edge. The window is four times the slowest CLK-to-output evaluate delay at the constraint load and CLK slew, plus 0.1 ns. Both bounds are simulated first, and the run fails if the passing bound is disturbed or the failing bound is not. Ten bisection steps follow, and the constraint is the last passing value.
-- Each table is 3 by 3, over the data slew and the CLK slew at 0.02, 0.2 and 1.5 ns, at the centre load of 0.04 pF. The vectors are those in which the pin decides the outputs (the other inputs unequal, for the voter), and the one with the largest constraint at the centre point gets the table.
-- A complement always switches with its true input, so it takes the true input's tables with the rising and falling entries exchanged.
+- The complement of the pin is moved in two ways: together with the pin, and apart from it, settled before the passing bound for setup and moving after it for hold. A and A_N are driven by different cells in a design (the block takes A_N from a dv_inv_1), so either can arrive last. A pin that falls apart from its complement only opens a path and cannot disturb a hold, so that case gives no constraint.
+- The search starts from a passing bound, where the data ramp and the CLK ramp are 0.3 ns apart on the safe side, and a failing bound on the other side of the CLK edge, where the data changes half a window plus both half ramps after the rising edge (setup) or before the falling edge (hold). The window is three times the slowest CLK-to-output evaluate delay at the constraint load and CLK slew, plus 0.1 ns. Both bounds are simulated first, and the run fails if the passing bound is disturbed or the failing bound is not. Ten bisection steps follow, and the constraint is the last passing value.
+- Each table is 3 by 3, over the data slew and the CLK slew at 0.02, 0.2 and 1.5 ns, at the smallest table load (1 fF), where a disturbed output moves fastest. Every data pin, true or complement, has its own tables. Each vector in which the pin decides the outputs (the other inputs unequal, for the voter) is run at the centre point with the complement together and apart, and the case with the largest constraint gets the table.
 
-Hold comes out negative: the data may change some hundreds of ps before CLK falls. Note that this is the edge of disturbance as defined above, so a data change exactly at the hold limit can pull the output that stays high down by up to half the swing just before it is precharged. Keep the data still until CLK has fallen where a following stage needs the full level to the end of evaluate.
+In the committed Liberty the hold ranges from -1.02 to -0.02 ns at typ_1p20V_25C and from -1.41 to +0.07 ns at slow_1p08V_125C, so the data may change shortly before CLK falls at the typical corner but must be held until it has fallen at the slow corner. Note that a constraint is the edge of disturbance as defined above, so a data change exactly at the hold limit can pull the output that stays high down by up to half the swing just before it is precharged. Keep the data still until CLK has fallen where a following stage needs the full level to the end of evaluate.
+
+min_pulse_width_high is the shortest CLK pulse, from 50% to 50%, after which the falling output still reaches 10% of VDD at most 1% later than under a long pulse, at the largest table load (0.3 pF). At each of the CLK slews 0.02, 0.2 and 1.5 ns the vector that evaluates slowest under a long pulse is searched by ten bisection steps with real pulses, because the falling ramp of a slow CLK starts the precharge before its 50% point. The longest of the three is the Liberty figure.
 
 signoff's arcs check notes that it simulates no setup, hold or pulse width of a cell with ``precharge``, so these entries are checked by the project's own bench, which is not written yet (brief:case:dynamic_constraints in signoff/pending). The minimum CLK low pulse width and its bench come with it.
 
@@ -156,7 +158,7 @@ dv_inv_1 has the same two transistors as the kit's sg13g2_inv_1. ``make kit-comp
 Run times
 ---------
 
-dv_maj3_1 takes most of the time, with 498 transient runs for each corner against 164 for dv_inv_1, and its two corners run side by side.
+The latched DCML voter takes most of the time: 2072 transient runs at the typical corner, of which about 1500 are the setup and hold searches, against 636 for dv_maj3_1 and 162 for dv_inv_1.
 
 .. list-table::
    :header-rows: 1
@@ -164,11 +166,11 @@ dv_maj3_1 takes most of the time, with 498 transient runs for each corner agains
    * - step
      - 2 cores
      - 8 cores
-   * - ``make -j liberty``, three cells at two corners
-     - 121 s
-     - 117 s
+   * - ``make -j liberty``, five cells at two corners
+     - 890 s
+     - 522 s
    * - whole ``.ci/run``
-     - 284 s
-     - 254 s
+     - 1114 s
+     - 693 s
 
-Both columns come from ``.ci/run`` on a clean clone with an empty HOME on this project's 8-core machine, the 2-core column pinned to two cores with ``taskset -c 0,1`` (commit 6074f58), the 8-core column unpinned (commit bde207b). The plan's budget for Liberty at two corners is 9 minutes on 2 cores.
+Both columns come from ``.ci/run`` on a clean clone with an empty HOME at commit 422988e on this project's 8-core machine, the 2-core column pinned to two cores with ``taskset -c 0,1``. The plan's budget for Liberty at two corners is 9 minutes on 2 cores, so this step is over its line by about 6 minutes, while the whole run stays far inside the 60 minutes that CI allows. The Makefile now starts the slowest cells first (LIBERTY_ORDER), which shortens the 2-core run because the two corners of the voter no longer run last.

@@ -76,7 +76,7 @@ First review
      - Liberty at two corners took 16 to 152 minutes.
      - serious
      - Slowest side state at the centre point only, 3 by 3 constraints, one ngspice process per cell and corner.
-     - the measured time of ``make liberty`` in doc/characterisation.rst (the static cells only; constraint tables come with the dynamic cells)
+     - the measured time of ``make liberty`` in doc/characterisation.rst, with 3 by 3 constraint tables on the two latched DCML cells: 890 s on 2 cores at commit 422988e, over the plan's 9-minute line, which stays open as brief:budget:liberty_time in signoff/pending
    * - r1
      - Uncontacted middle stripes fail LU.d on a wide cell.
      - minor
@@ -254,3 +254,53 @@ One reviewer who had taken no part in the plan was given the requirements, the p
      - not built: brief:case:mc_function
 
 The reviewer also found that the locked corners have no ff corner, so the retention rows need an ff 125 C corner without Liberty, and every other spec row must then name its corners. This goes with brief:study:retention.
+
+Review of the characterisation rules (V)
+----------------------------------------
+
+The latched DCML cells changed three rules of the plan's characterisation: side states beyond the centre point, setup and hold of the precharged cells as the edge of the plan's disturbance, and the CLK high pulse width. One reviewer who had taken no part in them was given the requirements of the LDCML issue, the plan and the three rules, and worked cases on the extracted netlists with ngspice decks of its own, against the Liberty of commit 422988e. It found V1 to V7 below. It also found that the side-state rule holds: in the 9 by 9 grids of every arc of both cells, each state that is slowest inside a table is also slowest at one of the five probe points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - Constraints were taken at 40 fF, but a light output is disturbed sooner. On dv_ldcml_ug_1 at typ_1p20V_25C a change of A at the table's hold of -0.320 ns flips both outputs at 1 fF, where the hold is -0.038 ns. On dv_ldcml_maj3_1 at slow_1p08V_125C the hold at 1 fF is +0.077 ns against -0.513 ns in the table, and setup at typ_1p20V_25C is 100.6, 89.9 and 25.2 ps at 1, 40 and 300 fF.
+     - serious
+     - Constraints are taken at the smallest table load. The reviewer proposed the worst of three loads at the centre point; the smallest load alone was taken because its runs show it to be the worst for setup and for hold, and it costs no extra search.
+     - tests/test_figures.py (test_constraint_in_a_plain_deck applies the Liberty setup and hold of dv_ldcml_ug_1 at 1 fF in a deck written apart from the characteriser)
+   * - V2
+     - The tables were measured with the complement switching at the same instant, so a pin that arrives after its complement needs more time than they allow: 47 to 52 ps more setup and 206 ps more hold on dv_ldcml_maj3_1 at typ_1p20V_25C with a 1.5 ns CLK slew, and 265 ps more hold at slow_1p08V_125C. The complement's mirrored tables were short by the same amounts.
+     - serious
+     - Every data pin, true or complement, has its own tables. At the centre point the complement is moved together with the pin and apart from it, and the larger case gets the table. A falling pin apart from its complement cannot disturb a hold and gives no constraint in that case.
+     - tests/test_dynamic.py (test_constraint_table_takes_the_largest_case, test_harmless_case_has_no_constraint, test_search_failure_together_is_raised); test_constraint_in_a_plain_deck runs both cases at the Liberty value
+   * - V3
+     - The pulse width came from a long pulse, but a real pulse of that width falls short at a slow CLK edge, because the falling ramp starts the precharge before its 50% point. On dv_ldcml_maj3_1 with vector 010, 0.3 pF and a 1.5 ns CLK slew the output reaches only 14% of VDD under the Liberty width of 3.592 ns, which needed 4.229 ns at typ_1p20V_25C (6.304 against 5.730 ns at slow_1p08V_125C).
+     - serious
+     - The width is searched with real pulses at each CLK slew for the vector that evaluates slowest there, judged on the 10% point of the falling output at most 1% late, and the longest is taken.
+     - tests/test_figures.py (test_evaluate_width_in_a_plain_deck: the Liberty width works and 0.9 of it does not, in a plain deck)
+   * - V4
+     - The sharp-bend rule tested interpolation along each axis only, so a table could miss by more than signoff's tolerance at the centre of a cell of the grid: -6.7% on CLK to Y_N fall of dv_ldcml_ug_1 at (1.05 ns, 5.5 fF), -5.3% (31 ps) on dv_ldcml_maj3_1 at slow_1p08V_125C. signoff checks grid points and bends only, so it did not see these.
+     - serious
+     - Every point of the fine grid is checked against bilinear interpolation from the kept points around it, and its row and column are kept where it misses, until no point is missed.
+     - tests/test_characterise.py (test_saddle_at_a_cell_centre)
+   * - V5
+     - A table point takes its slew from the state with the longest slew, which can differ from the state of its delay (+8.3% on CLK to Y fall of dv_ldcml_ug_1 at (0.6 ns, 1 fF)).
+     - minor
+     - Not changed. signoff's arcs check takes its own state for each slew, which differed from the delay's state in a probe run, and it passed all 184 items with the longest slew in the run of commit 422988e.
+     - signoff arcs
+   * - V6
+     - The failing bound of the hold search was described as half a window after the CLK edge, which is a passing point.
+     - minor
+     - The description in doc/characterisation.rst now puts the failing bound on the far side of the edge (before the falling edge for hold). A pair of bounds that does not bracket fails the run, except for the harmless case of V2.
+     - tests/test_dynamic.py (the bisection tests)
+   * - V7
+     - The rules need several thousand transient runs for each corner, and the reviewer's own runs put ``make liberty`` far over the plan's 9 minutes on 2 cores.
+     - serious
+     - The plan's ten bisection steps and 3 by 3 tables are kept, and the step's time is measured in CI and stands in signoff/pending until it meets the line (brief:budget:liberty_time). The reviewer's proposal of six steps from a bracket around the centre result was not adopted, because the plan fixes ten steps.
+     - the measured time of the Liberty step in doc/characterisation.rst; brief:budget:liberty_time

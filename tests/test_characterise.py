@@ -243,6 +243,20 @@ def test_linear_grid_keeps_even_points():
     assert columns == [0, 2, 4, 6, 8]
 
 
+@pytest.mark.parametrize("error_ps, kept", [(5.0, True), (1.0, False)])
+def test_saddle_at_a_cell_centre(error_ps, kept):
+    # delay = a + b s l is linear along each axis, so only bilinear interpolation
+    # at a cell centre can see the bump added there
+    print(f"adding {error_ps} ps at the centre of one cell of a bilinear grid")
+    delays = [[0.05 + 2.0 * slew_ns * load_pf for load_pf in LOADS] for slew_ns in SLEWS]
+    delays[3][3] += error_ps / 1000
+    slews = [[0.01 for _ in LOADS] for _ in SLEWS]
+    rows, columns = cell.bends(grid(delays, slews), SLEWS, LOADS)
+    assert (3 in rows and 3 in columns) is kept
+    assert (rows, columns) == (([0, 2, 3, 4, 6, 8], [0, 2, 3, 4, 6, 8]) if kept else
+                               ([0, 2, 4, 6, 8], [0, 2, 4, 6, 8]))
+
+
 # kink of error_ps at percent of the kinked value, just either side of 5% and 2 ps
 KINKS = [
     (5.0, 10.0, True),

@@ -158,8 +158,9 @@ def test_largest_empty():
 # Search window from the CLK tables
 
 def clock_tables(delays):
+    # constraints are taken at the smallest load, the first column
     return [{"fall": {"slews_ns": [0.02, 0.2, 1.5], "loads_pf": [0.001, 0.04, 0.3],
-                      "delay_ns": [[0.0] * 3, [0.0, delay, 0.0], [0.0] * 3]}} for delay in delays]
+                      "delay_ns": [[0.0] * 3, [delay, 0.5, 0.5], [0.0] * 3]}} for delay in delays]
 
 
 @pytest.mark.parametrize("delays", [(0.1, 0.3), (0.3, 0.1)])
@@ -203,7 +204,7 @@ def test_constraint_failure_named(tmp_path, fault, words):
                          0.2, 0.2, 1.0)
     message = str(caught.value)
     print(f"  {message}")
-    for part in ("dv_ldcml_ug_1", "typ_1p20V_25C", "setup A rise", "side B&!B_N", "data slew 0.2 ns",
+    for part in ("dv_ldcml_ug_1", "typ_1p20V_25C", "setup A rise apart from A_N", "side B&!B_N", "data slew 0.2 ns",
                  "clock slew 0.2 ns", words):
         assert part in message
 
@@ -308,23 +309,62 @@ def test_verilog_functions_precharge(tmp_path, name):
 # Side vector of a constraint table
 
 @pytest.mark.parametrize("slow", [0, 1])
-def test_constraint_table_takes_the_largest_side(tmp_path, monkeypatch, slow):
-    print(f"building the setup table of A on dv_ldcml_maj3_1 with vector {slow} the larger")
+@pytest.mark.parametrize("worse_together", [False, True])
+def test_constraint_table_takes_the_largest_case(tmp_path, monkeypatch, slow, worse_together):
+    print(f"building the setup table of A on dv_ldcml_maj3_1 with vector {slow} the larger, "
+          f"{'together' if worse_together else 'apart'} worse")
     maker = characteriser(tmp_path, "dv_ldcml_maj3_1")
     sides = [{key: value for key, value in state.items() if key not in ("A", "A_N")}
              for state in maker.decisive("A")]
     calls = []
 
-    def constraint(session, kind, pin, rising, side, data_slew, clock_slew, window_ns):
-        calls.append((dict(side), data_slew, clock_slew))
-        return (0.2 if side == sides[slow] else 0.1) + data_slew + 10 * clock_slew
+    def constraint(session, kind, pin, rising, side, data_slew, clock_slew, window_ns, together=False):
+        calls.append((dict(side), together, data_slew, clock_slew))
+        worse = 0.05 if together == worse_together else 0.0
+        return (0.2 if side == sides[slow] else 0.1) + worse + data_slew + 10 * clock_slew
 
     monkeypatch.setattr(maker, "constraint", constraint)
     table = maker.constraint_table(None, "setup", "A", True, {0.02: 1.0, 0.2: 1.0, 1.5: 1.0})
     assert table["side"] == sides[slow]
-    assert table["values_ns"][0][0] == pytest.approx(0.2 + 0.02 + 0.2)
-    assert table["values_ns"][1][1] == pytest.approx(0.2 + 0.2 + 2.0)
-    assert table["values_ns"][2][0] == pytest.approx(0.2 + 1.5 + 0.2)
-    # two vectors at the centre, then the eight other points of the chosen one
-    assert len(calls) == 2 + 8
-    assert all(side == sides[slow] for side, _, _ in calls[2:])
+    assert table["together"] is worse_together
+    assert table["values_ns"][0][0] == pytest.approx(0.25 + 0.02 + 0.2)
+    assert table["values_ns"][1][1] == pytest.approx(0.25 + 0.2 + 2.0)
+    assert table["values_ns"][2][0] == pytest.approx(0.25 + 1.5 + 0.2)
+    # each vector apart and together at the centre, then the eight other points of the chosen case
+    assert len(calls) == 4 + 8
+    assert all(side == sides[slow] and together is worse_together for side, together, _, _ in calls[4:])
+
+
+def test_harmless_case_has_no_constraint(tmp_path, monkeypatch):
+    print("building a hold table where the pin moving apart from its complement disturbs nothing")
+    maker = characteriser(tmp_path)
+
+    def constraint(session, kind, pin, rising, side, data_slew, clock_slew, window_ns, together=False):
+        if not together:
+            raise SearchError("not disturbed at the failing bound -1 ns")
+        return -0.3
+
+    monkeypatch.setattr(maker, "constraint", constraint)
+    table = maker.constraint_table(None, "hold", "A", False, {0.02: 1.0, 0.2: 1.0, 1.5: 1.0})
+    assert table["together"] is True
+    assert table["values_ns"][1][1] == pytest.approx(-0.3)
+
+
+def test_search_failure_together_is_raised(tmp_path, monkeypatch):
+    print("building a hold table whose search fails with the complement moving together")
+    maker = characteriser(tmp_path)
+
+    def constraint(session, kind, pin, rising, side, data_slew, clock_slew, window_ns, together=False):
+        raise SearchError("not disturbed at the failing bound -1 ns")
+
+    monkeypatch.setattr(maker, "constraint", constraint)
+    with pytest.raises(SearchError):
+        maker.constraint_table(None, "hold", "A", False, {0.02: 1.0, 0.2: 1.0, 1.5: 1.0})
+
+
+def test_unbracketed_search_keeps_its_kind(tmp_path, monkeypatch):
+    print("running a hold search whose failing bound is not disturbed")
+    maker = characteriser(tmp_path)
+    monkeypatch.setattr(maker, "hold_trial", lambda *arguments, **keywords: Trial(0.2, 1.2))
+    with pytest.raises(SearchError, match="hold A fall apart from A_N .* not disturbed at the failing bound"):
+        maker.constraint(None, "hold", "A", False, {"B": 1, "B_N": 0}, 0.2, 0.2, 1.0)

@@ -80,7 +80,7 @@ def test_rise_energy_charges_the_cell_itself(inverter):
 
 GATE = ROOT / "build/extracted/dv_ldcml_ug_1.spice"
 RAMP = 0.2 / 0.6
-LOAD_PF = 0.04
+LOAD_PF = 0.001
 
 DECK = """* dv_ldcml_ug_1 {title}
 .lib {models} mos_tt
@@ -91,8 +91,8 @@ vvdd vdd 0 1.2
 vvss vss 0 0
 vb b 0 1.2
 vb_n b_n 0 0
-va a 0 pwl(0 {a0} {data_start}n {a0} {data_end}n {a1})
-va_n a_n 0 pwl(0 {n0} {data_start}n {n0} {data_end}n {n1})
+va a 0 {a}
+va_n a_n 0 {a_n}
 vclk clk 0 pwl({clock})
 cy y 0 {load}p
 cy_n y_n 0 {load}p
@@ -106,10 +106,10 @@ run
 """
 
 
-def run_deck(tmp_path, title, measures, **values):
+def run_deck(tmp_path, title, measures, required=True, **values):
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     assert GATE.is_file(), f"{GATE} is missing: run make extract first"
-    folder = tmp_path / title.replace(" ", "_")
+    folder = tmp_path / re.sub(r"\W+", "_", title)
     folder.mkdir()
     shutil.copy(pdk_root / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
     deck = DECK.format(title=title, netlist=GATE, measures="\n".join(measures),
@@ -120,12 +120,18 @@ def run_deck(tmp_path, title, measures, **values):
     found = dict(re.findall(r"^(\w+)\s*=\s*([-+\d.eE]+)", run.stdout, re.MULTILINE))
     names = [line.split()[2] for line in measures]
     missing = [name for name in names if name not in found]
-    assert not missing, f"{title}: ngspice printed no {missing}:\n{run.stdout[-2000:]}"
-    return {name: float(found[name]) for name in names}
+    assert not (missing and required), f"{title}: ngspice printed no {missing}:\n{run.stdout[-2000:]}"
+    return {name: float(found[name]) if name in found else None for name in names}
 
 
-def clock(rise, fall):
-    knots = [(0, 0), (rise - RAMP / 2, 0), (rise + RAMP / 2, VDD), (fall - RAMP / 2, VDD), (fall + RAMP / 2, 0)]
+def ramp(start, end, middle, ramp_ns=RAMP):
+    """A pwl source from start to end volts, 50% at middle ns"""
+    return f"pwl(0 {start} {middle - ramp_ns / 2:.6g}n {start} {middle + ramp_ns / 2:.6g}n {end})"
+
+
+def pulse(rise, fall, ramp_ns=RAMP):
+    knots = [(0, 0), (rise - ramp_ns / 2, 0), (rise + ramp_ns / 2, VDD), (fall - ramp_ns / 2, VDD),
+             (fall + ramp_ns / 2, 0)]
     return " ".join(f"{time:.6g}n {volts:g}" for time, volts in knots)
 
 
@@ -143,27 +149,27 @@ def centre_constraint(gate, timing_type):
     return liberty.values(table)[row][column]
 
 
-def setup_run(tmp_path, lead):
-    # A rises with B high, so Y_N must fall in evaluate and Y stay high
+def setup_run(tmp_path, lead, together):
+    # A rises with B high, so Y_N must fall in evaluate and Y stay high; A_N
+    # falls with A, or 2 ns before the edge
     edge = 3.0
-    data = edge - lead
-    found = run_deck(tmp_path, f"setup lead {lead:.4f}", [
-        f"meas tran delay trig v(clk) val=0.6 rise=1 targ v(y_n) val=0.6 fall=1",
+    found = run_deck(tmp_path, f"setup lead {lead:.4f} {together}", [
+        "meas tran delay trig v(clk) val=0.6 rise=1 targ v(y_n) val=0.6 fall=1",
         f"meas tran lowest min v(y) from={edge - RAMP / 2}n to=6n"],
-        a0=0, a1=VDD, n0=VDD, n1=0, data_start=f"{data - RAMP / 2:.6g}", data_end=f"{data + RAMP / 2:.6g}",
-        clock=clock(edge, 20.0), load=LOAD_PF, stop=6)
+        a=ramp(0, VDD, edge - lead), a_n=ramp(VDD, 0, edge - lead if together else edge - 2.0),
+        clock=pulse(edge, 20.0), load=LOAD_PF, stop=6)
     return found["delay"], found["lowest"]
 
 
-def hold_run(tmp_path, lag):
-    # A rises after a 3 ns evaluate with B high: Y evaluated low, Y_N must stay high
+def hold_run(tmp_path, lag, together):
+    # A rises after a 3 ns evaluate with B high: Y evaluated low, Y_N must stay
+    # high; A_N falls with A, or 1 ns after CLK falls
     rise, fall = 1.0, 4.0
-    data = fall + lag
-    found = run_deck(tmp_path, f"hold lag {lag:.4f}", [
-        f"meas tran delay trig v(clk) val=0.6 fall=1 targ v(y) val=0.6 rise=1",
+    found = run_deck(tmp_path, f"hold lag {lag:.4f} {together}", [
+        "meas tran delay trig v(clk) val=0.6 fall=1 targ v(y) val=0.6 rise=1",
         f"meas tran lowest min v(y_n) from={rise - RAMP / 2}n to=7n"],
-        a0=0, a1=VDD, n0=VDD, n1=0, data_start=f"{data - RAMP / 2:.6g}", data_end=f"{data + RAMP / 2:.6g}",
-        clock=clock(rise, fall), load=LOAD_PF, stop=7)
+        a=ramp(0, VDD, fall + lag), a_n=ramp(VDD, 0, fall + lag if together else fall + 1.0),
+        clock=pulse(rise, fall), load=LOAD_PF, stop=7)
     return found["delay"], found["lowest"]
 
 
@@ -182,32 +188,48 @@ LEVEL_SLACK_V = 0.012
     ("hold_falling", hold_run, 1.0),
 ])
 def test_constraint_in_a_plain_deck(gate, tmp_path, timing_type, run, settled):
-    # At the Liberty value the cell works: the output that must stay high keeps
-    # half the swing and the observed edge (evaluate for setup, precharge for
-    # hold) is at most 1% late. Earlier by the largest of 30%, a tenth of the
-    # delay and 2 ps, it is disturbed. Hold is negative, so the data may change
-    # before CLK falls.
+    # At the Liberty value the cell works, with A_N moving together with A or
+    # apart from it: the output that must stay high keeps half the swing and the
+    # observed edge (evaluate for setup, precharge for hold) is at most 1% late.
+    # Earlier by the largest of 30%, a tenth of the delay and 2 ps, one of the
+    # two cases is disturbed.
     value = centre_constraint(gate, timing_type)
-    reference, _ = run(tmp_path, settled)
-    at, at_lowest = run(tmp_path, value)
-    short = value - max(0.3 * abs(value), 0.1 * reference * 1e9, 0.002)
-    early, early_lowest = run(tmp_path, short)
-    print(f"dv_ldcml_ug_1 A rise {timing_type} {value * 1e3:.1f} ps: edge {reference * 1e12:.1f} ps settled, "
-          f"{at * 1e12:.1f} ps and {at_lowest:.3f} V at the value, {early * 1e12:.1f} ps and "
-          f"{early_lowest:.3f} V at {short * 1e3:.1f} ps")
-    assert not disturbed(at, at_lowest + LEVEL_SLACK_V, reference * DELAY_SLACK)
-    assert disturbed(early, early_lowest, reference)
+    found = []
+    for together in (False, True):
+        reference, _ = run(tmp_path, settled, together)
+        at, at_lowest = run(tmp_path, value, together)
+        short = value - max(0.3 * abs(value), 0.1 * reference * 1e9, 0.002)
+        early, early_lowest = run(tmp_path, short, together)
+        print(f"dv_ldcml_ug_1 A rise {timing_type} {value * 1e3:.1f} ps, A_N "
+              f"{'together' if together else 'apart'}: edge {reference * 1e12:.1f} ps settled, "
+              f"{at * 1e12:.1f} ps and {at_lowest:.3f} V at the value, {early * 1e12:.1f} ps and "
+              f"{early_lowest:.3f} V at {short * 1e3:.1f} ps")
+        assert not disturbed(at, at_lowest + LEVEL_SLACK_V, reference * DELAY_SLACK)
+        found.append(disturbed(early, early_lowest, reference))
+    assert any(found)
+
+
+def evaluate_run(tmp_path, width):
+    # A and B high, so Y_N falls; CLK slew 1.5 ns, 300 fF; None where Y_N never
+    # reaches 10% of VDD
+    ramp_ns = 1.5 / 0.6
+    rise = 0.1 + ramp_ns / 2
+    found = run_deck(tmp_path, f"evaluate width {width:.4f}", [
+        "meas tran reach when v(y_n)=0.12 fall=1"], required=False,
+        a=f"{VDD}", a_n="0", clock=pulse(rise, rise + width, ramp_ns), load=0.3, stop=rise + 2 * width + 5)
+    return None if found["reach"] is None else found["reach"] * 1e9 - rise
 
 
 def test_evaluate_width_in_a_plain_deck(gate, tmp_path):
-    # min_pulse_width_high: CLK at 50% to the falling output at 10% of VDD, at the
-    # largest load, for the vector and CLK slew the characteriser found worst
+    # min_pulse_width_high: the shortest CLK pulse after which Y_N reaches 10% of
+    # VDD at most 1% later than under a long pulse, at 300 fF and the slowest
+    # CLK slew, where the falling ramp starts the precharge early
     width = float(gate.child("pin", "CLK").attributes["min_pulse_width_high"])
-    ramp = 1.5 / 0.6
-    knots = f"0 0 1n 0 {1 + ramp:.6g}n {VDD:g}"
-    found = run_deck(tmp_path, "evaluate width", [
-        "meas tran width trig v(clk) val=0.6 rise=1 targ v(y_n) val=0.12 fall=1"],
-        a0=VDD, a1=VDD, n0=0, n1=0, data_start="1", data_end="2", clock=knots, load=0.3, stop=12)
-    print(f"dv_ldcml_ug_1 evaluate to 10% at 300 fF, CLK slew 1.5 ns: plain deck {found['width'] * 1e9:.4f} ns, "
-          f"Liberty {width:.4f} ns")
-    assert found["width"] * 1e9 == pytest.approx(width, rel=0.02)
+    long_pulse = evaluate_run(tmp_path, 100.0)
+    at_width = evaluate_run(tmp_path, width)
+    print(f"dv_ldcml_ug_1 at 300 fF, CLK slew 1.5 ns: Y_N at 10% after {long_pulse:.4f} ns under a long pulse, "
+          f"{at_width:.4f} ns under the Liberty width {width:.4f} ns")
+    assert at_width is not None and at_width <= long_pulse * 1.01 * DELAY_SLACK
+    shorter = evaluate_run(tmp_path, 0.9 * width)
+    print(f"  under 0.9 times the width: {shorter if shorter is None else round(shorter, 4)} ns")
+    assert shorter is None or shorter > long_pulse * 1.01

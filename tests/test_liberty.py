@@ -154,17 +154,14 @@ def constraint(cell, pin, timing_type, group):
     return liberty.values(timings[0].child(group))
 
 
-@pytest.mark.parametrize("pin, offset", [("A", 0.0), ("B", 0.001)])
-def test_constraints_of_a_pair(pin, offset):
-    print(f"reading the setup and hold tables of {pin} and its complement")
+@pytest.mark.parametrize("pin, offset", [("A", 0.0), ("B", 0.001), ("A_N", 0.002), ("B_N", 0.003)])
+def test_constraints_of_each_pin(pin, offset):
+    print(f"reading the setup and hold tables of {pin}")
     cell = liberty.parse(liberty.write([dynamic_result()])).child("cell", "dv_ldcml_ug_1")
-    complement = pin + "_N"
     for timing_type, rise, fall in (("setup_rising", 0.01, 0.02), ("hold_falling", -0.3, -0.4)):
         assert constraint(cell, pin, timing_type, "rise_constraint")[0][0] == pytest.approx(rise + offset)
         assert constraint(cell, pin, timing_type, "fall_constraint")[0][0] == pytest.approx(fall + offset)
-        # the complement falls as its true input rises
-        assert constraint(cell, complement, timing_type, "rise_constraint")[0][0] == pytest.approx(fall + offset)
-        assert constraint(cell, complement, timing_type, "fall_constraint")[0][0] == pytest.approx(rise + offset)
+        assert constraint(cell, pin, timing_type, "fall_constraint")[1][1] == pytest.approx(fall + offset + 1.1)
 
 
 def test_constraint_template():
@@ -177,6 +174,7 @@ def test_constraint_template():
 
 @pytest.mark.parametrize("change, message", [
     (lambda data: data["constraints"].pop(1), "0 hold results for A"),
+    (lambda data: data["constraints"].pop(), "0 hold results for B_N"),
     (lambda data: data["constraints"].append(copy.deepcopy(data["constraints"][0])), "2 setup results for A"),
     (lambda data: data["constraints"][0]["rise"]["values_ns"].pop(), "1-row table for 2 by 2"),
     (lambda data: data.pop("clock"), "clock"),

@@ -9,7 +9,7 @@ module dv_inv_1 (A, Y);
 
   specify
     // typ_1p20V_25C, input slew 0.2 ns, load 0.04 pF
-    // cell_rise[2][4] cell_fall[2][3]
+    // cell_rise[4][4] cell_fall[3][4]
     (A => Y) = (0.207406, 0.187654);
   endspecify
 endmodule

@@ -1,6 +1,7 @@
 """Characterisation of one cell at one corner"""
 
 import hashlib
+import itertools
 import re
 import tomllib
 from dataclasses import dataclass
@@ -296,23 +297,42 @@ def pin_capacitance(timing: list[dict]) -> dict:
 
 
 def bends(grid: list[list[dict]], slews: list[float], loads: list[float]) -> tuple[list[int], list[int]]:
-    """Rows and columns of the fine grid to keep: every even one, and each
-    midpoint that linear interpolation between its neighbours misses"""
+    """Rows and columns of the fine grid to keep: every even one, and the row
+    and column of each point that bilinear interpolation between the kept
+    points around it misses, until none is missed"""
     rows = set(range(0, len(slews), 2))
     columns = set(range(0, len(loads), 2))
-    for key in ("delay_ns", "slew_ns"):
-        values = np.array([[point[key] for point in row] for row in grid])
-        for row in range(1, len(slews), 2):
-            weight = (slews[row] - slews[row - 1]) / (slews[row + 1] - slews[row - 1])
-            guess = values[row - 1] + weight * (values[row + 1] - values[row - 1])
-            if np.any(missed(values[row], guess)):
-                rows.add(row)
-        for column in range(1, len(loads), 2):
-            weight = (loads[column] - loads[column - 1]) / (loads[column + 1] - loads[column - 1])
-            guess = values[:, column - 1] + weight * (values[:, column + 1] - values[:, column - 1])
-            if np.any(missed(values[:, column], guess)):
-                columns.add(column)
+    values = {key: np.array([[point[key] for point in row] for row in grid]) for key in ("delay_ns", "slew_ns")}
+    changed = True
+    while changed:
+        changed = False
+        for row, column in itertools.product(range(len(slews)), range(len(loads))):
+            if row in rows and column in columns:
+                continue
+            for table in values.values():
+                guess = interpolate(table, slews, loads, sorted(rows), sorted(columns), row, column)
+                if missed(np.array([table[row, column]]), np.array([guess]))[0]:
+                    changed = changed or row not in rows or column not in columns
+                    rows.add(row)
+                    columns.add(column)
+                    break
     return sorted(rows), sorted(columns)
+
+
+def interpolate(table: np.ndarray, slews: list[float], loads: list[float], rows: list[int], columns: list[int],
+                row: int, column: int) -> float:
+    """Bilinear value at a fine point from the kept rows and columns around it"""
+    def around(kept, index, axis):
+        low = max(k for k in kept if k <= index)
+        high = min(k for k in kept if k >= index)
+        weight = 0.0 if high == low else (axis[index] - axis[low]) / (axis[high] - axis[low])
+        return low, high, weight
+
+    row_low, row_high, row_weight = around(rows, row, slews)
+    column_low, column_high, column_weight = around(columns, column, loads)
+    low = table[row_low, column_low] + column_weight * (table[row_low, column_high] - table[row_low, column_low])
+    high = table[row_high, column_low] + column_weight * (table[row_high, column_high] - table[row_high, column_low])
+    return float(low + row_weight * (high - low))
 
 
 def missed(value: np.ndarray, guess: np.ndarray) -> np.ndarray:

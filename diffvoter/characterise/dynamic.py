@@ -85,7 +85,8 @@ class DynamicCharacteriser(Characteriser):
         self.clock = cell.clock
         self.partner = {**dict(cell.pairs), **{complement: true for true, complement in cell.pairs}}
         self.constraint_slews = constraint_slews(cell.name)
-        self.constraint_load = self.loads[len(self.loads) // 2]
+        # a light output is disturbed soonest, so constraints are taken at the smallest load
+        self.constraint_load = self.loads[0]
 
     # --- states ---
 
@@ -193,12 +194,14 @@ class DynamicCharacteriser(Characteriser):
         low = [out for out in self.cell.outputs if self.falls(out, vector)][0]
         return low, [out for out in self.cell.outputs if out != low][0]
 
-    def pair_edge(self, pin: str, rising: bool, side: dict, middle_ns: float, slew_ns: float) -> list[str]:
-        """Commands that hold the other pairs and move pin and its complement"""
+    def pair_edge(self, pin: str, rising: bool, side: dict, middle_ns: float, slew_ns: float,
+                  complement_ns: float) -> list[str]:
+        """Commands that hold the other pairs and move pin and its complement,
+        each at its own time"""
         complement = self.partner[pin]
         commands = [self.hold(name, value) for name, value in side.items() if name not in (pin, complement)]
         return commands + [self.edge(pin, rising, middle_ns, slew_ns),
-                           self.edge(complement, not rising, middle_ns, slew_ns)]
+                           self.edge(complement, not rising, complement_ns, slew_ns)]
 
     def judged(self, table: dict, observed: str, rising: bool, observe_ns: float, edge_ns: float,
                guarded: str, guard_ns: float) -> Trial:
@@ -214,24 +217,29 @@ class DynamicCharacteriser(Characteriser):
         return Trial(crossed - edge_ns, lowest)
 
     def setup_trial(self, session: Session, pin: str, rising: bool, side: dict, lead_ns: float,
-                    data_slew: float, clock_slew: float, window_ns: float) -> Trial:
-        """Data reaches 50% lead_ns before CLK rises; judged on the evaluate edge"""
+                    data_slew: float, clock_slew: float, window_ns: float, together: bool = False) -> Trial:
+        """The pin reaches 50% lead_ns before CLK rises, with its complement
+        settled at the passing bound, or with the pin where together is set;
+        judged on the evaluate edge"""
         falling, high = self.split({**side, pin: int(rising), self.partner[pin]: int(not rising)})
         data_length, clock_length = data_slew / 0.6, clock_slew / 0.6
         passing = self.bounds(data_slew, clock_slew, window_ns)[0]
         clock = START_NS + max(clock_length / 2, passing + data_length / 2)
         data = clock - lead_ns
         stop = max(clock + clock_length / 2, data + data_length / 2) + window_ns
-        commands = self.pair_edge(pin, rising, side, data, data_slew) + [self.pulse(clock, stop + 1, clock_slew)]
+        complement = data if together else clock - passing
+        commands = (self.pair_edge(pin, rising, side, data, data_slew, complement)
+                    + [self.pulse(clock, stop + 1, clock_slew)])
         table = self.transient(session, commands, [falling, high], stop, STEP_PS / 1000, self.constraint_load)
         start = clock - clock_length / 2
         return self.judged(table, falling, False, start, clock, high, start)
 
     def hold_trial(self, session: Session, pin: str, rising: bool, side: dict, lag_ns: float,
                    data_slew: float, clock_slew: float, window_ns: float,
-                   high_ns: float | None = None) -> Trial:
-        """Data reaches 50% lag_ns after CLK falls; judged on the output that
-        evaluated high and on the precharge of the other"""
+                   high_ns: float | None = None, together: bool = False) -> Trial:
+        """The pin reaches 50% lag_ns after CLK falls, with its complement moving
+        at the passing bound, or with the pin where together is set; judged on
+        the output that evaluated high and on the precharge of the other"""
         old = {**side, pin: int(not rising), self.partner[pin]: int(rising)}
         low, high = self.split(old)
         data_length, clock_length = data_slew / 0.6, clock_slew / 0.6
@@ -243,8 +251,11 @@ class DynamicCharacteriser(Characteriser):
         if data - data_length / 2 < rise + clock_length / 2:
             raise CharacteriseError(f"{self.cell.name}: a data change at {lag_ns:.4g} ns starts before "
                                     f"CLK is high")
-        stop = max(fall + clock_length / 2, data + data_length / 2) + window_ns
-        commands = self.pair_edge(pin, rising, side, data, data_slew) + [self.pulse(rise, fall, clock_slew)]
+        passing = self.bounds(data_slew, clock_slew, window_ns)[0]
+        complement = data if together else fall + passing
+        stop = max(fall + clock_length / 2, data + data_length / 2, complement + data_length / 2) + window_ns
+        commands = (self.pair_edge(pin, rising, side, data, data_slew, complement)
+                    + [self.pulse(rise, fall, clock_slew)])
         table = self.transient(session, commands, [low, high], stop, STEP_PS / 1000, self.constraint_load)
 
         # the old vector must have evaluated before the change counts
@@ -277,51 +288,67 @@ class DynamicCharacteriser(Characteriser):
         return WINDOW_DELAYS * max(delays) + WINDOW_NS
 
     def constraint(self, session: Session, kind: str, pin: str, rising: bool, side: dict,
-                   data_slew: float, clock_slew: float, window_ns: float) -> float:
+                   data_slew: float, clock_slew: float, window_ns: float, together: bool = False) -> float:
         trial_of = self.setup_trial if kind == "setup" else self.hold_trial
         passing, failing = self.bounds(data_slew, clock_slew, window_ns)
         where = (f"{self.cell.name} {self.corner.name} {kind} {pin} {'rise' if rising else 'fall'} "
+                 f"{'with' if together else 'apart from'} {self.partner[pin]} "
                  f"side {logic.when(side)} data slew {data_slew:g} ns clock slew {clock_slew:g} ns")
         try:
-            reference = trial_of(session, pin, rising, side, passing, data_slew, clock_slew, window_ns)
+            reference = trial_of(session, pin, rising, side, passing, data_slew, clock_slew, window_ns,
+                                 together=together)
             if reference.delay_ns is None:
                 raise SearchError("the observed output has no edge at the passing bound")
 
             def works(value):
-                return not trial_of(session, pin, rising, side, value, data_slew, clock_slew,
-                                    window_ns).disturbed(self.vdd, reference.delay_ns)
+                return not trial_of(session, pin, rising, side, value, data_slew, clock_slew, window_ns,
+                                    together=together).disturbed(self.vdd, reference.delay_ns)
 
             return bisect(works, passing, failing)
-        except (SpiceError, MeasurementError, SearchError) as error:
+        except SearchError as error:
+            raise SearchError(f"{where}: {error}") from None
+        except (SpiceError, MeasurementError) as error:
             raise CharacteriseError(f"{where}: {error}") from None
 
     def constraint_table(self, session: Session, kind: str, pin: str, rising: bool,
                          windows: dict[float, float]) -> dict:
-        """Side state with the largest constraint at the centre, then its table"""
+        """Each vector at the centre, with the complement apart from the pin and
+        with it; the largest gets the table. A pin whose move apart from its
+        complement cannot disturb the cell (a falling input only opens a path)
+        has no constraint in that case."""
         centre = self.constraint_slews[len(self.constraint_slews) // 2]
         others = [{name: value for name, value in state.items() if name not in (pin, self.partner[pin])}
                   for state in self.decisive(pin)]
-        values = {index: self.constraint(session, kind, pin, rising, side, centre, centre, windows[centre])
-                  for index, side in enumerate(others)}
+        cases = [(side, together) for side in others for together in (False, True)]
+        values = {}
+        for index, (side, together) in enumerate(cases):
+            try:
+                values[index] = self.constraint(session, kind, pin, rising, side, centre, centre, windows[centre],
+                                                together)
+            except SearchError as error:
+                if together or "not disturbed at the failing bound" not in str(error):
+                    raise
         chosen = largest(values)
-        side = others[chosen]
+        side, together = cases[chosen]
 
-        # the centre point of the chosen vector is already known
+        # the centre point of the chosen case is already known
         grid = [[values[chosen] if data_slew == clock_slew == centre else
-                 self.constraint(session, kind, pin, rising, side, data_slew, clock_slew, windows[clock_slew])
+                 self.constraint(session, kind, pin, rising, side, data_slew, clock_slew, windows[clock_slew],
+                                 together)
                  for clock_slew in self.constraint_slews] for data_slew in self.constraint_slews]
         return {"side": side,
-                "centre_ns": {logic.when(others[index]): value for index, value in values.items()},
+                "together": together,
+                "centre_ns": {f"{logic.when(case)} {'together' if both else 'apart'}": values.get(index)
+                              for index, (case, both) in enumerate(cases)},
                 "data_slews_ns": self.constraint_slews,
                 "clock_slews_ns": self.constraint_slews,
                 "values_ns": grid}
 
     # --- pulse width ---
 
-    def evaluate_width(self, session: Session) -> dict:
-        """Longest time from CLK at 50% to the falling output within 10% of VSS,
-        at the largest load, over every vector and the constraint clock slews"""
-        load = max(self.loads)
+    def evaluate_times(self, session: Session, load: float) -> list[dict]:
+        """Time from CLK at 50% to the falling output at 10% of VDD under a long
+        CLK pulse, for every output, vector and CLK slew"""
         found = []
         for output in self.cell.outputs:
             for state in self.legal_states():
@@ -332,15 +359,15 @@ class DynamicCharacteriser(Characteriser):
                     stop = clock + clock_slew / 0.6 + SETTLE_NS + SETTLE_NS_PER_PF * load
                     where = (f"{self.cell.name} {self.corner.name} CLK high pulse width {output} from "
                              f"{logic.when(state)} clock slew {clock_slew:g} ns")
-                    width = None
+                    time = None
                     for _ in range(LONGER_RUNS + 1):
                         commands = [self.hold(name, value) for name, value in state.items()]
                         commands.append(self.pulse(clock, stop + 1, clock_slew))
                         try:
                             table = self.transient(session, commands, [output], stop,
                                                    min(stop / 400, clock_slew / 0.6 / 4), load)
-                            width = crossing(table["time"], table[f"v({output.lower()})"],
-                                             EVALUATED * self.vdd, False) * 1e9 - clock
+                            time = crossing(table["time"], table[f"v({output.lower()})"],
+                                            EVALUATED * self.vdd, False) * 1e9 - clock
                             break
                         except MeasurementError as error:
                             if "does not fall" not in str(error):
@@ -348,13 +375,54 @@ class DynamicCharacteriser(Characteriser):
                             stop *= 2
                         except SpiceError as error:
                             raise CharacteriseError(f"{where}: {error}") from None
-                    if width is None:
+                    if time is None:
                         raise CharacteriseError(f"{where}: {output} had not reached "
                                                 f"{EVALUATED * self.vdd:.3g} V after {stop / 2:.4g} ns")
-                    found.append({"output": output, "when": logic.when(state),
-                                  "clock_slew_ns": clock_slew, "width_ns": width})
-        worst = max(found, key=lambda entry: entry["width_ns"])
-        return {"load_pf": load, "width_ns": worst["width_ns"], "worst": worst}
+                    found.append({"output": output, "state": state, "when": logic.when(state),
+                                  "clock_slew_ns": clock_slew, "time_ns": time})
+        return found
+
+    def pulse_trial(self, session: Session, output: str, state: dict, width_ns: float, clock_slew: float,
+                    load: float, long_ns: float) -> bool:
+        """A CLK pulse of width_ns (50% to 50%) works when the output reaches 10%
+        of VDD at most 1% later than under a long pulse"""
+        clock_length = clock_slew / 0.6
+        clock = START_NS + clock_length / 2
+        stop = clock + max(width_ns + clock_length / 2, long_ns) * (1 + 2 * PUSH_OUT) + WINDOW_NS
+        commands = [self.hold(name, value) for name, value in state.items()]
+        commands.append(self.pulse(clock, clock + width_ns, clock_slew))
+        table = self.transient(session, commands, [output], stop, min(stop / 400, clock_length / 4), load)
+        try:
+            time = crossing(table["time"], table[f"v({output.lower()})"], EVALUATED * self.vdd, False) * 1e9
+        except MeasurementError:
+            return False
+        return time - clock <= long_ns * (1 + PUSH_OUT)
+
+    def evaluate_width(self, session: Session) -> dict:
+        """Shortest CLK high pulse at each constraint CLK slew, at the largest
+        load, for the vector that evaluates slowest at that slew; the longest
+        of these is the cell's min_pulse_width_high"""
+        load = max(self.loads)
+        times = self.evaluate_times(session, load)
+        widths = []
+        for clock_slew in self.constraint_slews:
+            worst = max((entry for entry in times if entry["clock_slew_ns"] == clock_slew),
+                        key=lambda entry: entry["time_ns"])
+            clock_length = clock_slew / 0.6
+            passing = worst["time_ns"] + clock_length / 2 + WINDOW_NS
+            failing = max(1.01 * clock_length, 0.25 * worst["time_ns"])
+            where = (f"{self.cell.name} {self.corner.name} CLK high pulse width {worst['output']} from "
+                     f"{worst['when']} clock slew {clock_slew:g} ns")
+            try:
+                width = bisect(lambda value: self.pulse_trial(session, worst["output"], worst["state"], value,
+                                                              clock_slew, load, worst["time_ns"]),
+                               passing, failing)
+            except (SpiceError, MeasurementError, SearchError) as error:
+                raise CharacteriseError(f"{where}: {error}") from None
+            widths.append({"output": worst["output"], "when": worst["when"], "clock_slew_ns": clock_slew,
+                           "evaluate_ns": worst["time_ns"], "width_ns": width})
+        widest = max(widths, key=lambda entry: entry["width_ns"])
+        return {"load_pf": load, "width_ns": widest["width_ns"], "worst": widest, "widths": widths}
 
     # --- all ---
 
@@ -380,12 +448,12 @@ class DynamicCharacteriser(Characteriser):
                 capacitance[complement] = {"rise_pf": rise, "fall_pf": fall}
             windows = {slew: self.window(timing, slew) for slew in self.constraint_slews}
             constraints = []
-            for true, _ in self.cell.pairs:
+            for pin in self.partner:
                 for kind in ("setup", "hold"):
-                    print(f"  {self.cell.name} {self.corner.name}: {kind} {true}", flush=True)
-                    constraints.append({"pin": true, "kind": kind,
-                                        "rise": self.constraint_table(session, kind, true, True, windows),
-                                        "fall": self.constraint_table(session, kind, true, False, windows)})
+                    print(f"  {self.cell.name} {self.corner.name}: {kind} {pin}", flush=True)
+                    constraints.append({"pin": pin, "kind": kind,
+                                        "rise": self.constraint_table(session, kind, pin, True, windows),
+                                        "fall": self.constraint_table(session, kind, pin, False, windows)})
             print(f"  {self.cell.name} {self.corner.name}: CLK high pulse width", flush=True)
             pulse = self.evaluate_width(session)
         return {**self.summary(), **result, "capacitance": capacitance, "timing": timing,
