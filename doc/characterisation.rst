@@ -71,7 +71,7 @@ An arc whose output responds to its input in more than one state of the other in
 
 The table is simulated on a grid with the midpoint between each pair of index points added. A midpoint is kept as an index point where linear interpolation between its neighbours misses the simulated delay or slew by more than both 5% and 2 ps, which is the tolerance of signoff's arcs check. In the committed Liberty (commit 6074f58) this adds a load point at 5.5 fF on dv_inv_1, where the delay under a slow ramp bends sharply, and on some arcs one at 25 fF.
 
-Any other state that has the longest delay, or a longer slew than the first state, at one of the five points is then run at every point the table keeps, and each point takes the longest delay and the longest slew of those states, with the energy of the state that gives the delay. The Liberty delay is thus that of the slowest state at every table point, which signoff's arcs check asks for. dv_maj3_1 has two side states on each arc (the other two inputs unequal). The order can change across a table: on the precharge edge of Y_N of dv_ldcml_maj3_1, A = B = C = 1 is the slowest state at 20 ps and 1 fF but not at the centre.
+Any other state that has the longest delay, or a longer slew than the first state, at one of the five points is then run at every point the table keeps, and each point takes the longest delay and the longest slew of those states, with the energy of the state that gives the delay. The Liberty delay is thus that of the slowest state at every table point, which signoff's arcs check asks for. dv_maj3_1 has two side states on each arc (the other two inputs unequal). The order can change across a table: on the precharge edge of Y_N of dv_ldcml_maj3_1, A = B = C = 1 is the slowest state at 20 ps and 1 fF but not at the centre, which signoff's arcs check found in a run of the work tree before commit 422988e, when only the centre's slowest state was tabled.
 
 max_capacitance of each output is the largest table load and max_transition of each input the largest table slew.
 
@@ -105,7 +105,7 @@ Setup is taken against the rising edge of CLK and hold against the falling edge,
 - The search starts from a passing bound, where the data ramp and the CLK ramp are 0.3 ns apart on the safe side, and a failing bound on the other side of the CLK edge, where the data changes half a window plus both half ramps after the rising edge (setup) or before the falling edge (hold). The window is three times the slowest CLK-to-output evaluate delay at the constraint load and CLK slew, plus 0.1 ns. Both bounds are simulated first, and the run fails if the passing bound is disturbed or the failing bound is not. Ten bisection steps follow, and the constraint is the last passing value.
 - Each table is 3 by 3, over the data slew and the CLK slew at 0.02, 0.2 and 1.5 ns, at the smallest table load (1 fF), where a disturbed output moves fastest. Every data pin, true or complement, has its own tables. Each vector in which the pin decides the outputs (the other inputs unequal, for the voter) is run at the centre point with the complement together and apart, and the case with the largest constraint gets the table.
 
-In the committed Liberty the hold ranges from -1.02 to -0.02 ns at typ_1p20V_25C and from -1.41 to +0.07 ns at slow_1p08V_125C, so the data may change shortly before CLK falls at the typical corner but must be held until it has fallen at the slow corner. Note that a constraint is the edge of disturbance as defined above, so a data change exactly at the hold limit can pull the output that stays high down by up to half the swing just before it is precharged. Keep the data still until CLK has fallen where a following stage needs the full level to the end of evaluate.
+In the Liberty of commit 450d95d the hold ranges from -1.02 to -0.02 ns at typ_1p20V_25C and from -1.41 to +0.07 ns at slow_1p08V_125C, so the data may change shortly before CLK falls at the typical corner but must be held until it has fallen at the slow corner. Note that a constraint is the edge of disturbance as defined above, so a data change exactly at the hold limit can pull the output that stays high down by up to half the swing just before it is precharged. Keep the data still until CLK has fallen where a following stage needs the full level to the end of evaluate.
 
 min_pulse_width_high is the shortest CLK pulse, from 50% to 50%, after which the falling output still reaches 10% of VDD at most 1% later than under a long pulse, at the largest table load (0.3 pF). At each of the CLK slews 0.02, 0.2 and 1.5 ns the vector that evaluates slowest under a long pulse is searched by ten bisection steps with real pulses, because the falling ramp of a slow CLK starts the precharge before its 50% point. The longest of the three is the Liberty figure.
 
@@ -158,19 +158,28 @@ dv_inv_1 has the same two transistors as the kit's sg13g2_inv_1. ``make kit-comp
 Run times
 ---------
 
-The latched DCML voter takes most of the time: 2072 transient runs at the typical corner, of which about 1500 are the setup and hold searches, against 636 for dv_maj3_1 and 162 for dv_inv_1.
+The latched DCML voter takes most of the time: 4242 transient runs at the typical corner, of which about 3700 are the setup and hold searches of its six data pins, against 2572 for the universal gate, 636 for dv_maj3_1 and 162 for dv_inv_1. The Makefile starts the slowest cells first (LIBERTY_ORDER), so that the two corners of the voter run side by side.
 
 .. list-table::
    :header-rows: 1
 
    * - step
      - 2 cores
-     - 8 cores
+   * - install
+     - 40 s
+   * - layouts and LEF
+     - 19 s
+   * - extraction
+     - 3 s
    * - ``make -j liberty``, five cells at two corners
-     - 890 s
-     - 522 s
+     - 1145 s
+   * - routed block
+     - 5 s
+   * - unit tests
+     - 86 s
+   * - sign-off
+     - 91 s
    * - whole ``.ci/run``
-     - 1114 s
-     - 693 s
+     - 1389 s
 
-Both columns come from ``.ci/run`` on a clean clone with an empty HOME at commit 422988e on this project's 8-core machine, the 2-core column pinned to two cores with ``taskset -c 0,1``. The plan's budget for Liberty at two corners is 9 minutes on 2 cores, so this step is over its line by about 6 minutes, while the whole run stays far inside the 60 minutes that CI allows. The Makefile now starts the slowest cells first (LIBERTY_ORDER), which shortens the 2-core run because the two corners of the voter no longer run last.
+The figures come from ``.ci/run`` on a clean clone with an empty HOME at commit 450d95d on this project's 8-core machine, pinned to two cores with ``taskset -c 0,1``. The plan's budget for Liberty at two corners is 9 minutes on 2 cores, so this step is over its line by about 10 minutes, and it stays open in signoff/pending (brief:budget:liberty_time). The whole run takes 23 minutes of the 60 that CI allows.

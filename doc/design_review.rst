@@ -76,7 +76,7 @@ First review
      - Liberty at two corners took 16 to 152 minutes.
      - serious
      - Slowest side state at the centre point only, 3 by 3 constraints, one ngspice process per cell and corner.
-     - the measured time of ``make liberty`` in doc/characterisation.rst, with 3 by 3 constraint tables on the two latched DCML cells: 890 s on 2 cores at commit 422988e, over the plan's 9-minute line, which stays open as brief:budget:liberty_time in signoff/pending
+     - the measured time of ``make liberty`` in doc/characterisation.rst, with 3 by 3 constraint tables on every data pin of the two latched DCML cells: 1145 s on 2 cores at commit 450d95d, over the plan's 9-minute line, which stays open as brief:budget:liberty_time in signoff/pending
    * - r1
      - Uncontacted middle stripes fail LU.d on a wide cell.
      - minor

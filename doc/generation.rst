@@ -124,7 +124,7 @@ The pins are on these routing columns. Inputs sit between the NMOS and PMOS cont
      - 0
      - 0
 
-dv_ldcml_ug_1 is 8 sites wide (3.84 um by 5.04 um, 19.354 um\ :sup:`2`), the least its NMOS string allows, since the string takes 3.16 um of the 3.17 um between the device edges. dv_ldcml_maj3_1 is 15 sites wide (7.20 um by 5.04 um, 36.288 um\ :sup:`2`). Its string would fit in 14 sites, but there the middle tie pad sits over the footer, and even a narrow CLK pad, kept Gat.b clear of the A gate beside it, comes 0.025 um short of M1.b to the tie pad. The areas are the figures dv_ldcml_ug_1.area_um2 and dv_ldcml_maj3_1.area_um2 of ``signoff run signoff/diffvoter.toml`` in the commit that added the two cells.
+dv_ldcml_ug_1 is 8 sites wide (3.84 um by 5.04 um, 19.354 um\ :sup:`2`), the least its NMOS string allows, since the string takes 3.16 um of the 3.17 um between the device edges. dv_ldcml_maj3_1 is 15 sites wide (7.20 um by 5.04 um, 36.288 um\ :sup:`2`). Its string would fit in 14 sites, but there the middle tie pad sits over the footer, and even a narrow CLK pad, kept Gat.b clear of the A gate beside it, comes 0.025 um short of M1.b to the tie pad. The areas are the figures dv_ldcml_ug_1.area_um2 and dv_ldcml_maj3_1.area_um2 of ``signoff run signoff/diffvoter.toml`` at commits 422988e and 450d95d.
 
 What c4m-flexcell does not serve
 --------------------------------
