@@ -158,7 +158,7 @@ dv_inv_1 has the same two transistors as the kit's sg13g2_inv_1. ``make kit-comp
 Run times
 ---------
 
-The latched DCML voter takes most of the time: 4242 transient runs at the typical corner, of which about 3700 are the setup and hold searches of its six data pins, against 2572 for the universal gate, 636 for dv_maj3_1 and 162 for dv_inv_1. The Makefile starts the slowest cells first (LIBERTY_ORDER), so that the two corners of the voter run side by side.
+The latched DCML voter takes most of the time: 4242 transient runs at the typical corner, most of them the setup and hold searches of its six data pins, against 2572 for the universal gate, 636 for dv_maj3_1 and 162 for dv_inv_1. The Makefile starts the slowest cells first (LIBERTY_ORDER), so that the two corners of the voter run side by side.
 
 .. list-table::
    :header-rows: 1

@@ -267,7 +267,6 @@ class Characteriser:
                 "timing": timing,
                 "runs": self.runs}
 
-
     def summary(self) -> dict:
         return {"cell": self.cell.name,
                 "corner": vars(self.corner),
