@@ -25,7 +25,8 @@ CHARACTERISED := $(foreach cell,$(LIBERTY_ORDER),$(CORNERS:%=build/char/%/$(cell
 VERILOG_CORNER := typ_1p20V_25C
 VERILOG_POINT := --slew 0.2 --load 0.04
 
-.PHONY: all venv cells views extract liberty kit-compare update-views test signoff clean
+.PHONY: all venv cells views extract liberty constraints kit-compare update-views test signoff clean
+.DELETE_ON_ERROR:
 
 all: cells views liberty block
 
@@ -75,6 +76,13 @@ build/verilog/.done: build/lib/diffvoter_$(VERILOG_CORNER).lib diffvoter/verilog
 	$(PYTHON) -m diffvoter.verilog $< --out build/verilog $(VERILOG_POINT)
 	touch $@
 
+# setup, hold and CLK pulse widths of every precharged cell, applied to the
+# cell in ngspice, because signoff does not simulate them
+constraints: $(CORNERS:%=build/bench/constraints_%.txt)
+
+build/bench/constraints_%.txt: build/lib/diffvoter_%.lib $(EXTRACTED) $(CHARACTERISER)
+	$(PYTHON) -m diffvoter.characterise.bench $< --corner $* --out $@
+
 # dv_inv_1 against the kit's sg13g2_inv_1, extracted and characterised alike
 KIT_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 
@@ -103,4 +111,5 @@ signoff:
 	signoff run signoff/diffvoter.toml
 
 clean:
-	rm -rf build/gds build/lef build/block build/signoff build/extracted build/char build/kit build/lib build/verilog
+	rm -rf build/gds build/lef build/block build/signoff build/extracted build/char build/kit build/lib build/verilog \
+	  build/bench

@@ -171,8 +171,10 @@ def cell_group(result: dict) -> list[str]:
                   f"      fall_capacitance : {number(capacitance['fall_pf'])};",
                   f"      max_transition : {number(largest_slew)};"]
         if pin == cell.clock:
-            width = result["clock"]["min_pulse_width_high"]["width_ns"]
-            lines.append(f"      min_pulse_width_high : {number(width)};")
+            for kind in ("min_pulse_width_high", "min_pulse_width_low"):
+                if kind not in result["clock"]:
+                    raise LibertyError(f"{cell.name}: {cell.clock} has no {kind}")
+                lines.append(f"      {kind} : {number(result['clock'][kind]['width_ns'])};")
         elif cell.dynamic:
             lines += constraint_groups(result, pin)
         lines.append("    }")

@@ -95,8 +95,10 @@ dv_ldcml_ug_1 and dv_ldcml_maj3_1 precharge Y and Y_N high while CLK is low and 
      - every legal vector with CLK low and with CLK high
    * - setup_rising and hold_falling on every data pin
      - see below
-   * - min_pulse_width_high on CLK
+   * - min_pulse_width_high and min_pulse_width_low on CLK
      - see below
+   * - max_capacitance of Y and Y_N
+     - the largest table load, 0.3 pF, beyond which the precharge is not measured
 
 Setup is taken against the rising edge of CLK and hold against the falling edge, because the data must be still for the whole evaluate phase. A search moves the 50% point of one data pin against the CLK edge and judges each run:
 
@@ -109,7 +111,57 @@ In the Liberty of commit 450d95d the hold ranges from -1.02 to -0.02 ns at typ_1
 
 min_pulse_width_high is the shortest CLK pulse, from 50% to 50%, after which the falling output still reaches 10% of VDD at most 1% later than under a long pulse, at the largest table load (0.3 pF). At each of the CLK slews 0.02, 0.2 and 1.5 ns the vector that evaluates slowest under a long pulse is searched by ten bisection steps with real pulses, because the falling ramp of a slow CLK starts the precharge before its 50% point. The longest of the three is the Liberty figure.
 
-signoff's arcs check notes that it simulates no setup, hold or pulse width of a cell with ``precharge``, so these entries are checked by the project's own bench, which is not written yet (brief:case:dynamic_constraints in signoff/pending). The minimum CLK low pulse width and its bench come with it.
+min_pulse_width_low is the shortest CLK low phase, from 50% to 50%, after which both outputs are within 10% of VDD when CLK starts to rise, at the largest table load. The outputs are judged at the start of the rising ramp, not at its 50% point, because the footer starts to conduct during the ramp and the next evaluate has begun by then. Each run evaluates one vector until its output is near ground (twice its time to 10% of VDD under a long pulse), lets CLK fall, and moves the data to the next vector at the earliest point that every hold of the cell allows at that CLK slew, and never before CLK has crossed 50%, so the next vector is held through the low phase. The precharge time is the last time either output is below 90% of VDD. Every output with every vector that pulls it low is run against every next vector at each of the three CLK slews. The slowest pair at each slew is searched by ten bisection steps with real pulses and rounded up to a whole picosecond, and the longest of the three is the Liberty figure.
+
+The table gives both pulse widths at 0.3 pF and each CLK slew, as the characteriser wrote them in a run of the work tree before commit COMMIT (the committed Liberty holds the largest of each row's three values).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - min_pulse_width_high at 0.02, 0.2, 1.5 ns (ns)
+     - min_pulse_width_low at 0.02, 0.2, 1.5 ns (ns)
+     - slowest pair of vectors for the low width
+   * - dv_ldcml_ug_1
+     - typ_1p20V_25C
+     - 3.210, 3.297, 4.172
+     - 1.995, 2.224, 3.879
+     - Y low (A = 0), the next vector differs by slew
+   * - dv_ldcml_ug_1
+     - slow_1p08V_125C
+     - 5.247, 5.351, 6.215
+     - 3.057, 3.290, 4.971
+     - Y low (A = 0), the next vector differs by slew
+   * - dv_ldcml_maj3_1
+     - typ_1p20V_25C
+     - 3.247, 3.343, 4.225
+     - 2.020, 2.248, 3.903
+     - Y low from A = 0, B = 1, C = 0, the same vector held
+   * - dv_ldcml_maj3_1
+     - slow_1p08V_125C
+     - 5.310, 5.421, 6.301
+     - 3.095, 3.326, 5.009
+     - Y low from A = 0, B = 1, C = 0, the same vector held
+
+The precharge time itself changes by at most 2% between next vectors (1.954 to 2.003 ns over all pairs of dv_ldcml_maj3_1 at 0.02 ns and typ_1p20V_25C), because only the small inner nodes of the pull-down networks are added to the 0.3 pF load. At the slowest CLK slew about a quarter of the 2.5 ns ramp is added to it, because the precharge PMOS opens fully only when CLK reaches ground, and the judging point adds another half ramp. Every hold at the centre data slew is at or below zero, so the data moves at the CLK fall's 50% point.
+
+Constraint bench
+~~~~~~~~~~~~~~~~
+
+signoff's arcs check does not simulate the setup, hold and pulse widths of a cell with ``precharge``. Its report says so for both latched DCML cells at both corners:
+
+    entry types that are not simulated: min_pulse_width
+
+    not simulated, since no allowed input sequence shows them: dv_ldcml_ug_1 setup/CLK-A/fall, dv_ldcml_ug_1 setup/CLK-A/rise, dv_ldcml_ug_1 hold/CLK-A/fall, ... and 32 more
+
+The 40 entries are the setup and hold tables of the four data pins of dv_ldcml_ug_1 and the six of dv_ldcml_maj3_1 (report.json of ``.ci/run`` at commit ee56d8e).
+
+These entries are therefore applied by the project's own bench, diffvoter/characterise/bench.py, which you run with ``make constraints`` and which CI runs after the Liberty step. It reads each constraint from the Liberty file and applies it at one table point: setup and hold at the centre (0.2 ns data and CLK slew, 1 fF), and the two pulse widths at the largest constraint CLK slew (1.5 ns, 0.3 pF), where they bind. Every vector and complement case of the characteriser must work at the Liberty value, and at least one must be disturbed at the value less the largest of 30% of its magnitude, 10% of the CLK-to-output delay and 2 ps. For a hold at or below zero this moves the data change further before the edge. A shortened low width is never taken below 1.01 times the CLK ramp, because a shorter low phase has no flat part. The bench uses the characteriser's own waveforms and judges, so it checks what the Liberty file holds (its value, sign, edge and table point) against them, not the waveforms themselves. The plain decks in tests/test_figures.py and tests/test_precharge_figures.py check one point of each kind apart from that code.
+
+The bench writes build/bench/constraints_CORNER.txt with one line for each constraint and fails when a line fails or a constraint is missing from the Liberty file.
+
+In a run of the work tree before commit COMMIT all 44 constraints passed at each corner (40 setup and hold entries and four pulse widths), in 104 s at typ_1p20V_25C and 102 s at slow_1p08V_125C with both corners side by side. The pulse widths were disturbed at the shortened value in every low-phase case and in 3 of 4 (universal gate) and 6 or 8 of 8 (voter) high-pulse cases.
 
 Liberty and Verilog
 -------------------

@@ -304,3 +304,53 @@ The latched DCML cells changed three rules of the plan's characterisation: side 
      - serious
      - The plan's ten bisection steps and 3 by 3 tables are kept, and the step's time is measured in CI and stands in signoff/pending until it meets the line (brief:budget:liberty_time). The reviewer's proposal of six steps from a bracket around the centre result was not adopted, because the plan fixes ten steps.
      - the measured time of the Liberty step in doc/characterisation.rst; brief:budget:liberty_time
+
+Review of the second-review rules and the order of work (T)
+-----------------------------------------------------------
+
+The plan took the rules of C1 to C6 and S1 to S12, a decision to keep one CLK and one RESET_B pin on dv_tmrdff_1, and a new order of work. One reviewer who had taken no part in them was given the requirements and the changed plan, and worked cases through them. Its findings are recorded in the plan's own review and restated here with what in the project answers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - dv_tmrdff_1 keeps one CLK and one RESET_B pin, so a strike on either net outside the cell can still reach all three copies, while the fix recorded for S4 (three pins) is not made and no row would list the miss.
+     - serious
+     - S4 is not adopted for this release, because one ``ff`` group keeps timing analysis and clock-tree synthesis ordinary. The spacing rule covers the copies' own clock and reset buffers inside the cell. A stretch row compares the critical charge of the CLK and RESET_B nets, driven by dv_buf_2, with one copy's least storage-node charge, and the ranking lists a lower pin charge as a miss.
+     - not built: brief:study:tmr_pin_charge, brief:case:tmr_clock_reset_nodes
+   * - T2
+     - The order of work drew the DCML and DFCML voters and the buffer before the only sequential cell, and called the central cells complete before their CLK low pulse width existed. A 1.6 GHz clock at 50% duty leaves a 312 ps low phase, which passes the high pulse width alone, while the toy DCML voter needs 283 to 349 ps to precharge 16 fF.
+     - serious
+     - The LDCML cells get min_pulse_width_low, max_capacitance and the constraint bench right after they are drawn, and dv_tmrdff_1 with the spacing check comes before the other voters and the buffer. Generators and CDL follow diffvoter/sizing.toml.
+     - min_pulse_width_low of dv_ldcml_ug_1 and dv_ldcml_maj3_1 in lib/ at both corners; tests/test_precharge_figures.py; the order of the project's issues
+   * - T3
+     - The independent check strikes the vector, polarity and phase that ``make study`` recorded, so a study that records the precharge phase in place of evaluate gives "> 200 fC" in both and a ratio of 1.0.
+     - serious
+     - The independent check searches the worst state of the recorded node itself on a coarse grid at tt and 1.2 V, and fails when it finds one more than 10% below the record. A fault swaps the recorded phase.
+     - not built: brief:fault:rank_strike_phase, brief:study:crosscheck
+   * - T4
+     - Energy per cycle is bounded in neither direction. A bench that divides 64 cycles of charge by 32 reports 79.8 fJ for 39.9 fJ, and a floor alone cannot see it.
+     - serious
+     - A goal holds each voter's energy per cycle, at one point, between 0.7 and 1.4 of a hand calculation from its Liberty pin capacitances and internal energies, VDD squared and the activity, plus one output discharged a cycle for the dynamic cells. Two faults move the drivers off the metered supply and double the energy.
+     - not built: brief:goal:energy, brief:fault:energy_driver_off, brief:fault:energy_doubled
+   * - T5
+     - A retention row at ff and 125 C cannot run on the locked corners, because a row's ``at`` changes only the supply, temperature and parameters. It would run at tt and ss, which leak less, and pass without saying so.
+     - serious
+     - Retention runs as a ``command`` bench with ``no_corners`` that loads the kit's ff models itself at 125 C and V_NT, at the smallest load, over all eight vectors and both outputs.
+     - not built: brief:study:retention
+   * - t6
+     - "Disturbed 30% short of the constraint" has no meaning for a hold at or below zero, since 70% of -40 ps is the safer point.
+     - minor
+     - The project's constraint bench tests at the value less the largest of 30% of its magnitude, 10% of the delay and 2 ps, as signoff does, and judges a glitch past half swing or a push-out over 1%.
+     - tests/test_bench.py (test_shortened with a negative hold, test_negative_hold, test_setup_too_optimistic_fails, test_hold_far_too_large_is_not_tight); the constraint bench in CI (``make constraints``)
+   * - t7
+     - No fault shows that the copies' reset-buffer nodes are listed in the storage file.
+     - minor
+     - A fault tmr_reset_spacing draws copy 2's reset buffer 0.4 um from copy 1's with the netlist unchanged, and the spacing check must fail.
+     - not built: brief:fault:tmr_reset_spacing

@@ -6,12 +6,14 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from diffvoter import library, liberty
-from diffvoter.characterise import cell, dynamic, logic
+from diffvoter.characterise import cell, dynamic, logic, measure
 from diffvoter.characterise.cell import CharacteriseError
 from diffvoter.characterise.dynamic import DynamicCharacteriser, SearchError, Trial, bisect, largest
+from diffvoter.characterise.measure import MeasurementError
 from diffvoter.characterise.session import Session, SpiceError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -368,3 +370,142 @@ def test_unbracketed_search_keeps_its_kind(tmp_path, monkeypatch):
     monkeypatch.setattr(maker, "hold_trial", lambda *arguments, **keywords: Trial(0.2, 1.2))
     with pytest.raises(SearchError, match="hold A fall apart from A_N .* not disturbed at the failing bound"):
         maker.constraint(None, "hold", "A", False, {"B": 1, "B_N": 0}, 0.2, 0.2, 1.0)
+
+
+# CLK low pulse width (design review C1, S2)
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_slowest_next_vector_in_both_orders(order):
+    entries = [{"next_when": "A&B", "time_ns": 2.10}, {"next_when": "!A&B", "time_ns": 2.15}]
+    entries = [entries[index] for index in order]
+    print(f"picking the slowest precharge of {entries}")
+    assert dynamic.slowest(entries, "time_ns")["next_when"] == "!A&B"
+
+
+def test_slowest_takes_the_first_on_a_tie():
+    entries = [{"next_when": "A", "time_ns": 2.0}, {"next_when": "B", "time_ns": 2.0}]
+    assert dynamic.slowest(entries, "time_ns")["next_when"] == "A"
+    with pytest.raises(ValueError):
+        dynamic.slowest([], "time_ns")
+
+
+def test_last_rise():
+    print("finding where a wave stays above 90% of 1.2 V")
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    wave = np.array([1.2, 0.0, 1.1, 1.0, 1.1, 1.2])
+    assert measure.last_rise(time, wave, 1.08, 0.5) == pytest.approx(3.0 + 0.08 / 0.1)
+    assert measure.last_rise(time, np.full(6, 1.2), 1.08, 0.5) == 0.5
+    with pytest.raises(MeasurementError, match="ends at 1 V, below 1.08 V"):
+        measure.last_rise(time, np.array([1.2, 0.0, 0.5, 0.8, 1.0, 1.0]), 1.08)
+
+
+def test_earliest_change_after_the_fall(tmp_path):
+    print("taking the latest hold at each CLK slew, never before the fall")
+    maker = characteriser(tmp_path)
+
+    def hold(values):
+        table = {"data_slews_ns": [0.02, 0.2, 1.5], "clock_slews_ns": [0.02, 0.2, 1.5],
+                 "values_ns": [[9.0] * 3, values, [9.0] * 3]}
+        return {"kind": "hold", "rise": table, "fall": table}
+
+    constraints = [hold([-0.2, -0.1, 0.05]), hold([-0.3, 0.02, -0.4]), {"kind": "setup", "rise": None}]
+    assert maker.earliest_change(constraints, 0.02) == 0.0
+    assert maker.earliest_change(constraints, 0.2) == pytest.approx(0.02)
+    assert maker.earliest_change(constraints, 1.5) == pytest.approx(0.05)
+    with pytest.raises(CharacteriseError, match="no hold"):
+        maker.earliest_change([], 0.2)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_low_width_from_the_slowest_pair(tmp_path, monkeypatch, order):
+    maker = characteriser(tmp_path)
+    vectors = [{"output": "Y", "state": {}, "when": "!A", "next": {}, "next_when": "A&B", "time_ns": 2.0},
+               {"output": "Y", "state": {}, "when": "!A", "next": {}, "next_when": "!A&B", "time_ns": 2.5}]
+    measured = [dict(vectors[index], clock_slew_ns=slew) for slew in maker.constraint_slews for index in order]
+    print(f"finding the low width with precharge times {[entry['time_ns'] for entry in measured[:2]]} ns")
+    monkeypatch.setattr(maker, "precharge_times", lambda *arguments: measured)
+
+    # a low phase works once the output has precharged when CLK starts to rise
+    def low_trial(session, worst, width_ns, load):
+        ready = width_ns - worst["clock_slew_ns"] / 0.6 / 2 >= worst["time_ns"]
+        return VDD if ready else 0.5 * VDD
+
+    monkeypatch.setattr(maker, "low_trial", low_trial)
+    found = maker.precharge_width(None, [], [])
+    for entry in found["widths"]:
+        ramp = entry["clock_slew_ns"] / 0.6
+        assert entry["next_when"] == "!A&B"
+        assert 2.5 + ramp / 2 <= entry["width_ns"] <= 2.5 + ramp / 2 + 0.002
+    assert found["worst"]["clock_slew_ns"] == 1.5
+    assert found["width_ns"] == found["worst"]["width_ns"]
+
+
+def zero_holds():
+    table = {"data_slews_ns": [0.02, 0.2, 1.5], "clock_slews_ns": [0.02, 0.2, 1.5], "values_ns": [[0.0] * 3] * 3}
+    return [{"kind": "hold", "rise": table, "fall": table}]
+
+
+def stuck_low(session, commands, outputs, stop_ns, step_ns, load_pf):
+    # Y falls and never rises again
+    time = np.linspace(0, stop_ns * 1e-9, 400)
+    table = {"time": time, "v(clk)": np.zeros(400)}
+    for pin in outputs:
+        table[f"v({pin.lower()})"] = np.where(time > 0.2e-9, 0.0, VDD) if pin == "Y" else np.full(400, VDD)
+    return table
+
+
+def test_failed_precharge_names_cell_and_vectors(tmp_path, monkeypatch):
+    maker = characteriser(tmp_path)
+    monkeypatch.setattr(maker, "transient", stuck_low)
+    times = [{"output": "Y", "state": maker.legal_states()[0], "when": logic.when(maker.legal_states()[0]),
+              "clock_slew_ns": 0.02, "time_ns": 0.5}]
+    print("measuring a precharge that never ends")
+    with pytest.raises(CharacteriseError) as caught:
+        maker.precharge_times(None, 0.3, times, zero_holds())
+    message = str(caught.value)
+    print(f"  {message}")
+    for part in ("dv_ldcml_ug_1", "typ_1p20V_25C", "CLK low pulse width", "Y low from !A&A_N&!B&B_N",
+                 "next vector !A&A_N&!B&B_N", "clock slew 0.02 ns", "had not stayed above 1.08 V"):
+        assert part in message
+
+
+def test_unevaluated_output_names_cell_and_vectors(tmp_path, monkeypatch):
+    maker = characteriser(tmp_path)
+
+    def never_low(session, commands, outputs, stop_ns, step_ns, load_pf):
+        time = np.linspace(0, stop_ns * 1e-9, 400)
+        return {"time": time, "v(clk)": np.zeros(400), **{f"v({pin.lower()})": np.full(400, VDD) for pin in outputs}}
+
+    monkeypatch.setattr(maker, "transient", never_low)
+    state = maker.legal_states()[0]
+    times = [{"output": "Y", "state": state, "when": logic.when(state), "clock_slew_ns": 0.2, "time_ns": 0.5}]
+    print("measuring a precharge after an evaluate that never pulled Y low")
+    with pytest.raises(CharacteriseError, match=r"Y low from !A&A_N&!B&B_N, next vector .* did not evaluate below"):
+        maker.precharge_times(None, 0.3, times, zero_holds())
+
+
+# Load limit of the precharged outputs (design review S3)
+
+@pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C"])
+def test_max_capacitance_is_the_largest_load(corner):
+    print(f"reading max_capacitance of the precharged outputs at {corner}")
+    library_group = liberty.read(ROOT / f"lib/diffvoter_{corner}.lib")
+    for name in DYNAMIC:
+        loads = cell.index_points(name)[1]
+        group = library_group.child("cell", name)
+        for output in library.cell(name).outputs:
+            pin = group.child("pin", output)
+            assert float(pin.attributes["max_capacitance"]) == max(loads)
+            table = pin.child("timing").child("cell_fall")
+            assert max(liberty.index(table, "index_2")) == max(loads)
+
+
+@pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C"])
+def test_both_pulse_widths_on_the_clock(corner):
+    print(f"reading the CLK pulse widths of the precharged cells at {corner}")
+    library_group = liberty.read(ROOT / f"lib/diffvoter_{corner}.lib")
+    for name in DYNAMIC:
+        clock = library_group.child("cell", name).child("pin", "CLK")
+        high, low = (float(clock.attributes[kind]) for kind in ("min_pulse_width_high", "min_pulse_width_low"))
+        print(f"  {name}: high {high:.3f} ns, low {low:.3f} ns")
+        assert high > 0 and low > 1.5 / 0.6

@@ -136,6 +136,7 @@ def test_precharged_cell():
     clock = cell.child("pin", "CLK")
     assert clock.attributes["clock"] == "true"
     assert float(clock.attributes["min_pulse_width_high"]) == pytest.approx(3.5)
+    assert float(clock.attributes["min_pulse_width_low"]) == pytest.approx(2.25)
     assert not clock.children("timing")
     for output, when in (("Y", "!(A & B)"), ("Y_N", "A & B")):
         pin = cell.child("pin", output)
@@ -145,6 +146,15 @@ def test_precharged_cell():
         assert timing.attributes["timing_sense"] == "negative_unate"
         assert timing.attributes["when"] == when
         assert pin.child("internal_power").attributes["when"] == when
+
+
+@pytest.mark.parametrize("kind", ["min_pulse_width_high", "min_pulse_width_low"])
+def test_precharged_cell_without_a_pulse_width(kind):
+    print(f"writing the universal gate without {kind}")
+    result = dynamic_result()
+    del result["clock"][kind]
+    with pytest.raises(liberty.LibertyError, match=f"dv_ldcml_ug_1: CLK has no {kind}"):
+        liberty.write([result])
 
 
 def constraint(cell, pin, timing_type, group):

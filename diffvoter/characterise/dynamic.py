@@ -1,5 +1,6 @@
 """Characterisation of precharged differential cells"""
 
+import math
 import tomllib
 from dataclasses import dataclass
 
@@ -9,7 +10,7 @@ from diffvoter import library
 from diffvoter.characterise import logic
 from diffvoter.characterise.cell import (LONGER_RUNS, SETTLE_NS, SETTLE_NS_PER_PF, START_NS, TABLES,
                                          CharacteriseError, Characteriser, pin_capacitance)
-from diffvoter.characterise.measure import MeasurementError, crossing, read_table
+from diffvoter.characterise.measure import MeasurementError, crossing, last_rise, read_table
 from diffvoter.characterise.session import Session, SpiceError
 
 # constraint searches
@@ -24,6 +25,10 @@ WINDOW_NS = 0.1
 
 # the evaluating output has finished at this share of VDD
 EVALUATED = 0.1
+# both outputs have precharged at this share of VDD
+PRECHARGED = 0.9
+# lead of the passing bound of the low-pulse search beyond the measured precharge
+PRECHARGE_LEAD_NS = 0.05
 
 
 class SearchError(CharacteriseError):
@@ -65,6 +70,13 @@ def constraint_slews(cell: str) -> list[float]:
         table = tomllib.load(stream)
     entry = table.get(cell, table["default"])
     return [float(value) for value in entry["constraint_slews_ns"]]
+
+
+def slowest(entries: list[dict], key: str) -> dict:
+    """The entry with the largest value under key; the first on a tie"""
+    if not entries:
+        raise ValueError("no entry was measured")
+    return max(enumerate(entries), key=lambda pair: (pair[1][key], -pair[0]))[1]
 
 
 def largest(values: dict[int, float]) -> int:
@@ -398,16 +410,14 @@ class DynamicCharacteriser(Characteriser):
             return False
         return time - clock <= long_ns * (1 + PUSH_OUT)
 
-    def evaluate_width(self, session: Session) -> dict:
+    def evaluate_width(self, session: Session, times: list[dict]) -> dict:
         """Shortest CLK high pulse at each constraint CLK slew, at the largest
-        load, for the vector that evaluates slowest at that slew; the longest
-        of these is the cell's min_pulse_width_high"""
+        load, for the vector that evaluates slowest at that slew (times from
+        evaluate_times); the longest of these is the cell's min_pulse_width_high"""
         load = max(self.loads)
-        times = self.evaluate_times(session, load)
         widths = []
         for clock_slew in self.constraint_slews:
-            worst = max((entry for entry in times if entry["clock_slew_ns"] == clock_slew),
-                        key=lambda entry: entry["time_ns"])
+            worst = slowest([entry for entry in times if entry["clock_slew_ns"] == clock_slew], "time_ns")
             clock_length = clock_slew / 0.6
             passing = worst["time_ns"] + clock_length / 2 + WINDOW_NS
             failing = max(1.01 * clock_length, 0.25 * worst["time_ns"])
@@ -421,8 +431,150 @@ class DynamicCharacteriser(Characteriser):
                 raise CharacteriseError(f"{where}: {error}") from None
             widths.append({"output": worst["output"], "when": worst["when"], "clock_slew_ns": clock_slew,
                            "evaluate_ns": worst["time_ns"], "width_ns": width})
-        widest = max(widths, key=lambda entry: entry["width_ns"])
+        widest = slowest(widths, "width_ns")
         return {"load_pf": load, "width_ns": widest["width_ns"], "worst": widest, "widths": widths}
+
+    # --- precharge ---
+
+    def earliest_change(self, constraints: list[dict], clock_slew: float) -> float:
+        """The earliest data change after CLK falls that every hold of the cell
+        allows at this CLK slew and the centre data slew, and never before the
+        fall itself"""
+        centre = self.constraint_slews[len(self.constraint_slews) // 2]
+        holds = [table["values_ns"][table["data_slews_ns"].index(centre)][table["clock_slews_ns"].index(clock_slew)]
+                 for entry in constraints if entry["kind"] == "hold" for table in (entry["rise"], entry["fall"])]
+        if not holds:
+            raise CharacteriseError(f"{self.cell.name}: no hold was measured")
+        return max(0.0, *holds)
+
+    def precharge_wave(self, session: Session, output: str, before: dict, after: dict, clock_slew: float,
+                       load: float, high_ns: float, change_ns: float, low_ns: float | None,
+                       stop_ns: float) -> tuple[dict, float]:
+        """CLK high for high_ns with the vector before, then low, rising again
+        after low_ns (50% to 50%) where it is given; the data moves to the
+        vector after, reaching 50% change_ns after CLK falls. Returns the
+        waveform and the time at which CLK falls through 50%."""
+        data_slew = self.constraint_slews[len(self.constraint_slews) // 2]
+        clock_length = clock_slew / 0.6
+        rise = START_NS + clock_length / 2
+        fall = rise + high_ns
+        commands = []
+        for pin, level in before.items():
+            if after[pin] == level:
+                commands.append(self.hold(pin, level))
+            else:
+                commands.append(self.edge(pin, bool(after[pin]), fall + change_ns, data_slew))
+        if low_ns is None:
+            commands.append(self.pulse(rise, fall, clock_slew))
+        else:
+            length = clock_slew / 0.6
+            knots = [(rise - length / 2, 0.0), (rise + length / 2, self.vdd), (fall - length / 2, self.vdd),
+                     (fall + length / 2, 0.0), (fall + low_ns - length / 2, 0.0),
+                     (fall + low_ns + length / 2, self.vdd)]
+            text = " ".join(f"{time:.6g}n {volts:g}" for time, volts in knots)
+            commands.append(f"alter @v{self.clock.lower()}[pwl] = [ 0 0 {text} 1 {self.vdd:g} ]")
+        stop = fall + stop_ns
+        table = self.transient(session, commands, list(self.cell.outputs), stop,
+                               min(stop / 400, clock_length / 4), load)
+
+        # the vector before must have evaluated, so that the output starts low
+        time = table["time"] * 1e9
+        evaluated = table[f"v({output.lower()})"][(time >= rise) & (time <= fall - clock_length / 2)]
+        if not np.any(evaluated < EVALUATED * self.vdd):
+            raise CharacteriseError(f"{self.cell.name} {self.corner.name}: {output} did not evaluate below "
+                                    f"{EVALUATED * self.vdd:.3g} V from {logic.when(before)} in a "
+                                    f"{high_ns:.4g} ns CLK pulse")
+        return table, fall
+
+    def precharge_times(self, session: Session, load: float, times: list[dict], constraints: list[dict]) -> list[dict]:
+        """Time from CLK falling through 50% until both outputs stay at or above
+        90% of VDD, with the next vector held through the low phase from the
+        earliest change that the holds allow; for every output that evaluated
+        low, the vector that pulled it low, every next vector and CLK slew"""
+        found = []
+        for clock_slew in self.constraint_slews:
+            change = self.earliest_change(constraints, clock_slew)
+            for entry in times:
+                if entry["clock_slew_ns"] != clock_slew:
+                    continue
+                output, before = entry["output"], entry["state"]
+                # the previous evaluate runs twice its time to 10%, so the output starts near ground
+                high = 2 * entry["time_ns"] + clock_slew / 0.6
+                for after in self.legal_states():
+                    where = (f"{self.cell.name} {self.corner.name} CLK low pulse width: {output} low from "
+                             f"{logic.when(before)}, next vector {logic.when(after)}, clock slew {clock_slew:g} ns")
+                    stop = clock_slew / 0.6 + SETTLE_NS + SETTLE_NS_PER_PF * load
+                    precharge = None
+                    for _ in range(LONGER_RUNS + 1):
+                        try:
+                            table, fall = self.precharge_wave(session, output, before, after, clock_slew, load,
+                                                              high, change, None, stop)
+                            precharge = max(last_rise(table["time"] * 1e9, table[f"v({pin.lower()})"],
+                                                      PRECHARGED * self.vdd, fall)
+                                            for pin in self.cell.outputs) - fall
+                            break
+                        except MeasurementError as error:
+                            if "below" not in str(error):
+                                raise CharacteriseError(f"{where}: {error}") from None
+                            stop *= 2
+                        except CharacteriseError as error:
+                            raise CharacteriseError(f"{where}: {error}") from None
+                        except SpiceError as error:
+                            raise CharacteriseError(f"{where}: {error}") from None
+                    if precharge is None:
+                        raise CharacteriseError(f"{where}: an output had not stayed above "
+                                                f"{PRECHARGED * self.vdd:.3g} V {stop / 2:.4g} ns after CLK fell")
+                    found.append({"output": output, "state": before, "when": logic.when(before),
+                                  "next": after, "next_when": logic.when(after), "clock_slew_ns": clock_slew,
+                                  "high_ns": high, "change_ns": change, "time_ns": precharge})
+        return found
+
+    def low_trial(self, session: Session, worst: dict, width_ns: float, load: float) -> float:
+        """The lower output voltage when CLK starts to rise after a low phase of
+        width_ns (50% to 50%)"""
+        clock_length = worst["clock_slew_ns"] / 0.6
+        start = width_ns - clock_length / 2
+        table, fall = self.precharge_wave(session, worst["output"], worst["state"], worst["next"],
+                                          worst["clock_slew_ns"], load, worst["high_ns"], worst["change_ns"],
+                                          width_ns, start + WINDOW_NS)
+        time = table["time"] * 1e9
+        return min(float(np.interp(fall + start, time, table[f"v({pin.lower()})"])) for pin in self.cell.outputs)
+
+    def precharge_width(self, session: Session, times: list[dict], constraints: list[dict]) -> dict:
+        """Shortest CLK low phase after which both outputs are within 10% of VDD
+        when CLK starts to rise, at the largest load, for the slowest pair of
+        vectors at each constraint CLK slew; the longest is the cell's
+        min_pulse_width_low. The footer starts to conduct during the rising
+        ramp, so the outputs are judged where it starts, and the width, counted
+        50% to 50%, holds half the ramp beyond the precharge. Each width is found
+        by bisection on real pulses and rounded up to a whole picosecond."""
+        load = max(self.loads)
+        measured = self.precharge_times(session, load, times, constraints)
+        widths = []
+        for clock_slew in self.constraint_slews:
+            worst = slowest([entry for entry in measured if entry["clock_slew_ns"] == clock_slew], "time_ns")
+            clock_length = clock_slew / 0.6
+            where = (f"{self.cell.name} {self.corner.name} CLK low pulse width: {worst['output']} low from "
+                     f"{worst['when']}, next vector {worst['next_when']}, clock slew {clock_slew:g} ns")
+
+            def works(value):
+                return self.low_trial(session, worst, value, load) >= PRECHARGED * self.vdd
+
+            passing = worst["time_ns"] + clock_length / 2 + PRECHARGE_LEAD_NS
+            shortest = 1.01 * clock_length
+            try:
+                if works(shortest):
+                    width = shortest
+                else:
+                    width = bisect(works, passing, max(shortest, 0.5 * worst["time_ns"] + clock_length / 2))
+            except (SpiceError, MeasurementError, CharacteriseError) as error:
+                raise CharacteriseError(f"{where}: {error}") from None
+            widths.append({"output": worst["output"], "when": worst["when"], "next_when": worst["next_when"],
+                           "clock_slew_ns": clock_slew, "precharge_ns": worst["time_ns"],
+                           "width_ns": math.ceil(width * 1000 - 1e-9) / 1000})
+        widest = slowest(widths, "width_ns")
+        return {"load_pf": load, "width_ns": widest["width_ns"], "worst": widest, "widths": widths,
+                "vectors": measured}
 
     # --- all ---
 
@@ -455,7 +607,10 @@ class DynamicCharacteriser(Characteriser):
                                         "rise": self.constraint_table(session, kind, pin, True, windows),
                                         "fall": self.constraint_table(session, kind, pin, False, windows)})
             print(f"  {self.cell.name} {self.corner.name}: CLK high pulse width", flush=True)
-            pulse = self.evaluate_width(session)
+            times = self.evaluate_times(session, max(self.loads))
+            high = self.evaluate_width(session, times)
+            print(f"  {self.cell.name} {self.corner.name}: CLK low pulse width", flush=True)
+            low = self.precharge_width(session, times, constraints)
         return {**self.summary(), **result, "capacitance": capacitance, "timing": timing,
-                "constraints": constraints, "clock": {"pin": self.clock, "min_pulse_width_high": pulse},
+                "constraints": constraints, "clock": {"pin": self.clock, "min_pulse_width_high": high, "min_pulse_width_low": low},
                 "pairs": [list(pair) for pair in self.cell.pairs], "runs": self.runs}

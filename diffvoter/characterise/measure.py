@@ -52,6 +52,20 @@ def crossing(time: np.ndarray, wave: np.ndarray, level: float, rising: bool, aft
     raise MeasurementError(f"the wave does not {direction} through {level:.4g} V after {after * 1e9:.4g} ns")
 
 
+def last_rise(time: np.ndarray, wave: np.ndarray, level: float, after: float = 0.0) -> float:
+    """Time from which the wave stays at or above level to its end: its last
+    rising crossing after `after`, or `after` where it is never below level"""
+    if wave[-1] < level:
+        raise MeasurementError(f"the wave ends at {wave[-1]:.4g} V, below {level:.4g} V")
+    below = np.nonzero((wave < level) & (time >= after))[0]
+    if not len(below):
+        return float(after)
+    index = int(below[-1])
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = wave[index], wave[index + 1]
+    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+
+
 def delay(time, source, output, vdd, source_rising, output_rising, after=0.0) -> float:
     """50% to 50%; the output is searched from `after` (the ramp's start), so a
     negative delay under a slow ramp is measured too"""

@@ -1,0 +1,246 @@
+"""Constraint bench for the precharged cells"""
+
+import argparse
+import os
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from diffvoter import library, liberty
+from diffvoter.characterise import logic
+from diffvoter.characterise.cell import CharacteriseError, corners
+from diffvoter.characterise.dynamic import PRECHARGED, WINDOW_DELAYS, WINDOW_NS, DynamicCharacteriser
+from diffvoter.characterise.measure import MeasurementError
+from diffvoter.characterise.session import Session, SpiceError
+
+SHARE = 0.3          # of the constraint's magnitude
+DELAY_SHARE = 0.1    # of the evaluate delay
+LEAST_NS = 0.002
+
+
+class BenchError(RuntimeError):
+    """A constraint that could not be read or applied"""
+
+
+def shortened(value_ns: float, delay_ns: float) -> float:
+    """The value less the largest of 30% of its magnitude, 10% of the delay and 2 ps"""
+    return value_ns - max(SHARE * abs(value_ns), DELAY_SHARE * delay_ns, LEAST_NS)
+
+
+@dataclass
+class Verdict:
+    """One constraint: whether every case works at the value and one is
+    disturbed at the shortened value"""
+    name: str
+    value_ns: float
+    short_ns: float
+    failing: list[str]       # cases disturbed at the value
+    disturbed: list[str]     # cases disturbed at the shortened value
+    cases: int
+
+    @property
+    def passed(self) -> bool:
+        return not self.failing and bool(self.disturbed)
+
+    def line(self) -> str:
+        if self.failing:
+            state = f"FAIL: disturbed at the value in {', '.join(self.failing)}"
+        elif not self.disturbed:
+            state = f"FAIL: no case of {self.cases} disturbed at {self.short_ns:.4g} ns"
+        else:
+            state = f"pass: {len(self.disturbed)} of {self.cases} cases disturbed at {self.short_ns:.4g} ns"
+        return f"{self.name} {self.value_ns:.4g} ns: {state}"
+
+
+@dataclass(frozen=True)
+class Point:
+    """What Liberty gives for one precharged cell"""
+    constraints: dict          # (pin, kind, rising) -> value at the centre slews
+    holds_at: dict             # (pin, rising) -> hold at the centre data slew and the largest CLK slew
+    high_ns: float
+    low_ns: float
+    delays: dict               # (clock slew, load) -> slowest CLK to output fall delay
+
+
+def table_value(group: liberty.Group, first: float, second: float) -> float:
+    rows, columns = liberty.index(group, "index_1"), liberty.index(group, "index_2")
+    if first not in rows or second not in columns:
+        raise BenchError(f"table {group.kind} has no point at {first:g}, {second:g}")
+    return liberty.values(group)[rows.index(first)][columns.index(second)]
+
+
+def read_point(path: Path, cell: library.Cell, centre: float, largest: float, loads: list[float]) -> Point:
+    try:
+        group = liberty.read(path).child("cell", cell.name)
+        clock = group.child("pin", cell.clock)
+        widths = {}
+        for kind in ("min_pulse_width_high", "min_pulse_width_low"):
+            if kind not in clock.attributes:
+                raise BenchError(f"{path}: {cell.name} pin {cell.clock} has no {kind}")
+            widths[kind] = float(clock.attributes[kind])
+        constraints, holds_at = {}, {}
+        for pin in [name for pair in cell.pairs for name in pair]:
+            for kind, timing_type in (("setup", "setup_rising"), ("hold", "hold_falling")):
+                found = [timing for timing in group.child("pin", pin).children("timing")
+                         if timing.attributes.get("timing_type") == timing_type
+                         and timing.attributes.get("related_pin") == cell.clock]
+                if len(found) != 1:
+                    raise BenchError(f"{path}: {cell.name} pin {pin} has {len(found)} {timing_type} groups")
+                for rising, table in ((True, "rise_constraint"), (False, "fall_constraint")):
+                    constraints[pin, kind, rising] = table_value(found[0].child(table), centre, centre)
+                    if kind == "hold":
+                        holds_at[pin, rising] = table_value(found[0].child(table), centre, largest)
+        delays = {}
+        for output in cell.outputs:
+            for timing in group.child("pin", output).children("timing"):
+                if timing.attributes.get("related_pin") != cell.clock:
+                    continue
+                for slew in (centre, largest):
+                    for load in (min(loads), max(loads)):
+                        value = table_value(timing.child("cell_fall"), slew, load)
+                        delays[slew, load] = max(delays.get((slew, load), value), value)
+        if len(delays) != 4:
+            raise BenchError(f"{path}: {cell.name} has no CLK to output delay")
+    except liberty.LibertyError as error:
+        raise BenchError(f"{path}: {error}") from None
+    except ValueError as error:
+        raise BenchError(f"{path}: {cell.name}: {error}") from None
+    return Point(constraints, holds_at, widths["min_pulse_width_high"], widths["min_pulse_width_low"], delays)
+
+
+class ConstraintBench(DynamicCharacteriser):
+    """Applies the Liberty constraints of one precharged cell at one corner"""
+
+    def __init__(self, cell: library.Cell, *arguments):
+        super().__init__(cell, *arguments)
+        self.centre = self.constraint_slews[len(self.constraint_slews) // 2]
+        self.largest = max(self.constraint_slews)
+
+    def setup_hold(self, session: Session, point: Point, pin: str, kind: str, rising: bool) -> Verdict:
+        value = point.constraints[pin, kind, rising]
+        delay = point.delays[self.centre, self.constraint_load]
+        window = WINDOW_DELAYS * delay + WINDOW_NS
+        short = shortened(value, delay)
+        trial_of = self.setup_trial if kind == "setup" else self.hold_trial
+        passing = self.bounds(self.centre, self.centre, window)[0]
+        failing, disturbed, cases = [], [], 0
+        for side in self.decisive(pin):
+            side = {name: level for name, level in side.items() if name not in (pin, self.partner[pin])}
+            for together in (False, True):
+                case = f"{logic.when(side) or 'alone'} {'together' if together else 'apart'}"
+
+                def run(offset):
+                    return trial_of(session, pin, rising, side, offset, self.centre, self.centre, window,
+                                    together=together)
+
+                reference = run(passing)
+                if reference.delay_ns is None:
+                    raise BenchError(f"{self.cell.name} {kind} {pin} {case}: no edge at the settled data")
+                cases += 1
+                if run(value).disturbed(self.vdd, reference.delay_ns):
+                    failing.append(case)
+                if run(short).disturbed(self.vdd, reference.delay_ns):
+                    disturbed.append(case)
+        name = f"{self.cell.name} {self.corner.name} {kind} {pin} {'rise' if rising else 'fall'}"
+        return Verdict(name, value, short, failing, disturbed, cases)
+
+    def high_width(self, session: Session, point: Point, times: list[dict]) -> Verdict:
+        """Every vector evaluates at most 1% late under a pulse of the width"""
+        load = max(self.loads)
+        value = point.high_ns
+        short = shortened(value, point.delays[self.largest, load])
+        failing, disturbed = [], []
+        for entry in times:
+            case = f"{entry['output']} from {entry['when']}"
+            if not self.pulse_trial(session, entry["output"], entry["state"], value, self.largest, load,
+                                    entry["time_ns"]):
+                failing.append(case)
+            if not self.pulse_trial(session, entry["output"], entry["state"], short, self.largest, load,
+                                    entry["time_ns"]):
+                disturbed.append(case)
+        name = f"{self.cell.name} {self.corner.name} min_pulse_width_high at CLK slew {self.largest:g} ns"
+        return Verdict(name, value, short, failing, disturbed, len(times))
+
+    def low_width(self, session: Session, point: Point, times: list[dict]) -> Verdict:
+        """Both outputs are within 10% of VDD when CLK starts to rise, after a
+        low phase of the width, for every pair of vectors; the data moves at the
+        earliest change that the Liberty holds allow"""
+        load = max(self.loads)
+        value = point.low_ns
+        short = max(shortened(value, point.delays[self.largest, load]), 1.01 * self.largest / 0.6)
+        change = max(0.0, *point.holds_at.values())
+        failing, disturbed, cases = [], [], 0
+        for entry in times:
+            for after in self.legal_states():
+                worst = {"output": entry["output"], "state": entry["state"], "next": after,
+                         "clock_slew_ns": self.largest, "high_ns": 2 * entry["time_ns"] + self.largest / 0.6,
+                         "change_ns": change}
+                case = f"{entry['output']} from {entry['when']} to {logic.when(after)}"
+                cases += 1
+                if self.low_trial(session, worst, value, load) < PRECHARGED * self.vdd:
+                    failing.append(case)
+                if self.low_trial(session, worst, short, load) < PRECHARGED * self.vdd:
+                    disturbed.append(case)
+        name = f"{self.cell.name} {self.corner.name} min_pulse_width_low at CLK slew {self.largest:g} ns"
+        return Verdict(name, value, short, failing, disturbed, cases)
+
+    def run(self, path: Path) -> list[Verdict]:
+        point = read_point(path, self.cell, self.centre, self.largest, self.loads)
+        verdicts = []
+        with Session(self.deck(), self.folder, self.pdk_root) as session:
+            for pin in [name for pair in self.cell.pairs for name in pair]:
+                for kind in ("setup", "hold"):
+                    for rising in (True, False):
+                        verdicts.append(self.setup_hold(session, point, pin, kind, rising))
+                        print(verdicts[-1].line(), flush=True)
+            times = [entry for entry in self.evaluate_times(session, max(self.loads))
+                     if entry["clock_slew_ns"] == self.largest]
+            for check in (self.high_width, self.low_width):
+                verdicts.append(check(session, point, times))
+                print(verdicts[-1].line(), flush=True)
+        return verdicts
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description="apply the Liberty constraints of precharged cells in ngspice")
+    parser.add_argument("liberty", type=Path)
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--cells", nargs="+", help="default: every precharged cell of the library")
+    parser.add_argument("--netlists", type=Path, default=Path("build/extracted"))
+    parser.add_argument("--out", type=Path, required=True, help="the report, one line a constraint")
+    args = parser.parse_args(argv)
+
+    if not os.environ.get("PDK_ROOT"):
+        print("bench: PDK_ROOT is not set", file=sys.stderr)
+        return 1
+    started = time.monotonic()
+    verdicts = []
+    try:
+        known = corners()
+        if args.corner not in known:
+            raise BenchError(f"unknown corner {args.corner} (the specification has {', '.join(known)})")
+        for name in args.cells or [entry.name for entry in library.CELLS if entry.dynamic]:
+            cell = library.cell(name)
+            if not cell.dynamic:
+                raise BenchError(f"{name} is not a precharged cell")
+            folder = args.out.parent / f"run_{args.corner}_{name}"
+            bench = ConstraintBench(cell, known[args.corner], args.netlists / f"{name}.spice", folder,
+                                    Path(os.environ["PDK_ROOT"]))
+            verdicts += bench.run(args.liberty)
+    except (KeyError, BenchError, CharacteriseError, MeasurementError, SpiceError) as error:
+        print(f"bench: {str(error).strip(chr(39))}", file=sys.stderr)
+        return 1
+
+    failed = [verdict for verdict in verdicts if not verdict.passed]
+    lines = [verdict.line() for verdict in verdicts]
+    lines.append(f"{len(verdicts) - len(failed)} of {len(verdicts)} constraints pass at {args.corner} "
+                 f"in {time.monotonic() - started:.0f} s")
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text("\n".join(lines) + "\n")
+    print(lines[-1])
+    return 1 if failed or not verdicts else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,172 @@
+"""Constraint bench of the precharged cells"""
+
+import dataclasses
+import json
+import os
+from pathlib import Path
+
+import pytest
+
+from diffvoter import library, liberty
+from diffvoter.characterise import bench, cell
+from diffvoter.characterise.bench import BenchError, ConstraintBench, Verdict, read_point, shortened
+from diffvoter.characterise.session import Session
+
+ROOT = Path(__file__).resolve().parents[1]
+TYPICAL = ROOT / "lib/diffvoter_typ_1p20V_25C.lib"
+CASE = ROOT / "tests/cases/liberty/dv_ldcml_ug_1.json"
+GATE = library.cell("dv_ldcml_ug_1")
+LOADS = [0.001, 0.01, 0.04, 0.12, 0.3]
+
+
+# Shortened value
+
+@pytest.mark.parametrize("value, delay, expected", [
+    (1.0, 0.1, 0.7),               # 30% of the magnitude
+    (-0.5, 0.1, -0.65),            # a negative hold moves further before the edge
+    (0.0, 0.1, -0.01),             # a tenth of the delay
+    (0.001, 0.01, -0.001),         # the 2 ps floor
+    (0.01, 0.5, -0.04),            # a tenth of a long delay
+])
+def test_shortened(value, delay, expected):
+    print(f"shortening {value} ns with a {delay} ns delay")
+    assert shortened(value, delay) == pytest.approx(expected)
+
+
+# Verdict
+
+@pytest.mark.parametrize("failing, disturbed, passed", [
+    ([], ["B apart"], True),
+    (["B together"], ["B apart"], False),     # disturbed at the value itself
+    ([], [], False),                          # not disturbed at the shortened value
+])
+def test_verdict(failing, disturbed, passed):
+    verdict = Verdict("dv_ldcml_ug_1 setup A rise", 0.1, 0.07, failing, disturbed, 2)
+    print(f"  {verdict.line()}")
+    assert verdict.passed is passed
+    assert verdict.line().startswith("dv_ldcml_ug_1 setup A rise 0.1 ns: " + ("pass" if passed else "FAIL"))
+
+
+# Reading Liberty
+
+def bench_grids(result):
+    # the bench's table points: constraints at 0.2 and 1.5 ns, delays at 1 and 300 fF
+    slews = [0.02, 0.2, 1.5]
+    for entry in result["constraints"]:
+        for edge in ("rise", "fall"):
+            value = entry[edge]["values_ns"][0][0]
+            entry[edge].update(data_slews_ns=slews, clock_slews_ns=slews,
+                               values_ns=[[value + 0.01 * row + 0.001 * column for column in range(3)]
+                                          for row in range(3)])
+    for arc in result["timing"]:
+        for edge in ("rise", "fall"):
+            table = arc[edge]
+            table.update(slews_ns=slews, loads_pf=[0.001, 0.3])
+            for key in ("delay_ns", "slew_ns", "energy_pj"):
+                table[key] = [[table[key][0][0], table[key][0][-1]]] * 3
+
+
+def written(tmp_path) -> Path:
+    result = json.loads(CASE.read_text())
+    bench_grids(result)
+    path = tmp_path / "case.lib"
+    path.write_text(liberty.write([result]))
+    return path
+
+
+def test_read_point(tmp_path):
+    print("reading the constraints of the universal gate case")
+    point = read_point(written(tmp_path), GATE, 0.2, 1.5, LOADS)
+    assert point.high_ns == pytest.approx(3.5)
+    assert point.low_ns == pytest.approx(2.25)
+    assert set(point.constraints) == {(pin, kind, rising) for pin in ("A", "A_N", "B", "B_N")
+                                      for kind in ("setup", "hold") for rising in (True, False)}
+    assert set(point.delays) == {(0.2, 0.001), (0.2, 0.3), (1.5, 0.001), (1.5, 0.3)}
+
+
+def test_read_point_missing_file(tmp_path):
+    with pytest.raises(BenchError, match="no such Liberty file"):
+        read_point(tmp_path / "missing.lib", GATE, 0.2, 1.5, LOADS)
+
+
+def test_read_point_garbled_file(tmp_path):
+    path = written(tmp_path)
+    path.write_text(path.read_text()[:-400])
+    with pytest.raises(BenchError, match="case.lib"):
+        read_point(path, GATE, 0.2, 1.5, LOADS)
+
+
+def test_read_point_without_low_width(tmp_path):
+    path = written(tmp_path)
+    path.write_text(path.read_text().replace("min_pulse_width_low", "min_pulse_width_lower"))
+    with pytest.raises(BenchError, match="CLK has no min_pulse_width_low"):
+        read_point(path, GATE, 0.2, 1.5, LOADS)
+
+
+def test_read_point_without_the_table_point(tmp_path):
+    print("reading a point that the constraint tables lack")
+    with pytest.raises(BenchError, match="no point at 0.07, 0.07"):
+        read_point(written(tmp_path), GATE, 0.07, 1.5, LOADS)
+
+
+def test_main_fails_on_a_missing_liberty(tmp_path, capsys):
+    status = bench.main([str(tmp_path / "missing.lib"), "--corner", "typ_1p20V_25C", "--cells", "dv_ldcml_ug_1",
+                         "--out", str(tmp_path / "report.txt")])
+    assert status == 1
+    assert "no such Liberty file" in capsys.readouterr().err
+    assert not (tmp_path / "report.txt").exists()
+
+
+# Setup and hold on the extracted universal gate
+
+@pytest.fixture(scope="module")
+def gate_bench(tmp_path_factory):
+    netlist = ROOT / "build/extracted/dv_ldcml_ug_1.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing: run make extract")
+    corner = cell.corners()["typ_1p20V_25C"]
+    folder = tmp_path_factory.mktemp("bench")
+    maker = ConstraintBench(GATE, corner, netlist, folder, Path(os.environ.get("PDK_ROOT", "/opt/pdk")))
+    point = read_point(TYPICAL, GATE, maker.centre, maker.largest, maker.loads)
+    with Session(maker.deck(), folder, maker.pdk_root) as session:
+        yield maker, point, session
+
+
+def test_setup_at_the_liberty_value(gate_bench):
+    maker, point, session = gate_bench
+    verdict = maker.setup_hold(session, point, "A", "setup", True)
+    print(f"  {verdict.line()}")
+    assert verdict.passed
+
+
+def test_setup_too_optimistic_fails(gate_bench):
+    # A setup that Liberty gives shorter than the cell needs, by the bench's own
+    # shortening, must be disturbed at its value
+    maker, point, session = gate_bench
+    value = point.constraints["A", "setup", True]
+    short = shortened(value, point.delays[maker.centre, maker.constraint_load])
+    wrong = dataclasses.replace(point, constraints={**point.constraints, ("A", "setup", True): short})
+    verdict = maker.setup_hold(session, wrong, "A", "setup", True)
+    print(f"  {verdict.line()}")
+    assert verdict.failing and not verdict.passed
+
+
+def test_negative_hold(gate_bench):
+    maker, point, session = gate_bench
+    value = point.constraints["A", "hold", True]
+    print(f"dv_ldcml_ug_1 hold A rise is {value:.4f} ns")
+    assert value < 0
+    verdict = maker.setup_hold(session, point, "A", "hold", True)
+    print(f"  {verdict.line()}")
+    assert verdict.passed and verdict.short_ns < value
+
+
+def test_hold_far_too_large_is_not_tight(gate_bench):
+    # A hold 1 ns later than the cell needs still works, and is not disturbed
+    # when shortened, so the bench fails it
+    maker, point, session = gate_bench
+    loose = dataclasses.replace(point, constraints={**point.constraints,
+                                                    ("A", "hold", True): point.constraints["A", "hold", True] + 1.0})
+    verdict = maker.setup_hold(session, loose, "A", "hold", True)
+    print(f"  {verdict.line()}")
+    assert not verdict.failing and not verdict.disturbed and not verdict.passed
