@@ -113,7 +113,7 @@ min_pulse_width_high is the shortest CLK pulse, from 50% to 50%, after which the
 
 min_pulse_width_low is the shortest CLK low phase, from 50% to 50%, after which both outputs are within 10% of VDD when CLK starts to rise, at the largest table load. The outputs are judged at the start of the rising ramp, not at its 50% point, because the footer starts to conduct during the ramp and the next evaluate has begun by then. Each run evaluates one vector until its output is near ground (twice its time to 10% of VDD under a long pulse), lets CLK fall, and moves the data to the next vector at the earliest point that every hold of the cell allows at that CLK slew, and never before CLK has crossed 50%, so the next vector is held through the low phase. The precharge time is the last time either output is below 90% of VDD. Every output with every vector that pulls it low is run against every next vector at each of the three CLK slews. The slowest pair at each slew is searched by ten bisection steps with real pulses and rounded up to a whole picosecond, and the longest of the three is the Liberty figure.
 
-The table gives both pulse widths at 0.3 pF and each CLK slew, as the characteriser wrote them in a run of the work tree before commit COMMIT (the committed Liberty holds the largest of each row's three values).
+The table gives both pulse widths at 0.3 pF and each CLK slew, as the characteriser wrote them in a run of the work tree with the code of commit b4320df (the committed Liberty holds the largest of each row's three values).
 
 .. list-table::
    :header-rows: 1
@@ -161,7 +161,7 @@ These entries are therefore applied by the project's own bench, diffvoter/charac
 
 The bench writes build/bench/constraints_CORNER.txt with one line for each constraint and fails when a line fails or a constraint is missing from the Liberty file.
 
-In a run of the work tree before commit COMMIT all 44 constraints passed at each corner (40 setup and hold entries and four pulse widths), in 104 s at typ_1p20V_25C and 102 s at slow_1p08V_125C with both corners side by side. The pulse widths were disturbed at the shortened value in every low-phase case and in 3 of 4 (universal gate) and 6 or 8 of 8 (voter) high-pulse cases.
+In a run of the work tree with the code of commit b4320df all 44 constraints passed at each corner (40 setup and hold entries and four pulse widths), in 104 s at typ_1p20V_25C and 102 s at slow_1p08V_125C with both corners side by side. The pulse widths were disturbed at the shortened value in every low-phase case and in 3 of 4 (universal gate) and 6 or 8 of 8 (voter) high-pulse cases.
 
 Liberty and Verilog
 -------------------
