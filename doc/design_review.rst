@@ -151,7 +151,7 @@ The cases below were found by reading the plan and the specification. The review
      - Nothing bounds the precharge time. A DCML voter whose low phase is shorter than its precharge starts evaluate with an output below VDD, and setup, hold and the high pulse width all pass. The case holds: the toy DCML voter at 16 fF needs 283 to 349 ps to precharge at tt 1.2 V, so precharge limits it to 1.00 to 1.24 GHz against 1.87 GHz from evaluate (phases.py).
      - serious
      - A minimum CLK low pulse width in Liberty, measured until both outputs are within 10% of VDD at the largest load with the next vector held; the toggle rate takes the lower of the evaluate and precharge limits (see S2, S3).
-     - not built: brief:case:precharge_low_pulse
+     - min_pulse_width_low of dv_ldcml_ug_1 and dv_ldcml_maj3_1 in lib/ at both corners; tests/test_precharge_figures.py (the width in a plain deck, 5% short of it, and a hand calculation); the toggle-rate definition in the study document; not built for the DCML and DFCML voters: brief:case:precharge_low_pulse; toggle rate not measured: brief:study:toggle_rate
    * - C2
      - One particle on a clock or reset node shared by two TMR copies upsets both, and the spacing check only measures storage nodes. The case holds and reaches outside the cell: three kit flip-flops on one clock driver all flip for a 50 fC strike on it at 1.2 V and 10 fC at 0.5 V (clock_set.py, reset_set.py).
      - serious
@@ -195,18 +195,18 @@ One reviewer who had taken no part in the plan was given the requirements, the p
    * - S1
      - The reviewer reports that signoff does not simulate setup, hold or pulse width of a cell with ``precharge = "!CLK"`` and only notes it, so the constraints of C1 and R3 would pass unchecked. This was read from signoff's behaviour and will be seen in the arcs note once the LDCML cells have Liberty.
      - serious
-     - Where signoff's note confirms it, a bench of the project's own applies each Liberty constraint of every dynamic cell at the largest load and slowest vector and must pass, and fails at 70% of it; a pending row starting 'tool:' names the gap.
-     - not built: brief:case:dynamic_constraints
+     - Confirmed by the arcs check of ``.ci/run`` at commit ee56d8e, whose report notes "entry types that are not simulated: min_pulse_width" and "not simulated, since no allowed input sequence shows them", followed by the 40 setup and hold tables of the two cells. The project's own bench applies each constraint of every dynamic cell at one table point (setup and hold at the centre and smallest load, the pulse widths at the largest load and CLK slew). Every case must work at the value and one must be disturbed at the value less the largest of 30% of its magnitude, 10% of the delay and 2 ps (t6), in place of the 70% first written here.
+     - diffvoter/characterise/bench.py, run by ``make constraints`` in CI; tests/test_bench.py; the 'tool:' row brief:case:dynamic_constraints
    * - S2
      - The precharge time depends on the vector held through the low phase: 283, 304 and 349 ps at 16 fF and tt 1.2 V for 111, 110 and 000. The study and the independent check can differ by 1.24 to 1.77 if they take different vectors (phases.py).
      - serious
      - Precharge is measured with the next vector held through the low phase, the slowest one, by the characteriser, the study and the independent check alike.
-     - not built: brief:case:precharge_low_pulse
+     - the characteriser's low pulse width (every next vector, tests/test_dynamic.py test_low_width_from_the_slowest_pair in both orders); not built: brief:study:toggle_rate, brief:study:crosscheck
    * - S3
      - Nothing bounds the load on Y and Y_N: at ss 1.08 V, 32 fF needs 888 ps of precharge while the table stops at 16 fF (536 ps) (phases.py heavy).
      - minor
      - max_capacitance on Y and Y_N equal to the largest table load.
-     - not built: brief:case:precharge_low_pulse
+     - max_capacitance of 0.3 pF on every output in lib/; tests/test_dynamic.py (test_max_capacitance_is_the_largest_load); not built for the DCML and DFCML voters: brief:case:precharge_low_pulse
    * - S4
      - Three flip-flops, each with its own local clock inverters, still share one CLK and one RESET_B driver outside the cell, and one strike on that driver flips all three (C2 numbers).
      - serious

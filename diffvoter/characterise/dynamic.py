@@ -79,6 +79,21 @@ def slowest(entries: list[dict], key: str) -> dict:
     return max(enumerate(entries), key=lambda pair: (pair[1][key], -pair[0]))[1]
 
 
+def longer_runs(measure, stop_ns: float, where: str, short: str, failure: str) -> float:
+    """measure(stop_ns), run again at twice the length while its error says
+    the run was too short (holds the words short), up to LONGER_RUNS times"""
+    for _ in range(LONGER_RUNS + 1):
+        try:
+            return measure(stop_ns)
+        except MeasurementError as error:
+            if short not in str(error):
+                raise CharacteriseError(f"{where}: {error}") from None
+            stop_ns *= 2
+        except (SpiceError, CharacteriseError) as error:
+            raise CharacteriseError(f"{where}: {error}") from None
+    raise CharacteriseError(f"{where}: {failure} after {stop_ns / 2:.4g} ns")
+
+
 def largest(values: dict[int, float]) -> int:
     """Index of the largest constraint; the first on a tie"""
     if not values:
@@ -371,25 +386,17 @@ class DynamicCharacteriser(Characteriser):
                     stop = clock + clock_slew / 0.6 + SETTLE_NS + SETTLE_NS_PER_PF * load
                     where = (f"{self.cell.name} {self.corner.name} CLK high pulse width {output} from "
                              f"{logic.when(state)} clock slew {clock_slew:g} ns")
-                    time = None
-                    for _ in range(LONGER_RUNS + 1):
+
+                    def evaluate(stop_ns):
                         commands = [self.hold(name, value) for name, value in state.items()]
-                        commands.append(self.pulse(clock, stop + 1, clock_slew))
-                        try:
-                            table = self.transient(session, commands, [output], stop,
-                                                   min(stop / 400, clock_slew / 0.6 / 4), load)
-                            time = crossing(table["time"], table[f"v({output.lower()})"],
-                                            EVALUATED * self.vdd, False) * 1e9 - clock
-                            break
-                        except MeasurementError as error:
-                            if "does not fall" not in str(error):
-                                raise CharacteriseError(f"{where}: {error}") from None
-                            stop *= 2
-                        except SpiceError as error:
-                            raise CharacteriseError(f"{where}: {error}") from None
-                    if time is None:
-                        raise CharacteriseError(f"{where}: {output} had not reached "
-                                                f"{EVALUATED * self.vdd:.3g} V after {stop / 2:.4g} ns")
+                        commands.append(self.pulse(clock, stop_ns + 1, clock_slew))
+                        table = self.transient(session, commands, [output], stop_ns,
+                                               min(stop_ns / 400, clock_slew / 0.6 / 4), load)
+                        return crossing(table["time"], table[f"v({output.lower()})"],
+                                        EVALUATED * self.vdd, False) * 1e9 - clock
+
+                    time = longer_runs(evaluate, stop, where, "does not fall",
+                                       f"{output} had not reached {EVALUATED * self.vdd:.3g} V")
                     found.append({"output": output, "state": state, "when": logic.when(state),
                                   "clock_slew_ns": clock_slew, "time_ns": time})
         return found
@@ -503,30 +510,18 @@ class DynamicCharacteriser(Characteriser):
                 for after in self.legal_states():
                     where = (f"{self.cell.name} {self.corner.name} CLK low pulse width: {output} low from "
                              f"{logic.when(before)}, next vector {logic.when(after)}, clock slew {clock_slew:g} ns")
-                    stop = clock_slew / 0.6 + SETTLE_NS + SETTLE_NS_PER_PF * load
-                    precharge = None
-                    for _ in range(LONGER_RUNS + 1):
-                        try:
-                            table, fall = self.precharge_wave(session, output, before, after, clock_slew, load,
-                                                              high, change, None, stop)
-                            precharge = max(last_rise(table["time"] * 1e9, table[f"v({pin.lower()})"],
-                                                      PRECHARGED * self.vdd, fall)
-                                            for pin in self.cell.outputs) - fall
-                            break
-                        except MeasurementError as error:
-                            if "below" not in str(error):
-                                raise CharacteriseError(f"{where}: {error}") from None
-                            stop *= 2
-                        except CharacteriseError as error:
-                            raise CharacteriseError(f"{where}: {error}") from None
-                        except SpiceError as error:
-                            raise CharacteriseError(f"{where}: {error}") from None
-                    if precharge is None:
-                        raise CharacteriseError(f"{where}: an output had not stayed above "
-                                                f"{PRECHARGED * self.vdd:.3g} V {stop / 2:.4g} ns after CLK fell")
+
+                    def precharge(stop_ns):
+                        table, fall = self.precharge_wave(session, output, before, after, clock_slew, load,
+                                                          high, change, None, stop_ns)
+                        return max(last_rise(table["time"] * 1e9, table[f"v({pin.lower()})"],
+                                             PRECHARGED * self.vdd, fall) for pin in self.cell.outputs) - fall
+
+                    time = longer_runs(precharge, clock_slew / 0.6 + SETTLE_NS + SETTLE_NS_PER_PF * load, where,
+                                       "below", f"an output had not stayed above {PRECHARGED * self.vdd:.3g} V")
                     found.append({"output": output, "state": before, "when": logic.when(before),
                                   "next": after, "next_when": logic.when(after), "clock_slew_ns": clock_slew,
-                                  "high_ns": high, "change_ns": change, "time_ns": precharge})
+                                  "high_ns": high, "change_ns": change, "time_ns": time})
         return found
 
     def low_trial(self, session: Session, worst: dict, width_ns: float, load: float) -> float:

@@ -15,7 +15,7 @@ Every cell has the prefix `dv_` and sits on the library's own row template: rows
 | dv_ldcml_ug_1 | Y = !CLK \| (A & B), Y_N = !CLK \| !(A & B), latched DCML | drawn, DRC and LVS clean, characterised at both corners, in the routed block |
 | dv_ldcml_maj3_1 | Y = !CLK \| MAJ, Y_N = !CLK \| !MAJ, with MAJ the majority of A, B and C, latched DCML | drawn, DRC and LVS clean, characterised at both corners, in the routed block |
 
-The two latched DCML cells precharge Y and Y_N high while CLK is low and evaluate while CLK is high. Each data input has a complement pin (A and A_N), which must always be driven to the opposite level, and the data may change only while CLK is low: setup is taken against the rising edge of CLK and hold against the falling edge. Their setup, hold and pulse widths are not yet checked by a bench of the project's own (signoff/pending).
+The two latched DCML cells precharge Y and Y_N high while CLK is low and evaluate while CLK is high. Each data input has a complement pin (A and A_N), which must always be driven to the opposite level, and the data may change only while CLK is low: setup is taken against the rising edge of CLK and hold against the falling edge. CLK must stay high for at least min_pulse_width_high and low for at least min_pulse_width_low, and no output may carry more than max_capacitance, all given in the Liberty files. signoff does not simulate the setup, hold and pulse widths of these cells, so `make constraints` applies each of them to the extracted cell in ngspice.
 
 The DCML and DFCML voters, the buffer, the TMR flip-flop and the SET filter of the plan are listed as open items in signoff/pending until they are drawn.
 
@@ -29,6 +29,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3.11, OpenROAD,
 | `make` | builds the cell layouts (build/gds), the LEF views (build/lef), the Liberty and Verilog views (build/lib, build/verilog) and the routed block (build/block) |
 | `make extract` | writes the extracted netlists that signoff simulates (build/extracted) |
 | `make -j2 liberty` | characterises every cell with logic at both corners and writes Liberty and Verilog |
+| `make constraints` | applies the setup, hold and CLK pulse widths of the latched DCML cells from the Liberty files to the extracted cells (build/bench) |
 | `make kit-compare` | characterises the kit's sg13g2_inv_1 the same way and writes study/kit/dv_inv_1.rst |
 | `make test` | runs the tests |
 | `make update-views` | copies the rebuilt LEF, Liberty and Verilog views over the committed ones in lef/, lib/ and verilog/ |
@@ -36,7 +37,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3.11, OpenROAD,
 
 The committed views are lef/ (site and cell abstracts), lib/ (Liberty at typ_1p20V_25C and slow_1p08V_125C), verilog/ (one model per cell with logic) and block/tmr_slice.v. GDS, DEF, SPEF, extracted netlists and waveforms are never committed.
 
-`bash .ci/run` does what CI does: it installs what it uses, builds everything, runs `make test` and `signoff run`, and prints the open items of signoff/pending and the time of each step.
+`bash .ci/run` does what CI does: it installs what it uses, builds everything, runs the constraint bench, `make test` and `signoff run`, and prints the open items of signoff/pending and the time of each step.
 
 ## Documents
 
