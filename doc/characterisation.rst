@@ -146,6 +146,8 @@ The table gives both pulse widths at 0.3 pF and each CLK slew, as the characteri
 
 The precharge time itself changes by at most 2% between next vectors (1.954 to 2.003 ns over all pairs of dv_ldcml_maj3_1 at 0.02 ns and typ_1p20V_25C), because only the small inner nodes of the pull-down networks are added to the 0.3 pF load. At the slowest CLK slew about a quarter of the 2.5 ns ramp is added to it, because the precharge PMOS opens fully only when CLK reaches ground, and the judging point adds another half ramp. Every hold at the centre data slew is at or below zero, so the data moves at the CLK fall's 50% point.
 
+The width is a conservative bound. The next evaluate still decides correctly, on time and without a dip, after low phases about half as long at a fast CLK and about 30% shorter at 1.5 ns (finding W2 of the design review), so a clock with a fast edge loses most in the single Liberty value. Two effects near the bound are known and not covered by it. A data change late in the low phase, just before setup, adds a small charge-sharing dip, which leaves the lower output up to 1.3 mV under 90% of VDD at the width on dv_ldcml_ug_1 (W1). After a low phase of exactly the width at a 1.5 ns CLK slew, the next evaluate comes up to 7.0% earlier than cell_fall at 0.3 pF (dv_ldcml_maj3_1 at slow_1p08V_125C, W4), so derate the minimum delay where a hold check downstream depends on it.
+
 Constraint bench
 ~~~~~~~~~~~~~~~~
 

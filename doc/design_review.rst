@@ -354,3 +354,38 @@ The plan took the rules of C1 to C6 and S1 to S12, a decision to keep one CLK an
      - minor
      - A fault tmr_reset_spacing draws copy 2's reset buffer 0.4 um from copy 1's with the netlist unchanged, and the spacing check must fail.
      - not built: brief:fault:tmr_reset_spacing
+
+Review of the precharge and constraint rules (W)
+------------------------------------------------
+
+The CLK low pulse width and the project's constraint bench added three rules: the outputs are judged where CLK starts to rise, the next vector moves at the earliest point that the holds allow, and the bench shortens each value as signoff does and clamps a low width at the CLK ramp. One reviewer who had taken no part in them was given the requirements of the issue, the plan and the rules, and worked cases on the extracted netlists with decks, waveforms and judges of its own (study/review/precharge). Its widths agree with the characteriser's within 2 ps on both cells at both corners and every CLK slew. At each width it found no wrong decision, no dip and no push-out of the next evaluate over all pairs of vectors (16 for the universal gate, 64 for the voter, at three slews). It found W1 to W4 below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - A data change late in the low phase, still before setup, adds a charge-sharing dip that has not recovered when CLK starts to rise. On dv_ldcml_ug_1 at typ_1p20V_25C, 0.02 ns CLK slew, Y from A = B = 0 to A = B = 1 with the change 1.848 ns after CLK falls, the lower output is at 0.8989 VDD at the width of 1.994 ns, and 5 to 10 ps more are needed. At 1.5 ns it is 0.8996 VDD, and on dv_ldcml_maj3_1 at slow_1p08V_125C 0.8995 VDD. The next evaluate is not disturbed (Y_N at 50% 0.26% later).
+     - minor
+     - Not changed. The plan's rule holds the next vector through the low phase, which the width meets, and the next evaluate works at a width about half as long (W2). Sweeping the change time over every pair would add several hundred runs a corner to a Liberty step that is already over its budget.
+     - study/review/precharge/late_change.py; named in the characterisation document
+   * - W2
+     - Judging 10% of VDD where CLK starts to rise is conservative against the next evaluate. On dv_ldcml_ug_1 at typ_1p20V_25C the next evaluate is neither late by 1% nor dipped below half swing down to 0.914 ns at 0.02 ns CLK slew (rule 1.994 ns) and down to 2.752 ns at 1.5 ns (rule 3.878 ns); on dv_ldcml_maj3_1 at slow_1p08V_125C down to 3.282 ns at 1.5 ns (rule 5.009 ns). Liberty's single value is set by the slowest CLK slew, so a fast clock is charged for the 1.5 ns ramp.
+     - minor
+     - Kept, because it is the plan's definition, and stated as a conservative bound in the characterisation document. Pulse widths indexed by CLK slew (a ``min_pulse_width`` timing group) are left for a later release.
+     - study/review/precharge/pessimism.py
+   * - W3
+     - The bench clamps a shortened low width to 1.01 times the CLK ramp. A cell whose precharge ends inside the 1.5 ns ramp gets exactly that width, so the shortened value equals the value, no case can be disturbed, and the bench fails a correct width. Below 3.61 ns the clamp also shortens by less than 30%. Both LDCML cells are clear of it (3.879 ns and more).
+     - minor
+     - Not changed for the LDCML cells. The bench fails in that case and says that no case was disturbed, so it cannot pass silently. The DCML and DFCML voters take it up when they are drawn.
+     - study/review/precharge/bench_arithmetic.py; brief:case:precharge_low_pulse
+   * - W4
+     - After a low phase of exactly the width at 1.5 ns CLK slew, an output that is still rising falls sooner in the next evaluate than the table says: Y at 50% 3.1% early on dv_ldcml_ug_1 at typ_1p20V_25C, 6.0% at slow_1p08V_125C, 3.9% and 7.0% (207 ps) on dv_ldcml_maj3_1. The pulse-width rule looks only for lateness.
+     - minor
+     - Stated in the characterisation document as a derate for hold analysis next to a minimum low phase at heavy load. Not bounded in the rule.
+     - study/review/precharge/width.py

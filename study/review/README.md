@@ -13,3 +13,16 @@ To repeat one, copy it and cells.inc into an empty folder together with the kit'
 | qcrit_vector.py | S9: critical charge by input vector |
 | strike_time.py | time of one strike run |
 | mc_odds.py | S11: odds of 200 samples missing a rare failure |
+
+## Precharge and constraint rules of the latched DCML cells
+
+The scripts in precharge/ hold the runs behind findings W1 to W4 of doc/design_review.rst. Unlike the toy voters above, they simulate the extracted netlists of dv_ldcml_ug_1 and dv_ldcml_maj3_1 (build/extracted, from `make extract`) against the committed Liberty files, with decks and judges of their own. Run them from an empty folder that holds the kit's .spiceinit, in this order, with the cell and corner (typ or slow) as arguments: precharge.py, then width.py, then the others.
+
+| script | finding |
+| --- | --- |
+| precharge.py, width.py | the low pulse width of every pair of vectors, found apart from the characteriser |
+| change.py, late_change.py | W1: a data change late in the low phase |
+| pessimism.py | W2: the shortest low phase after which the next evaluate still works |
+| bench_arithmetic.py | W3: the shortened low width against the CLK ramp |
+| width.py | W4: the next evaluate after a low phase of exactly the width |
+| start_state.py | the length of the evaluate before the low phase |
