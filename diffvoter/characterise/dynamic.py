@@ -474,10 +474,9 @@ class DynamicCharacteriser(Characteriser):
         if low_ns is None:
             commands.append(self.pulse(rise, fall, clock_slew))
         else:
-            length = clock_slew / 0.6
-            knots = [(rise - length / 2, 0.0), (rise + length / 2, self.vdd), (fall - length / 2, self.vdd),
-                     (fall + length / 2, 0.0), (fall + low_ns - length / 2, 0.0),
-                     (fall + low_ns + length / 2, self.vdd)]
+            half = clock_length / 2
+            knots = [(rise - half, 0.0), (rise + half, self.vdd), (fall - half, self.vdd), (fall + half, 0.0),
+                     (fall + low_ns - half, 0.0), (fall + low_ns + half, self.vdd)]
             text = " ".join(f"{time:.6g}n {volts:g}" for time, volts in knots)
             commands.append(f"alter @v{self.clock.lower()}[pwl] = [ 0 0 {text} 1 {self.vdd:g} ]")
         stop = fall + stop_ns
