@@ -212,7 +212,7 @@ dv_inv_1 has the same two transistors as the kit's sg13g2_inv_1. ``make kit-comp
 Run times
 ---------
 
-The latched DCML voter takes most of the time: 4242 transient runs at the typical corner, most of them the setup and hold searches of its six data pins, against 2572 for the universal gate, 636 for dv_maj3_1 and 162 for dv_inv_1. The Makefile starts the slowest cells first (LIBERTY_ORDER), so that the two corners of the voter run side by side.
+The latched DCML voter takes most of the time: 4473 transient runs at the typical corner, most of them the setup and hold searches of its six data pins, against 2659 for the universal gate, 636 for dv_maj3_1 and 162 for dv_inv_1 (run of the work tree with the code of commit b4320df). The CLK low pulse width adds about 230 runs to the voter and 90 to the universal gate at each corner. The Makefile starts the slowest cells first (LIBERTY_ORDER), so that the two corners of the voter run side by side.
 
 .. list-table::
    :header-rows: 1
@@ -220,20 +220,22 @@ The latched DCML voter takes most of the time: 4242 transient runs at the typica
    * - step
      - 2 cores
    * - install
-     - 40 s
+     - 47 s
    * - layouts and LEF
-     - 19 s
+     - 22 s
    * - extraction
-     - 3 s
+     - 4 s
    * - ``make -j liberty``, five cells at two corners
-     - 1145 s
+     - 1293 s
+   * - constraint bench, two corners
+     - 100 s
    * - routed block
-     - 5 s
+     - 3 s
    * - unit tests
-     - 86 s
+     - 89 s
    * - sign-off
-     - 91 s
+     - 114 s
    * - whole ``.ci/run``
-     - 1389 s
+     - 1672 s
 
-The figures come from ``.ci/run`` on a clean clone with an empty HOME at commit 450d95d on this project's 8-core machine, pinned to two cores with ``taskset -c 0,1``. The plan's budget for Liberty at two corners is 9 minutes on 2 cores, so this step is over its line by about 10 minutes, and it stays open in signoff/pending (brief:budget:liberty_time). The whole run takes 23 minutes of the 60 that CI allows.
+The figures come from ``.ci/run`` on a clean clone with an empty HOME at commit 8dc0dc5 on this project's 8-core machine, pinned to two cores with ``taskset -c 0,1``. The plan's budget for Liberty at two corners is 9 minutes on 2 cores, so this step is over its line by about 12 minutes, and it stays open in signoff/pending (brief:budget:liberty_time). The whole run takes 28 minutes of the 60 that CI allows.
