@@ -194,8 +194,7 @@ class ConstraintBench(DynamicCharacteriser):
                     for rising in (True, False):
                         verdicts.append(self.setup_hold(session, point, pin, kind, rising))
                         print(verdicts[-1].line(), flush=True)
-            times = [entry for entry in self.evaluate_times(session, max(self.loads))
-                     if entry["clock_slew_ns"] == self.largest]
+            times = self.evaluate_times(session, max(self.loads), [self.largest])
             for check in (self.high_width, self.low_width):
                 verdicts.append(check(session, point, times))
                 print(verdicts[-1].line(), flush=True)

@@ -373,15 +373,16 @@ class DynamicCharacteriser(Characteriser):
 
     # --- pulse width ---
 
-    def evaluate_times(self, session: Session, load: float) -> list[dict]:
+    def evaluate_times(self, session: Session, load: float, slews: list[float] | None = None) -> list[dict]:
         """Time from CLK at 50% to the falling output at 10% of VDD under a long
-        CLK pulse, for every output, vector and CLK slew"""
+        CLK pulse, for every output, vector and CLK slew (the constraint slews
+        unless given)"""
         found = []
         for output in self.cell.outputs:
             for state in self.legal_states():
                 if not self.falls(output, state):
                     continue
-                for clock_slew in self.constraint_slews:
+                for clock_slew in slews or self.constraint_slews:
                     clock = START_NS + clock_slew / 0.6 / 2
                     stop = clock + clock_slew / 0.6 + SETTLE_NS + SETTLE_NS_PER_PF * load
                     where = (f"{self.cell.name} {self.corner.name} CLK high pulse width {output} from "
