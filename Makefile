@@ -1,7 +1,7 @@
 # diffvoter: cells, views, routed block, tests and sign-off
 
 PYTHON ?= build/venv/bin/python
-CELLS := dv_inv_1 dv_tie_1 dv_maj3_1 dv_fill_1 dv_ldcml_ug_1 dv_ldcml_maj3_1
+CELLS := dv_inv_1 dv_tie_1 dv_maj3_1 dv_fill_1 dv_ldcml_ug_1 dv_ldcml_maj3_1 dv_tmrdff_1
 GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := build/lef/dv_site.lef $(CELLS:%=build/lef/%.lef)
 LAYOUT_SOURCES := diffvoter/template.py diffvoter/sizing.toml $(wildcard diffvoter/layout/*.py)
@@ -15,7 +15,7 @@ LIBS := $(CORNERS:%=build/lib/diffvoter_%.lib)
 
 # Cells with logic, longest characterisation first, so that make -j2 starts
 # the two corners of the slowest cell together and keeps both cores busy
-LIBERTY_ORDER := dv_ldcml_maj3_1 dv_ldcml_ug_1 dv_maj3_1 dv_inv_1 dv_tie_1
+LIBERTY_ORDER := dv_tmrdff_1 dv_ldcml_maj3_1 dv_ldcml_ug_1 dv_maj3_1 dv_inv_1 dv_tie_1
 ifneq ($(sort $(LIBERTY_ORDER)),$(sort $(LOGIC_CELLS)))
 $(error LIBERTY_ORDER must list exactly the cells with logic: $(LOGIC_CELLS))
 endif
@@ -25,7 +25,7 @@ CHARACTERISED := $(foreach cell,$(LIBERTY_ORDER),$(CORNERS:%=build/char/%/$(cell
 VERILOG_CORNER := typ_1p20V_25C
 VERILOG_POINT := --slew 0.2 --load 0.04
 
-.PHONY: all venv cells views extract liberty constraints kit-compare update-views test signoff clean
+.PHONY: all venv cells views spacing extract liberty constraints kit-compare update-views test signoff clean
 .DELETE_ON_ERROR:
 
 all: cells views liberty block
@@ -51,6 +51,15 @@ build/lef/dv_site.lef: diffvoter/lef.py diffvoter/template.py build/venv/.done
 
 build/lef/%.lef: build/gds/%.gds diffvoter/lef.py diffvoter/library.py
 	$(PYTHON) -m diffvoter.lef $< --out build/lef
+
+# storage-node spacing of every cell with a storage file
+SPACING_CELLS := $(patsubst cells/%.storage,%,$(wildcard cells/*.storage))
+
+spacing: $(SPACING_CELLS:%=build/spacing/%.txt)
+
+build/spacing/%.txt: build/gds/%.gds cells/%.cdl cells/%.storage doc/spacing.rst diffvoter/rules/spacing.py build/venv/.done
+	mkdir -p build/spacing
+	$(PYTHON) -m diffvoter.rules.spacing $* --out $@
 
 # extracted netlists, the ones that signoff simulates
 extract: $(EXTRACTED)
@@ -112,4 +121,4 @@ signoff:
 
 clean:
 	rm -rf build/gds build/lef build/block build/signoff build/extracted build/char build/kit build/lib build/verilog \
-	  build/bench
+	  build/bench build/spacing

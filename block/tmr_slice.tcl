@@ -66,6 +66,17 @@ foreach inst [$block getInsts] {
 set core_area [expr {$area / $utilization * 100.0}]
 set rows [expr {max(1, int(ceil(sqrt($core_area) / $row_height)))}]
 set sites [expr {int(ceil($core_area / ($rows * $row_height) / $site_width))}]
+
+# a row holds the widest cell with room to spare
+set widest 0.0
+foreach inst [$block getInsts] {
+  set widest [expr {max($widest, [ord::dbu_to_microns [[$inst getMaster] getWidth]])}]
+}
+set least [expr {int(ceil(1.25 * $widest / $site_width))}]
+if {$sites < $least} {
+  set sites $least
+  set rows [expr {max(1, int(ceil($core_area / ($sites * $site_width) / $row_height)))}]
+}
 set side [expr {4 * $site_width}]
 set core_width [expr {$sites * $site_width}]
 set core_height [expr {$rows * $row_height}]

@@ -3,10 +3,11 @@
 // VDD and VSS are connected by the flow's global connections.
 
 module tmr_slice (
-  a,
-  b,
-  c,
+  d_a,
+  d_b,
+  d_c,
   clk,
+  reset_b,
   y_a,
   y_a_n,
   y_b,
@@ -21,10 +22,11 @@ module tmr_slice (
   y_ldcml_maj3,
   y_ldcml_maj3_n
 );
-  input a;
-  input b;
-  input c;
+  input d_a;
+  input d_b;
+  input d_c;
   input clk;
+  input reset_b;
   output y_a;
   output y_a_n;
   output y_b;
@@ -39,6 +41,9 @@ module tmr_slice (
   output y_ldcml_maj3;
   output y_ldcml_maj3_n;
 
+  wire a;
+  wire b;
+  wire c;
   wire a_n;
   wire b_n;
   wire c_n;
@@ -48,6 +53,27 @@ module tmr_slice (
   wire tie_hi;
   wire tie_lo;
   wire clk_n;
+
+  dv_tmrdff_1 u_ff_a (
+    .D(d_a),
+    .CLK(clk),
+    .RESET_B(reset_b),
+    .Q(a)
+  );
+
+  dv_tmrdff_1 u_ff_b (
+    .D(d_b),
+    .CLK(clk),
+    .RESET_B(reset_b),
+    .Q(b)
+  );
+
+  dv_tmrdff_1 u_ff_c (
+    .D(d_c),
+    .CLK(clk),
+    .RESET_B(reset_b),
+    .Q(c)
+  );
 
   dv_inv_1 u_a_n (
     .A(a),

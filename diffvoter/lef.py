@@ -12,7 +12,7 @@ from diffvoter.template import TEMPLATE
 METAL1 = (8, 0)
 METAL1_LABEL = (8, 25)
 # a jumper inside a cell, written as an obstruction only
-JUMPER_LAYERS = (("Metal2", (10, 0)), ("Via1", (19, 0)))
+JUMPER_LAYERS = (("Metal2", (10, 0)), ("Via1", (19, 0)), ("Metal3", (30, 0)), ("Via2", (29, 0)))
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
 
 

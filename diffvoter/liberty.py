@@ -40,6 +40,15 @@ def table(kind: str, template: str, slews: list[float], loads: list[float],
     return lines + [f"{indent}  );", f"{indent}}}"]
 
 
+def vector(kind: str, template: str, index: list[float], values: list[float], indent: str) -> list[str]:
+    if len(values) != len(index):
+        raise LibertyError(f"{kind}: {len(values)} values for {len(index)} points")
+    return [f"{indent}{kind} ({template}) {{",
+            f'{indent}  index_1 ("{row(index)}");',
+            f'{indent}  values ("{row(values)}");',
+            f"{indent}}}"]
+
+
 def template_name(kind: str, edge: dict) -> str:
     return f"{kind}_{len(edge['slews_ns'])}x{len(edge['loads_pf'])}"
 
@@ -86,7 +95,7 @@ def header(corner: dict, results: list[dict]) -> list[str]:
     sizes = {}
     for result in results:
         for arc in result["timing"]:
-            for edge in ("rise", "fall"):
+            for edge in [edge for edge in ("rise", "fall") if edge in arc]:
                 data = arc[edge]
                 sizes.setdefault((len(data["slews_ns"]), len(data["loads_pf"])), data)
     for (rows, columns), data in sorted(sizes.items()):
@@ -101,7 +110,7 @@ def header(corner: dict, results: list[dict]) -> list[str]:
     constraints = {}
     for result in results:
         for constraint in result.get("constraints", []):
-            for edge in ("rise", "fall"):
+            for edge in [edge for edge in ("rise", "fall") if edge in constraint]:
                 data = constraint[edge]
                 constraints.setdefault(constraint_template(data), data)
     for name, data in sorted(constraints.items()):
@@ -110,6 +119,25 @@ def header(corner: dict, results: list[dict]) -> list[str]:
                   "    variable_2 : related_pin_transition;",
                   f'    index_1 ("{row(data["data_slews_ns"])}");',
                   f'    index_2 ("{row(data["clock_slews_ns"])}");',
+                  "  }"]
+
+    # add one-axis templates of flip-flops
+    widths, energies = {}, {}
+    for result in results:
+        for entry in result.get("pulse_widths", []):
+            widths.setdefault(f"width_{len(entry['slews_ns'])}", entry["slews_ns"])
+        if "clock_energy" in result:
+            slews = result["clock_energy"]["slews_ns"]
+            energies.setdefault(f"energy_{len(slews)}", slews)
+    for name, index in sorted(widths.items()):
+        lines += [f"  lu_table_template ({name}) {{",
+                  "    variable_1 : constrained_pin_transition;",
+                  f'    index_1 ("{row(index)}");',
+                  "  }"]
+    for name, index in sorted(energies.items()):
+        lines += [f"  power_lut_template ({name}) {{",
+                  "    variable_1 : input_transition_time;",
+                  f'    index_1 ("{row(index)}");',
                   "  }"]
     return lines
 
@@ -137,8 +165,8 @@ def constraint_groups(result: dict, pin: str) -> list[str]:
     return lines
 
 
-def cell_group(result: dict) -> list[str]:
-    cell = library.cell(result["cell"])
+def cell_heading(cell: library.Cell, result: dict) -> list[str]:
+    """The cell's area, its mean leakage and the leakage of each state"""
     area = cell.sites * TEMPLATE.site_width * TEMPLATE.row_height
     states = result["leakage"]
     if not states:
@@ -153,23 +181,36 @@ def cell_group(result: dict) -> list[str]:
                       f'      when : "{state["when"]}";',
                       f"      value : {number(state['power_pw'])};",
                       "    }"]
+    return lines
+
+
+def input_heading(cell: library.Cell, pin: str, result: dict, marks: list[str]) -> list[str]:
+    """An input pin's opening lines: its direction, the given marks, its
+    capacitance and the largest slew of the tables"""
+    capacitance = result["capacitance"].get(pin, {})
+    if "rise_pf" not in capacitance or "fall_pf" not in capacitance:
+        raise LibertyError(f"{cell.name}: pin {pin} has no measured capacitance")
+    return [f"    pin ({pin}) {{",
+            "      direction : input;",
+            *marks,
+            f"      capacitance : {number((capacitance['rise_pf'] + capacitance['fall_pf']) / 2)};",
+            f"      rise_capacitance : {number(capacitance['rise_pf'])};",
+            f"      fall_capacitance : {number(capacitance['fall_pf'])};",
+            f"      max_transition : {number(max(result['slews_ns']))};"]
+
+
+def cell_group(result: dict) -> list[str]:
+    cell = library.cell(result["cell"])
+    if cell.sequential:
+        return flip_flop_group(result)
+    lines = cell_heading(cell, result)
 
     # inputs
-    largest_slew = max(result["slews_ns"])
     for pin in cell.inputs:
-        capacitance = result["capacitance"].get(pin, {})
-        if "rise_pf" not in capacitance or "fall_pf" not in capacitance:
-            raise LibertyError(f"{cell.name}: pin {pin} has no measured capacitance")
-        lines += [f"    pin ({pin}) {{",
-                  "      direction : input;"]
-        if pin == cell.clock:
-            lines.append("      clock : true;")
+        marks = ["      clock : true;"] if pin == cell.clock else []
         if pin in dict(cell.pairs):
-            lines.append(f'      complementary_pin : "{dict(cell.pairs)[pin]}";')
-        lines += [f"      capacitance : {number((capacitance['rise_pf'] + capacitance['fall_pf']) / 2)};",
-                  f"      rise_capacitance : {number(capacitance['rise_pf'])};",
-                  f"      fall_capacitance : {number(capacitance['fall_pf'])};",
-                  f"      max_transition : {number(largest_slew)};"]
+            marks.append(f'      complementary_pin : "{dict(cell.pairs)[pin]}";')
+        lines += input_heading(cell, pin, result, marks)
         if pin == cell.clock:
             for kind in ("min_pulse_width_high", "min_pulse_width_low"):
                 if kind not in result["clock"]:
@@ -206,6 +247,110 @@ def cell_group(result: dict) -> list[str]:
                                edge["energy_pj"], "        ")
             lines.append("      }")
         lines.append("    }")
+    return lines + ["  }"]
+
+
+def flip_flop_group(result: dict) -> list[str]:
+    """A D flip-flop with an active-low clear: the ff group, constraints and
+    pulse widths on its inputs, the clock and clear arcs on its output"""
+    cell = library.cell(result["cell"])
+    clear = cell.clear.lstrip("!")
+    if not all(state["when"] for state in result["leakage"]):
+        raise LibertyError(f"{cell.name}: a leakage state has no when")
+    lines = cell_heading(cell, result)
+    lines += ["    ff (IQ, IQN) {",
+              f'      next_state : "{cell.next_state}";',
+              f'      clocked_on : "{cell.clocked_on}";',
+              f'      clear : "{cell.clear}";',
+              "    }"]
+
+    # collect each constraint once
+    needed = {(cell.next_state, "setup"): ("rise", "fall"), (cell.next_state, "hold"): ("rise", "fall"),
+              (clear, "recovery"): ("rise",), (clear, "removal"): ("rise",)}
+    constraints = {}
+    for (pin, kind), edges in needed.items():
+        found = [entry for entry in result.get("constraints", []) if entry["pin"] == pin and entry["kind"] == kind]
+        if len(found) != 1 or any(edge not in found[0] for edge in edges):
+            raise LibertyError(f"{cell.name}: no single {kind} result with {' and '.join(edges)} tables for {pin}")
+        constraints[pin, kind] = found[0]
+    pulses = {(entry["pin"], entry["edge"]): entry for entry in result.get("pulse_widths", [])}
+    for key in ((cell.clocked_on, "high"), (cell.clocked_on, "low"), (clear, "low")):
+        if key not in pulses:
+            raise LibertyError(f"{cell.name}: {key[0]} has no {key[1]} pulse width")
+    energy = result.get("clock_energy")
+    if not energy:
+        raise LibertyError(f"{cell.name}: no energy of {cell.clocked_on} alone")
+
+    # inputs
+    for pin in cell.inputs:
+        marks = ["      clock : true;"] if pin == cell.clocked_on else []
+        lines += input_heading(cell, pin, result, marks)
+        # Pulse widths go in a min_pulse_width group over the pin's slew only. A
+        # single min_pulse_width_high or _low attribute would carry the width of
+        # the slowest ramp, which OpenSTA then applies to every clock.
+        widths = {edge: pulses[pin, edge] for edge in ("high", "low") if (pin, edge) in pulses}
+        for kind in ("setup", "hold", "recovery", "removal"):
+            if (pin, kind) not in constraints:
+                continue
+            entry = constraints[pin, kind]
+            lines += ["      timing () {",
+                      f'        related_pin : "{cell.clocked_on}";',
+                      f"        timing_type : {kind}_rising;"]
+            for group, edge in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
+                if edge in entry:
+                    data = entry[edge]
+                    lines += table(group, constraint_template(data), data["data_slews_ns"], data["clock_slews_ns"],
+                                   data["values_ns"], "        ")
+            lines.append("      }")
+        if widths:
+            lines += ["      timing () {",
+                      f'        related_pin : "{pin}";',
+                      "        timing_type : min_pulse_width;"]
+            for group, edge in (("rise_constraint", "high"), ("fall_constraint", "low")):
+                if edge in widths:
+                    entry = widths[edge]
+                    lines += vector(group, f"width_{len(entry['slews_ns'])}", entry["slews_ns"], entry["widths_ns"],
+                                    "        ")
+            lines.append("      }")
+        if pin == energy["pin"]:
+            template = f"energy_{len(energy['slews_ns'])}"
+            lines += ["      internal_power () {",
+                      *vector("rise_power", template, energy["slews_ns"], energy["rise_pj"], "        "),
+                      *vector("fall_power", template, energy["slews_ns"], energy["fall_pj"], "        "),
+                      "      }"]
+        lines.append("    }")
+
+    # output
+    pin = cell.outputs[0]
+    arcs = {arc["type"]: arc for arc in result["timing"] if arc["output"] == pin}
+    if set(arcs) != {"rising_edge", "clear"}:
+        raise LibertyError(f"{cell.name}: {pin} has arcs {sorted(arcs)}, expected clear and rising_edge")
+    lines += [f"    pin ({pin}) {{",
+              "      direction : output;",
+              f'      function : "{cell.function(pin)}";',
+              f"      max_capacitance : {number(max(result['loads_pf']))};"]
+    for kind, edges in (("rising_edge", ("rise", "fall")), ("clear", ("fall",))):
+        arc = arcs[kind]
+        sense = [f"        timing_sense : {arc['sense']};"] if arc.get("sense") else []
+        lines += ["      timing () {",
+                  f'        related_pin : "{arc["related"]}";', *sense,
+                  f"        timing_type : {kind};"]
+        for edge in edges:
+            data = arc[edge]
+            for group, key in ((f"cell_{edge}", "delay_ns"), (f"{edge}_transition", "slew_ns")):
+                lines += table(group, template_name("delay", data), data["slews_ns"], data["loads_pf"], data[key],
+                               "        ")
+        lines.append("      }")
+    for kind, edges in (("rising_edge", ("rise", "fall")), ("clear", ("fall",))):
+        arc = arcs[kind]
+        lines += ["      internal_power () {",
+                  f'        related_pin : "{arc["related"]}";']
+        for edge in edges:
+            data = arc[edge]
+            lines += table(f"{edge}_power", template_name("energy", data), data["slews_ns"], data["loads_pf"],
+                           data["energy_pj"], "        ")
+        lines.append("      }")
+    lines.append("    }")
     return lines + ["  }"]
 
 

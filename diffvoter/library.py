@@ -20,6 +20,11 @@ class Cell:
     evaluates: str = ""
     pairs: tuple[tuple[str, str], ...] = ()
 
+    # flip-flops: the Liberty ff group, with IQ as the stored state
+    next_state: str = ""
+    clocked_on: str = ""
+    clear: str = ""
+
     def function(self, pin: str) -> str:
         if len(self.functions) != len(self.outputs):
             raise KeyError(f"{self.name} has no function for each output")
@@ -28,6 +33,10 @@ class Cell:
     @property
     def dynamic(self) -> bool:
         return bool(self.clock)
+
+    @property
+    def sequential(self) -> bool:
+        return bool(self.clocked_on)
 
     @property
     def legal(self) -> str:
@@ -51,6 +60,12 @@ def precharged(name: str, pairs: tuple[tuple[str, str], ...], evaluates: str, si
                 clock="CLK", evaluates=evaluates, pairs=pairs)
 
 
+def flip_flop(name: str, sites: int) -> Cell:
+    """A D flip-flop on the rising CLK edge, cleared while RESET_B is low"""
+    return Cell(name, inputs=("D", "CLK", "RESET_B"), outputs=("Q",), sites=sites, functions=("IQ",),
+                next_state="D", clocked_on="CLK", clear="!RESET_B")
+
+
 MAJ = "(A & B) | (B & C) | (A & C)"
 
 # drawn and signed off
@@ -61,6 +76,7 @@ CELLS = (
     Cell("dv_fill_1", inputs=(), outputs=(), sites=1, logic=False),
     precharged("dv_ldcml_ug_1", (("A", "A_N"), ("B", "B_N")), "A & B", sites=8),
     precharged("dv_ldcml_maj3_1", (("A", "A_N"), ("B", "B_N"), ("C", "C_N")), MAJ, sites=15),
+    flip_flop("dv_tmrdff_1", sites=105),
 )
 
 # planned, not drawn yet
@@ -68,7 +84,6 @@ PLANNED = (
     "dv_dcml_maj3_1",
     "dv_dfcml_maj3_1",
     "dv_buf_2",
-    "dv_tmrdff_1",
     "dv_setfilter_1",
 )
 

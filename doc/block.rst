@@ -9,8 +9,10 @@ gate, inverters that form the complement inputs, buffers on the outputs, tie
 cells and fill. Until a cell is drawn, the block is built from the cells that
 exist, and it always uses every row cell of the library.
 
-Today the block contains complement and buffer chains of dv_inv_1 on three
-inputs, one dv_tie_1 whose HI and LO each drive a dv_inv_1, one dv_maj3_1 that
+Today the block holds the three configuration bits a, b and c in three
+dv_tmrdff_1, which capture d_a, d_b and d_c on the rising edge of clk and are
+cleared by reset_b. Their outputs feed complement and buffer chains of
+dv_inv_1, one dv_tie_1 whose HI and LO each drive a dv_inv_1, one dv_maj3_1 that
 votes the three inputs, the latched DCML universal gate dv_ldcml_ug_1 on a and
 b, the latched DCML voter dv_ldcml_maj3_1 on a, b and c, and dv_fill_1 in every
 gap of the rows. The two latched DCML cells take their complement inputs from
@@ -24,9 +26,12 @@ evaluate while it is low. The block is not timed, and no clock tree is built.
    * - port
      - direction
      - function
-   * - a, b, c
+   * - d_a, d_b, d_c
      - input
-     - data inputs
+     - data of the three dv_tmrdff_1, which hold a, b and c
+   * - reset_b
+     - input
+     - asynchronous clear of the three dv_tmrdff_1, active low
    * - y_a, y_b, y_c
      - output
      - the input through two inverters
@@ -41,7 +46,7 @@ evaluate while it is low. The block is not timed, and no clock tree is built.
      - the majority of a, b and c, from dv_maj3_1
    * - clk
      - input
-     - clock of the precharged cells, inverted by dv_inv_1 u_clk_n
+     - clock of the three dv_tmrdff_1, and of the precharged cells through dv_inv_1 u_clk_n
    * - y_ug, y_ug_n
      - output
      - a AND b and its complement while clk is low, both high while clk is high, from dv_ldcml_ug_1

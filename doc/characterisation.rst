@@ -165,12 +165,142 @@ The bench writes build/bench/constraints_CORNER.txt with one line for each const
 
 In a run of the work tree with the code of commit b4320df all 44 constraints passed at each corner (40 setup and hold entries and four pulse widths), in 104 s at typ_1p20V_25C and 102 s at slow_1p08V_125C with both corners side by side. The pulse widths were disturbed at the shortened value in every low-phase case and in 3 of 4 (universal gate) and 6 or 8 of 8 (voter) high-pulse cases.
 
+Flip-flop
+---------
+
+dv_tmrdff_1 holds three D flip-flops that take D on the rising edge of CLK and are cleared while RESET_B is low, with a majority gate from their outputs to Q. Liberty describes it with ``ff (IQ, IQN)``, where ``next_state`` is ``D``, ``clocked_on`` is ``CLK`` and ``clear`` is ``!RESET_B``, and Q has the function ``IQ``. diffvoter/characterise/sequential.py characterises it.
+
+Every run starts from a DC operating point that already holds the state it needs, so no edge is spent on writing it. At the start of the session, eight short runs write each combination of stored level, CLK level and D level (the clear released, a clock edge, D moved), and ngspice's ``wrnodev`` records every node of the cell. Each record is loaded as ``.nodeset`` lines into its own copy of the circuit, and each run selects the copy that matches its inputs with ``setcirc``. A run that starts with RESET_B low has a single operating point and uses the netlist without nodesets. Note that a nodeset taken at other input levels is not safe, because the held clock buffers, or the stack under the clocked inverter that takes D, can tip a latch when ngspice releases them. On the schematic netlist a single set of nodesets lost the stored 1 with CLK high in this way. Every run checks that Q starts at the level it should, and fails otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Liberty entry
+     - how it is measured
+   * - Q from CLK, ``rising_edge``: cell_rise, cell_fall and both transitions
+     - CLK rises with D at the level the cell does not store, 5 by 5 over CLK slew and load, refined at sharp bends as under Tables and side states
+   * - Q from RESET_B, ``clear``, ``positive_unate``: cell_fall and fall_transition
+     - RESET_B falls with the cell storing 1, 5 by 5. The four levels of CLK and D are side states, chosen as under Tables and side states, except that a state is only added when it is slower than those already chosen by more than 0.2%
+   * - ``setup_rising`` and ``hold_rising`` on D
+     - rise_constraint (D rising) and fall_constraint (D falling), 3 by 3 over D slew and CLK slew
+   * - ``recovery_rising`` and ``removal_rising`` on RESET_B
+     - rise_constraint (the release of the clear), 3 by 3 over RESET_B slew and CLK slew
+   * - ``min_pulse_width`` on CLK and RESET_B
+     - rise_constraint is the high pulse and fall_constraint the low pulse, over the pulsed pin's slew. The cell has no ``min_pulse_width_high`` or ``min_pulse_width_low`` attribute, because OpenSTA would apply its single value, the width at the slowest ramp, to every clock
+   * - internal_power of Q
+     - energy of the CLK rise that switches Q, less the energy of a CLK rise that leaves Q alone, and the energy of the clear
+   * - internal_power of CLK
+     - energy of a CLK rise and of a CLK fall with D equal to the stored level, the mean of both levels
+   * - capacitance
+     - D moving with CLK low and high, CLK from its rising runs and the edges that leave Q alone, RESET_B from the clear runs and from its release, the largest of each at 0.2 ns
+   * - leakage
+     - every input vector with each level the cell can store in it (12 states), with Q in ``when``
+
+Setup, hold, recovery and removal are searched at the smallest load (1 fF) with the constraint slews 0.02, 0.2 and 1.5 ns. The constrained pin reaches 50% the searched time before the rising CLK (setup, recovery) or after it (hold, removal). Each search starts from a state in which the clock edge changes Q, except removal, where Q must stay cleared.
+
+.. list-table::
+   :header-rows: 1
+
+   * - constraint
+     - start
+     - Q must
+   * - setup, D rising
+     - storing 0, D low
+     - rise
+   * - setup, D falling
+     - storing 1, D high
+     - fall
+   * - hold, D rising
+     - storing 1, D low
+     - fall (take the old D)
+   * - hold, D falling
+     - storing 0, D high
+     - rise (take the old D)
+   * - recovery
+     - RESET_B low, D high
+     - rise
+   * - removal
+     - RESET_B low, D high
+     - stay low
+
+A run works when Q ends within 10% of VDD of the level it must take and crosses half the swing at most 10% later than in a reference run at the passing bound. Where Q must stay low, it must also never move by more than 10% of VDD. The passing bound has both ramps apart by 0.3 ns on the safe side, and the failing bound by 0.3 ns on the other side. The reference run must work, ten bisection steps follow, and the constraint is the last value that worked. The failing bound is simulated only when no step failed, because a step that fails brackets the edge just as well. This definition is what signoff's arcs check asks for. At the value plus its margin the cell stores the level, and at 30% short of the value (or at least 10% of the fastest CLK-to-Q delay) Q is either lost or pushed out well beyond the 1% that the check allows, since it is already pushed out by 10% at the value.
+
+A pulse works when Q takes its new level at most 10% later than after a pulse one window long. The high and the low CLK pulse are timed from the rising edge that captures, and each is run towards both levels (D opposite the stored level). The RESET_B pulse is timed from its falling edge and run with CLK low and high. A width must work in each of these cases. A pulse of 1.01 times its own ramp that works is taken as it is, because a shorter pulse has no flat part, and signoff does not shorten a pulse below its ramp either.
+
+Searches run with ``trtol=3`` and at least 40 time steps instead of the project's ``trtol=0.15`` and 100 steps, which halves their time. At both corners of the extracted cell this moved no constraint or pulse width by more than two bisection steps (6 ps at 1.5 ns slews). The tables keep the project's options, because the same change moved a slew by 2%.
+
+The figures below are those of the committed Liberty files, which ``make -j6 liberty`` wrote in the work tree from the netlist that ``signoff extract`` gives for the committed layout. CLK-to-Q delays are at 0.2 ns and 0.04 pF, constraints at 0.2 ns on both pins, and pulse widths at 0.02 ns. The run times are those of the same run, with the two corners of dv_tmrdff_1 beside four other jobs on six cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - CLK to Q rise, fall (ps)
+     - 593.5, 404.6
+     - 918.5, 613.7
+   * - RESET_B to Q fall (ps)
+     - 322.1
+     - 476.6
+   * - setup, D rising and falling (ps)
+     - 60.5, 80.1
+     - 100.3, 123.0
+   * - hold, D rising and falling (ps)
+     - -48.2, 26.0
+     - -83.3, 58.6
+   * - recovery, removal (ps)
+     - 33.9, -26.0
+     - 52.1, -37.8
+   * - CLK high, CLK low, RESET_B low pulse width (ps)
+     - 187.8, 287.3, 163.7
+     - 306.3, 461.7, 265.5
+   * - capacitance of D, CLK, RESET_B (fF)
+     - 17.1, 23.8, 23.3
+     - 16.8, 23.5, 23.1
+   * - transients
+     - 967
+     - 1039
+   * - run time
+     - 844 s
+     - 842 s
+
+At 1.5 ns every pulse width is 1.01 times its ramp (2525 ps), and at 0.2 ns all three are 337 ps at the typical corner, which is again the ramp's limit. No table gained a midpoint at either corner.
+
+.. list-table:: Transients of each part
+   :header-rows: 1
+
+   * - part
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - stored states
+     - 8
+     - 8
+   * - table points, CLK and clear
+     - 258
+     - 278
+   * - edges that leave Q alone (energy, capacitance)
+     - 26
+     - 26
+   * - constraint searches, 54 points
+     - 594
+     - 594
+   * - pulse widths, 9 searches
+     - 81
+     - 133
+
+Every constraint search took eleven runs, because a step failed in each before the failing bound was needed. The clear table has one side state at the typical corner and two at the slow corner.
+
+A whole ``signoff run signoff/diffvoter.toml`` of the work tree with these Liberty and Verilog files passed. Its arcs check simulated 24 items of dv_tmrdff_1 at each corner, and every setup, hold, recovery, removal and pulse width worked at its value plus margin and was disturbed 30% short of it, at one grid point each. Its logic check agreed with the Liberty function and the Verilog model in 55 steps at each corner. An earlier run of these checks during the characterisation work, on dv_tmrdff_1 alone and an earlier extraction of its layout, also carried ``min_pulse_width_high`` and ``min_pulse_width_low`` attributes, which the arcs check noted as not simulated. They were dropped afterwards for the reason given above.
+
 Liberty and Verilog
 -------------------
 
 lib/diffvoter_typ_1p20V_25C.lib and lib/diffvoter_slow_1p08V_125C.lib hold every cell with logic. dv_fill_1 has no outputs, so it has no Liberty group and no Verilog model, and signoff's logic check notes it as a cell with nothing to simulate. dv_tie_1 has functions ``1`` and ``0`` and no arcs.
 
 The Verilog models in verilog/ are written from the typical Liberty file by diffvoter/verilog.py. Each output is a continuous assignment of the Liberty function. Each specify path carries the cell_rise and cell_fall entries of its arc at 0.2 ns and 0.04 pF, and a comment above it names the two table entries, which tests/test_verilog.py holds to the Liberty file.
+
+A cell with an ``ff`` group gets a register that an ``always`` block sets on the clock edge and clears on the clear, with Q assigned from it. Its specify block has an edge-sensitive path from CLK and one from RESET_B, a ``$setuphold`` for each edge of D, a ``$recrem`` for the release of RESET_B, and a ``$width`` for each pulse width. Constraints are taken at 0.2 ns on both pins and pulse widths at 0.2 ns, and each carries a comment that names its table entries. Icarus Verilog compiles the timing checks but does not apply them.
 
 Failures
 --------
@@ -212,7 +342,7 @@ dv_inv_1 has the same two transistors as the kit's sg13g2_inv_1. ``make kit-comp
 Run times
 ---------
 
-The latched DCML voter takes most of the time: 4473 transient runs at the typical corner, most of them the setup and hold searches of its six data pins, against 2659 for the universal gate, 636 for dv_maj3_1 and 162 for dv_inv_1 (run of the work tree with the code of commit b4320df). The CLK low pulse width adds about 230 runs to the voter and 90 to the universal gate at each corner. The Makefile starts the slowest cells first (LIBERTY_ORDER), so that the two corners of the voter run side by side.
+The latched DCML voter takes most of the transient runs: 4473 at the typical corner, most of them the setup and hold searches of its six data pins, against 2659 for the universal gate, 636 for dv_maj3_1 and 162 for dv_inv_1 (run of the work tree with the code of commit b4320df). The CLK low pulse width adds about 230 runs to the voter and 90 to the universal gate at each corner. dv_tmrdff_1 takes fewer runs (967 and 1039) but the longest time, 810 s and 765 s with both corners side by side, because each run simulates its 102 transistors and their wiring. The Makefile starts the slowest cells first (LIBERTY_ORDER), so that the two corners of the flip-flop run side by side.
 
 .. list-table::
    :header-rows: 1

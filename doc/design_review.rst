@@ -156,7 +156,7 @@ The cases below were found by reading the plan and the specification. The review
      - One particle on a clock or reset node shared by two TMR copies upsets both, and the spacing check only measures storage nodes. The case holds and reaches outside the cell: three kit flip-flops on one clock driver all flip for a 50 fC strike on it at 1.2 V and 10 fC at 0.5 V (clock_set.py, reset_set.py).
      - serious
      - Each copy has its own local clock and reset buffers, whose nodes are listed in cells/dv_tmrdff_1.storage, and the spacing rule covers them (see S4, S5).
-     - not built: brief:case:tmr_clock_reset_nodes, brief:fault:tmr_shared_clock
+     - dv_tmrdff_1 with a clock buffer (ckn, ckp) and a reset buffer (r) in each copy, listed in cells/dv_tmrdff_1.storage; the spacing check in CI (``make spacing``); the faults tmr_shared_clock (lvs and the spacing check), tmr_clock_spacing and tmr_reset_spacing. The charge of the shared CLK and RESET_B nets outside the cell is not measured: brief:study:tmr_pin_charge
    * - C3
      - V_NT can be set where a floating dynamic output does not last the 500 ns evaluate of 1 MHz at ff 125 C. The case holds: the toy DCML voter with a 0.50 um precharge PMOS loses 31 to 39% of VDD at 1 to 2 fF between 0.40 and 0.50 V (retention_wp.py).
      - serious
@@ -210,13 +210,13 @@ One reviewer who had taken no part in the plan was given the requirements, the p
    * - S4
      - Three flip-flops, each with its own local clock inverters, still share one CLK and one RESET_B driver outside the cell, and one strike on that driver flips all three (C2 numbers).
      - serious
-     - dv_tmrdff_1 takes three CLK and three RESET_B pins, each driven by its own buffer in the block, the buffers placed at least 2.0 um apart; the block's shared-net charge is reported otherwise.
-     - not built: brief:case:tmr_clock_reset_nodes
+     - Not adopted for this release. dv_tmrdff_1 keeps one CLK and one RESET_B pin, because one ``ff`` group keeps timing analysis and clock-tree synthesis ordinary, so a strike on either net outside the cell can still reach all three copies (T1). The three-pin variant is left to the clock-gated TMR flip-flops of the next release.
+     - the stretch row brief:study:tmr_pin_charge, which compares the critical charge of the CLK and RESET_B nets, driven by dv_buf_2, with one copy's least storage-node charge; not measured yet
    * - S5
      - The fault tmr_shared_clock joins two nets, so it fails LVS and the spacing check even if the storage list leaves out every buffer node; the listing is never tested.
      - minor
      - A second fault draws copy 2's clock buffer 0.4 um from copy 1's with the netlist unchanged; it must pass LVS and fail the spacing check.
-     - not built: brief:fault:tmr_clock_spacing
+     - the fault tmr_clock_spacing, whose command must print the violation of ckn_1 and ckp_2 at 0.400 um; the spacing check prints a violation only after its own comparison of the layout with the schematic has matched
    * - S6
      - Retention depends on load and vector: at ff 125 C, 0.45 V and 500 ns, a floating output loses 9.0% at 16 fF but 12.0% at 1 fF, and 3.4% for 111 against 12.0% for 110 (retention.py, retention_vec.py).
      - serious
@@ -323,7 +323,7 @@ The plan took the rules of C1 to C6 and S1 to S12, a decision to keep one CLK an
      - dv_tmrdff_1 keeps one CLK and one RESET_B pin, so a strike on either net outside the cell can still reach all three copies, while the fix recorded for S4 (three pins) is not made and no row would list the miss.
      - serious
      - S4 is not adopted for this release, because one ``ff`` group keeps timing analysis and clock-tree synthesis ordinary. The spacing rule covers the copies' own clock and reset buffers inside the cell. A stretch row compares the critical charge of the CLK and RESET_B nets, driven by dv_buf_2, with one copy's least storage-node charge, and the ranking lists a lower pin charge as a miss.
-     - not built: brief:study:tmr_pin_charge, brief:case:tmr_clock_reset_nodes
+     - S4 entered as not adopted, with this reason; the per-copy buffers and their faults (C2); not measured: brief:study:tmr_pin_charge
    * - T2
      - The order of work drew the DCML and DFCML voters and the buffer before the only sequential cell, and called the central cells complete before their CLK low pulse width existed. A 1.6 GHz clock at 50% duty leaves a 312 ps low phase, which passes the high pulse width alone, while the toy DCML voter needs 283 to 349 ps to precharge 16 fF.
      - serious
@@ -353,7 +353,7 @@ The plan took the rules of C1 to C6 and S1 to S12, a decision to keep one CLK an
      - No fault shows that the copies' reset-buffer nodes are listed in the storage file.
      - minor
      - A fault tmr_reset_spacing draws copy 2's reset buffer 0.4 um from copy 1's with the netlist unchanged, and the spacing check must fail.
-     - not built: brief:fault:tmr_reset_spacing
+     - the fault tmr_reset_spacing, whose command must print the violation of r_1 and r_2 at 0.400 um
 
 Review of the precharge and constraint rules (W)
 ------------------------------------------------

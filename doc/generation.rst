@@ -126,14 +126,32 @@ The pins are on these routing columns. Inputs sit between the NMOS and PMOS cont
 
 dv_ldcml_ug_1 is 8 sites wide (3.84 um by 5.04 um, 19.354 um\ :sup:`2`), the least its NMOS string allows, since the string takes 3.16 um of the 3.17 um between the device edges. dv_ldcml_maj3_1 is 15 sites wide (7.20 um by 5.04 um, 36.288 um\ :sup:`2`). Its string would fit in 14 sites, but there the middle tie pad sits over the footer, and even a narrow CLK pad, kept Gat.b clear of the A gate beside it, comes 0.025 um short of M1.b to the tie pad. The areas are the figures dv_ldcml_ug_1.area_um2 and dv_ldcml_maj3_1.area_um2 of ``signoff run signoff/diffvoter.toml`` at commits 422988e and 450d95d.
 
+The TMR flip-flop
+-----------------
+
+dv_tmrdff_1 holds three D flip-flops and a voter in one row. Its circuit is drawn on PDKMaster primitives, as the other cells are, and does not come from c4m-flexcell: flexcell's D flip-flop has no reset, and its layout generator cannot serve the ring (see below). Each copy k is a master and a slave latch, each made of a NOR gate with the local reset r_k and two clocked inverters, so that every NMOS string and the PMOS string above it carry the same nets at the same contact columns. The copy has its own clock buffer (ckn_k = !CLK, ckp_k = CLK) and its own reset buffer (r_k = !RESET_B). RESET_B low sets both latches to the state of D = 0, so Q falls and stays low until the first rising CLK edge after RESET_B rises. The voter is the mirror gate and inverter of dv_maj3_1 on s2_1, s2_2 and s2_3.
+
+Each copy is four strings, left to right as drawn for copy 3; copies 1 and 2 are mirrored, so that every s2 faces the voter::
+
+   slave NOR    VSS [r] s2 [s1] VSS
+   latches      VSS [s2] . [ckn] s1 [ckp] . [m2] VSS [m2] . [ckp] m1 [ckn] . [D] VSS [r] m2 [m1] VSS
+   clock        ckn [CLK] VSS [ckn] ckp
+   reset        r [RESET_B] VSS
+
+The PMOS strings carry the same gates, except that the clocked inverters take ckp where the NMOS takes ckn and the other way round, and the NOR gates' PMOS are in series (nodes ps and pm). A dot is a node with no contact.
+
+The strings are routed as a gate matrix. A contact stands 0.37 um from its gates, so that a Metal1 column fits between a gate's Metal1 and a contact's, even with a Via1 pad on one of them. Every gate and every contact with a net to join carries such a column, and the columns are joined along ten Metal2 tracks, 0.41 um apart from y = 0.55 um to 4.24 um. ``diffvoter/layout/matrix.py`` places each net on the first track that all its columns reach and that keeps M1.b, M2.b and V1.b to what is drawn already, and fails naming the net where no track does. A clock net reaches its NMOS gates on a lower track and its PMOS gates on a higher one, joined through the clock buffer's output column. D, CLK and RESET_B, and the long run of each s2 to the voter, are on Metal3 tracks with a Via2 over each Via1. Rail contacts with a middle-stripe pad above them stand 0.45 um from their gates, which keeps the pad M1.b clear of the gates' columns.
+
+Between two copies the rail contacts at their ends are 1.20 um apart, so the nearest storage diffusions of different copies are 2.070 um apart (``make spacing``, build/spacing/dv_tmrdff_1.txt, between ps_1 and r_2). The voter stands between copies 2 and 3. The cell is 105 sites wide (50.40 um by 5.04 um, 254.02 um\ :sup:`2`, the figure dv_tmrdff_1.area_um2 of ``signoff run signoff/diffvoter.toml --only drc,lvs`` in the work tree). D, CLK and RESET_B are on routing columns 1 to 3 at the left edge, and Q on column 64, the voter's output contact. The LEF writes every Metal2, Via1, Metal3 and Via2 shape inside the cell as an obstruction.
+
 What c4m-flexcell does not serve
 --------------------------------
 
-c4m-flexcell draws each gate column as one poly line from the NMOS to the PMOS, and its canvas places the taps under the rails only. The ring template forbids poly across the middle tap stripes, so flexcell's layout generator is not used. Its circuit factories are kept for the D flip-flop, which has no layout yet.
+c4m-flexcell draws each gate column as one poly line from the NMOS to the PMOS, and its canvas places the taps under the rails only. The ring template forbids poly across the middle tap stripes, so flexcell's layout generator is not used. Its D flip-flop has no asynchronous reset, so dv_tmrdff_1 does not take its circuit either.
 
 LEF views
 ---------
 
-``make views`` writes the LEF abstracts into build/lef with ``diffvoter/lef.py``. Each labelled Metal1 shape, with all Metal1 touching it, becomes the pin of that label, and every other Metal1 shape becomes an obstruction. Metal2 and Via1 inside a cell, which the jumpers of dv_maj3_1 and the two latched DCML cells use, are written as obstructions too, so the router keeps its Metal2 off them. Pins are written in the schematic's port order, which LVS takes as the port order of the cell. The site comes from the template. ``make update-views`` copies them into lef/, where they are committed, and signoff's ``rebuilt`` check holds the committed files equal to the rebuilt ones.
+``make views`` writes the LEF abstracts into build/lef with ``diffvoter/lef.py``. Each labelled Metal1 shape, with all Metal1 touching it, becomes the pin of that label, and every other Metal1 shape becomes an obstruction. Metal2 and Via1 inside a cell, which the jumpers of dv_maj3_1 and the two latched DCML cells and the tracks of dv_tmrdff_1 use, are written as obstructions too, and so are Metal3 and Via2, so the router keeps its Metal2 and Metal3 off them. Pins are written in the schematic's port order, which LVS takes as the port order of the cell. The site comes from the template. ``make update-views`` copies them into lef/, where they are committed, and signoff's ``rebuilt`` check holds the committed files equal to the rebuilt ones.
 
 The writer fails with a message for a missing GDS file, a file that is not GDS, a cell with no label for one of its pins, a label that names no pin, a label off Metal1, and two pins on one piece of Metal1.

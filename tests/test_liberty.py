@@ -2,6 +2,8 @@
 
 import copy
 import json
+import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -112,9 +114,19 @@ def test_committed_library(corner):
     for cell in top.children("cell"):
         for pin in cell.children("pin"):
             for timing in pin.children("timing"):
-                constraint = timing.attributes["timing_type"] in ("setup_rising", "hold_falling")
+                timing_type = timing.attributes["timing_type"]
+                if timing_type == "min_pulse_width":
+                    for kind in ("rise_constraint", "fall_constraint"):
+                        for table in timing.children(kind):
+                            assert len(liberty.values(table)) == 1
+                            assert len(liberty.values(table)[0]) == len(liberty.index(table, "index_1"))
+                    continue
+                constraint = timing_type.split("_")[0] in ("setup", "hold", "recovery", "removal")
                 kinds = (("rise_constraint", "fall_constraint") if constraint else
+                         ("cell_fall", "fall_transition") if timing_type == "clear" else
                          ("cell_rise", "cell_fall", "rise_transition", "fall_transition"))
+                if timing_type.startswith(("recovery", "removal")):
+                    kinds = ("rise_constraint",)
                 for kind in kinds:
                     table = timing.child(kind)
                     rows = liberty.values(table)
@@ -195,3 +207,165 @@ def test_incomplete_precharged_result_fails(change, message):
     print(f"writing a precharged result that should fail with {message!r}")
     with pytest.raises((LibertyError, KeyError), match=message):
         liberty.write([data])
+
+
+# Flip-flop
+
+def flip_flop_result():
+    return json.loads((CASES / "dv_tmrdff_1.json").read_text())
+
+
+def flip_flop():
+    return liberty.parse(liberty.write([flip_flop_result()])).child("cell", "dv_tmrdff_1")
+
+
+def timings(cell, pin):
+    return {timing.attributes["timing_type"]: timing for timing in cell.child("pin", pin).children("timing")}
+
+
+def test_flip_flop_state():
+    print("writing the ff group of dv_tmrdff_1")
+    cell = flip_flop()
+    state = cell.child("ff")
+    assert state.names == ["IQ", "IQN"]
+    assert state.attributes == {"next_state": "D", "clocked_on": "CLK", "clear": "!RESET_B"}
+    assert cell.child("pin", "Q").attributes["function"] == "IQ"
+    assert cell.child("pin", "CLK").attributes["clock"] == "true"
+    assert "clock" not in cell.child("pin", "D").attributes
+    assert len(cell.children("leakage_power")) == 4
+    mean = (931.7 + 1178.9 + 1383.3 + 1260.6) / 4
+    assert float(cell.attributes["cell_leakage_power"]) == pytest.approx(mean, rel=1e-5)
+
+
+def test_flip_flop_timing_types():
+    print("reading every timing group of dv_tmrdff_1 back")
+    cell = flip_flop()
+    expected = {"D": {"setup_rising": ("CLK", {"rise_constraint", "fall_constraint"}),
+                      "hold_rising": ("CLK", {"rise_constraint", "fall_constraint"})},
+                "CLK": {"min_pulse_width": ("CLK", {"rise_constraint", "fall_constraint"})},
+                "RESET_B": {"recovery_rising": ("CLK", {"rise_constraint"}),
+                            "removal_rising": ("CLK", {"rise_constraint"}),
+                            "min_pulse_width": ("RESET_B", {"fall_constraint"})},
+                "Q": {"rising_edge": ("CLK", {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}),
+                      "clear": ("RESET_B", {"cell_fall", "fall_transition"})}}
+    for pin, types in expected.items():
+        found = timings(cell, pin)
+        assert set(found) == set(types), pin
+        for timing_type, (related, tables) in types.items():
+            timing = found[timing_type]
+            assert timing.attributes["related_pin"] == related
+            assert {group.kind for group in timing.groups} == tables, f"{pin} {timing_type}"
+    assert timings(cell, "Q")["clear"].attributes["timing_sense"] == "positive_unate"
+    assert "timing_sense" not in timings(cell, "Q")["rising_edge"].attributes
+
+
+@pytest.mark.parametrize("pin, timing_type, group, kind, edge", [
+    ("D", "setup_rising", "rise_constraint", "setup", "rise"),
+    ("D", "setup_rising", "fall_constraint", "setup", "fall"),
+    ("D", "hold_rising", "rise_constraint", "hold", "rise"),
+    ("D", "hold_rising", "fall_constraint", "hold", "fall"),
+    ("RESET_B", "recovery_rising", "rise_constraint", "recovery", "rise"),
+    ("RESET_B", "removal_rising", "rise_constraint", "removal", "rise"),
+])
+def test_flip_flop_constraint_values(pin, timing_type, group, kind, edge):
+    print(f"holding the {timing_type} {group} of {pin} to the result")
+    result = flip_flop_result()
+    entry = next(entry for entry in result["constraints"] if entry["pin"] == pin and entry["kind"] == kind)
+    table = timings(flip_flop(), pin)[timing_type].child(group)
+    assert liberty.values(table) == entry[edge]["values_ns"]
+    assert liberty.index(table, "index_1") == entry[edge]["data_slews_ns"]
+    assert liberty.index(table, "index_2") == entry[edge]["clock_slews_ns"]
+
+
+def test_flip_flop_arcs_and_energy():
+    print("holding the clock and clear arcs and the clock energy to the result")
+    result = flip_flop_result()
+    cell = flip_flop()
+    clock, clear = result["timing"]
+    q = timings(cell, "Q")
+    assert liberty.values(q["rising_edge"].child("cell_rise")) == clock["rise"]["delay_ns"]
+    assert liberty.values(q["rising_edge"].child("fall_transition")) == clock["fall"]["slew_ns"]
+    assert liberty.values(q["clear"].child("cell_fall")) == clear["fall"]["delay_ns"]
+    powers = {group.attributes["related_pin"]: group for group in cell.child("pin", "Q").children("internal_power")}
+    assert liberty.values(powers["CLK"].child("rise_power")) == clock["rise"]["energy_pj"]
+    assert liberty.values(powers["RESET_B"].child("fall_power")) == clear["fall"]["energy_pj"]
+    assert not powers["RESET_B"].children("rise_power")
+    own = cell.child("pin", "CLK").child("internal_power")
+    assert liberty.values(own.child("rise_power")) == [result["clock_energy"]["rise_pj"]]
+    assert liberty.values(own.child("fall_power")) == [result["clock_energy"]["fall_pj"]]
+
+
+def test_flip_flop_pulse_widths():
+    print("reading the pulse widths of CLK and RESET_B")
+    cell = flip_flop()
+    clock, reset = cell.child("pin", "CLK"), cell.child("pin", "RESET_B")
+    for pin in (clock, reset):
+        assert "min_pulse_width_high" not in pin.attributes
+        assert "min_pulse_width_low" not in pin.attributes
+    widths = timings(cell, "CLK")["min_pulse_width"]
+    assert liberty.values(widths.child("rise_constraint")) == [[0.098, 0.337]]
+    assert liberty.values(widths.child("fall_constraint")) == [[0.07, 0.337]]
+    assert liberty.values(timings(cell, "RESET_B")["min_pulse_width"].child("fall_constraint")) == [[0.074, 0.336]]
+
+
+def test_flip_flop_templates():
+    print("reading the one-axis templates")
+    top = liberty.parse(liberty.write([flip_flop_result()]))
+    width = top.child("lu_table_template", "width_2")
+    assert width.attributes == {"variable_1": "constrained_pin_transition"}
+    energy = top.child("power_lut_template", "energy_2")
+    assert energy.attributes == {"variable_1": "input_transition_time"}
+    assert top.child("lu_table_template", "constraint_2x2")
+
+
+def without(kind, edge=None):
+    def change(data):
+        entry = next(entry for entry in data["constraints"] if entry["kind"] == kind)
+        if edge:
+            del entry[edge]
+        else:
+            data["constraints"].remove(entry)
+    return change
+
+
+@pytest.mark.parametrize("change, message", [
+    (without("setup"), "no single setup result with rise and fall tables for D"),
+    (without("hold", "fall"), "no single hold result with rise and fall tables for D"),
+    (without("recovery"), "no single recovery result with rise tables for RESET_B"),
+    (without("removal", "rise"), "no single removal result with rise tables for RESET_B"),
+    (lambda data: data["constraints"].append(copy.deepcopy(data["constraints"][0])), "no single setup result"),
+    (lambda data: data["pulse_widths"].pop(1), "CLK has no low pulse width"),
+    (lambda data: data["pulse_widths"].pop(), "RESET_B has no low pulse width"),
+    (lambda data: data.pop("clock_energy"), "no energy of CLK alone"),
+    (lambda data: data["timing"].pop(), "Q has arcs ['rising_edge'], expected clear and rising_edge"),
+    (lambda data: data["capacitance"].pop("RESET_B"), "pin RESET_B has no measured capacitance"),
+    (lambda data: data["pulse_widths"][0]["widths_ns"].pop(), "1 values for 2 points"),
+    (lambda data: data["timing"][1]["fall"]["delay_ns"].pop(), "1-row table for 2 by 2"),
+])
+def test_incomplete_flip_flop_fails(change, message):
+    data = flip_flop_result()
+    change(data)
+    print(f"writing a flip-flop result that should fail with {message!r}")
+    with pytest.raises(LibertyError, match=re.escape(message)):
+        liberty.write([data])
+
+
+def test_flip_flop_read_by_opensta_and_yosys(tmp_path):
+    print("reading the flip-flop with OpenSTA and Yosys")
+    assert shutil.which("sta"), "OpenSTA (sta) is not on the PATH"
+    assert shutil.which("yosys"), "Yosys is not on the PATH"
+    path = tmp_path / "cells.lib"
+    path.write_text(liberty.write([flip_flop_result(), result()]))
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nreport_lib_cell dv_tmrdff_1\n")
+    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
+                         timeout=60, cwd=tmp_path)
+    print(run.stdout[-600:])
+    assert run.returncode == 0, run.stderr
+    assert "Warning" not in run.stdout + run.stderr and "Error" not in run.stdout + run.stderr
+    for arc in ("setup", "hold", "recovery", "removal", "width", "Reg Clk to Q", "Reg Set/Clr"):
+        assert arc in run.stdout
+    run = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True,
+                         timeout=60, cwd=tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert "Warning" not in run.stdout + run.stderr

@@ -11,6 +11,7 @@ from diffvoter import library
 from diffvoter.characterise.cell import Characteriser, CharacteriseError, corners
 from diffvoter.characterise.dynamic import DynamicCharacteriser
 from diffvoter.characterise.logic import FunctionError
+from diffvoter.characterise.sequential import SequentialCharacteriser
 from diffvoter.characterise.session import SpiceError
 
 
@@ -37,7 +38,7 @@ def main(argv=None) -> int:
         folder = args.out / args.corner / cell.name
         started = time.monotonic()
         print(f"characterise {cell.name} at {args.corner}", flush=True)
-        kind = DynamicCharacteriser if cell.dynamic else Characteriser
+        kind = SequentialCharacteriser if cell.sequential else DynamicCharacteriser if cell.dynamic else Characteriser
         result = kind(cell, known[args.corner], netlist, folder, pdk_root).characterise()
     except (KeyError, CharacteriseError, FunctionError, SpiceError) as error:
         print(f"characterise: {str(error).strip(chr(39))}", file=sys.stderr)

@@ -90,9 +90,12 @@ class Characteriser:
         expected = set(cell.inputs) | set(cell.outputs) | {"VDD", "VSS"}
         if set(self.ports) != expected:
             raise CharacteriseError(f"{cell.name}: netlist ports {self.ports}, expected {sorted(expected)}")
-        self.functions = {pin: logic.evaluator(cell.function(pin), cell.inputs) for pin in cell.outputs}
+        self.functions = self.evaluators()
         self.slews, self.loads = index_points(cell.name)
         self.runs = 0
+
+    def evaluators(self) -> dict:
+        return {pin: logic.evaluator(self.cell.function(pin), self.cell.inputs) for pin in self.cell.outputs}
 
     # --- deck ---
 
@@ -207,6 +210,16 @@ class Characteriser:
 
     # --- tables ---
 
+    # share by which a side state must be slower than those already chosen to join them
+    side_margin = 0.0
+
+    def alike(self, probed: dict, probe: tuple, chosen: list[int], index: int, key: str) -> bool:
+        """Whether a state is within side_margin of a chosen one at a probe"""
+        if not chosen or not self.side_margin:
+            return False
+        value = probed[index, probe][key]
+        return value <= max(probed[other, probe][key] for other in chosen) * (1 + self.side_margin)
+
     def edge_table(self, session: Session, arc: logic.Arc, output_rising: bool) -> dict:
         """Every side state at the centre and the four corners of the index. The
         slowest at the centre gets the full grid, which finds the sharp bends.
@@ -223,8 +236,9 @@ class Characteriser:
             by_delay = logic.slowest({index: probed[index, probe]["delay_ns"] for index in range(len(sides))})
             by_slew = logic.slowest({index: probed[index, probe]["slew_ns"] for index in range(len(sides))})
             longer_slew = probed[by_slew, probe]["slew_ns"] > probed[by_delay, probe]["slew_ns"]
-            for index in (by_delay, by_slew) if longer_slew else (by_delay,):
-                if index not in chosen:
+            candidates = ((by_delay, "delay_ns"), (by_slew, "slew_ns")) if longer_slew else ((by_delay, "delay_ns"),)
+            for index, key in candidates:
+                if index not in chosen and not self.alike(probed, probe, chosen, index, key):
                     chosen.append(index)
 
         def at(index, slew_ns, load_pf):

@@ -52,6 +52,19 @@ def crossing(time: np.ndarray, wave: np.ndarray, level: float, rising: bool, aft
     raise MeasurementError(f"the wave does not {direction} through {level:.4g} V after {after * 1e9:.4g} ns")
 
 
+def last_crossing(time: np.ndarray, wave: np.ndarray, level: float, rising: bool, after: float = 0.0) -> float:
+    """Last time after `after` at which the wave crosses level in the given direction"""
+    above = wave >= level if rising else wave <= level
+    found = [index for index in range(1, len(time)) if time[index] >= after and above[index] and not above[index - 1]]
+    if not found:
+        direction = "rise" if rising else "fall"
+        raise MeasurementError(f"the wave does not {direction} through {level:.4g} V after {after * 1e9:.4g} ns")
+    index = found[-1]
+    t0, t1 = time[index - 1], time[index]
+    v0, v1 = wave[index - 1], wave[index]
+    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+
+
 def last_rise(time: np.ndarray, wave: np.ndarray, level: float, after: float = 0.0) -> float:
     """Time from which the wave stays at or above level to its end: its last
     rising crossing after `after`, or `after` where it is never below level"""

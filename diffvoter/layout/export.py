@@ -22,6 +22,7 @@ GENERATORS = {
     "dv_fill_1": physical.dv_fill_1,
     "dv_ldcml_ug_1": ddsl.dv_ldcml_ug_1,
     "dv_ldcml_maj3_1": ddsl.dv_ldcml_maj3_1,
+    "dv_tmrdff_1": static.dv_tmrdff_1,
 }
 
 

@@ -47,13 +47,16 @@ class RowCell:
     """A cell on the ring template: rails, tap rings, wells and implants"""
 
     def __init__(self, name: str, sites: int, devices: list[Device],
-                 ports: list[str], template: _tpl.Template = _tpl.TEMPLATE):
+                 ports: list[str], template: _tpl.Template = _tpl.TEMPLATE,
+                 ties: list[float] | None = None):
         _tpl.check(template, cell=name)
         self.name = name
         self.template = template
         self.sites = sites
         self.width = template.width(sites)
         self.devices = devices
+        self.ties = template.tie_pad_centres(sites) if ties is None else sorted(ties)
+        self._check_ties()
         self._check_devices()
 
         self.cell = _cell.Cell(name=name, tech=tech, cktfab=cktfab, layoutfab=layoutfab)
@@ -88,6 +91,24 @@ class RowCell:
             left=0.0, bottom=0.0, right=self.width, top=template.row_height)
 
     # --- checks before drawing ---
+
+    def _check_ties(self):
+        """Contacted pads on the middle stripes close enough for LU.c and LU.d"""
+        half = self.template.tie_pad / 2
+        edge = _tpl.TIE_CONTACT_PITCH_MAX / 2
+        if not self.ties:
+            raise _tpl.TemplateError(f"{self.name}: no contacted pads on the middle stripes")
+        if self.ties[0] - half < self.template.side_tap_half - 1e-9 or \
+                self.ties[-1] + half > self.width - self.template.side_tap_half + 1e-9:
+            raise _tpl.TemplateError(f"{self.name}: a middle-stripe pad lies beyond the side stripes")
+        if self.ties[0] > edge + 1e-9 or self.width - self.ties[-1] > edge + 1e-9:
+            raise _tpl.TemplateError(
+                f"{self.name}: the first or last middle-stripe pad is more than {edge} um from a cell edge")
+        for left, right in zip(self.ties, self.ties[1:]):
+            if right - left > _tpl.TIE_CONTACT_PITCH_MAX + 1e-9:
+                raise _tpl.TemplateError(
+                    f"{self.name}: middle-stripe pads at x = {left} and {right} are more than "
+                    f"{_tpl.TIE_CONTACT_PITCH_MAX} um apart")
 
     def _check_devices(self):
         t = self.template
@@ -166,7 +187,7 @@ class RowCell:
 
         # contacted pads on the middle stripes
         pad = t.tie_pad / 2
-        for x in t.tie_pad_centres(self.sites):
+        for x in self.ties:
             # a pad nearer a side stripe than Act.b joins it, so no notch is left
             left, right = x - pad, x + pad
             if left - side < _tpl.RULES["Act.b"]:
@@ -278,15 +299,20 @@ class RowCell:
                 f"{self.name}: pin {net} holds {len(heights)} Via1 position(s), needs 2")
         return heights
 
-    def via1(self, net: str, x: float, y: float, endcap: str = "y"):
-        """One Via1 with its Metal1 and Metal2 pads, both with their endcaps
-        along `endcap` ("x" or "y"); returns the Metal2 pad"""
+    def via1(self, net: str, x: float, y: float, endcap: str = "y", metal2_endcap: str | None = None):
+        """One Via1 with its Metal1 and Metal2 pads, their endcaps along
+        `endcap` ("x" or "y") unless the Metal2 pad is given its own;
+        returns the Metal2 pad"""
+        metal2_endcap = endcap if metal2_endcap is None else metal2_endcap
+        for direction in (endcap, metal2_endcap):
+            if direction not in ("x", "y"):
+                raise ValueError(f"{self.name}: endcap must be 'x' or 'y', not {direction!r}")
         m1 = (_tpl.RULES["V1.c1"], _tpl.RULES["V1.c"])
         m2 = (M2_ENDCAP, M2_ENCLOSURE)
         if endcap == "y":
-            m1, m2 = m1[::-1], m2[::-1]
-        elif endcap != "x":
-            raise ValueError(f"{self.name}: endcap must be 'x' or 'y', not {endcap!r}")
+            m1 = m1[::-1]
+        if metal2_endcap == "y":
+            m2 = m2[::-1]
         layout = self.layouter.add_wire(
             net=self.nets[net], wire=VIA1, x=snap(x), y=snap(y),
             bottom_enclosure=_prp.Enclosure(m1), top_enclosure=_prp.Enclosure(m2))

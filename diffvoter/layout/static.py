@@ -1,6 +1,9 @@
 """Static CMOS cells"""
 
+import math
+
 from diffvoter import template as _tpl
+from diffvoter.layout import matrix as m
 from diffvoter.layout.rowcell import Device, RowCell, snap
 
 
@@ -160,4 +163,150 @@ def dv_maj3_1(sizes: dict) -> RowCell:
     cell.pin_strip("Y", 0, y_bottom, y_top)
     cell.metal("Y", jumper_x, p_top_contact + _tpl.RULES["Cnt.c"] - endcap,
                c_y + half, p_high - _tpl.RULES["Cnt.c"] + endcap)
+    return cell
+
+
+def _copy(k: int) -> list[list]:
+    """Strings of one flip-flop, left to right, with s2 on the left:
+    slave NOR, slave and master latches with the master NOR, clock buffers,
+    reset buffer"""
+    def net(name):
+        return f"{name}_{k}"
+
+    def gate(n, p, index):
+        return m.Gate(n, p, f"MN{k}_{index}", f"MP{k}_{index}")
+
+    rail = m.Node("VSS", "VDD")
+    tie = m.Node("VSS", "VDD", tie=True)
+    ckn, ckp, r = net("ckn"), net("ckp"), net("r")
+    s1, s2, m1, m2 = net("s1"), net("s2"), net("m1"), net("m2")
+    slave_nor = [rail, gate(r, r, 0), m.Node(s2, net("ps"), contact_p=False),
+                 gate(s1, s1, 1), m.Node("VSS", s2)]
+    latches = [rail, gate(s2, s2, 2), m.shared(net("sfn"), net("sfp")), gate(ckn, ckp, 3),
+               m.Node(s1, s1), gate(ckp, ckn, 4), m.shared(net("sdn"), net("sdp")), gate(m2, m2, 5),
+               tie, gate(m2, m2, 6), m.shared(net("mfn"), net("mfp")), gate(ckp, ckn, 7),
+               m.Node(m1, m1), gate(ckn, ckp, 8), m.shared(net("mdn"), net("mdp")), gate("D", "D", 9),
+               tie, gate(r, r, 10), m.Node(m2, net("pm"), contact_p=False), gate(m1, m1, 11),
+               m.Node("VSS", m2)]
+    clock = [m.Node(ckn, ckn), gate("CLK", "CLK", 12), rail, gate(ckn, ckn, 13), m.Node(ckp, ckp)]
+    reset = [m.Node(r, r), gate("RESET_B", "RESET_B", 14), rail]
+    return [slave_nor, latches, clock, reset]
+
+
+def _voter() -> list:
+    def gate(net, index):
+        return m.Gate(net, net, f"MNV{index}", f"MPV{index}")
+
+    a, b, c = "s2_1", "s2_2", "s2_3"
+    rail = m.Node("VSS", "VDD", tie=True)
+    return [m.Node("Q", "Q", wide=True), gate("qn", 5), rail, gate(b, 1), m.shared("vn1", "vp1"), gate(a, 0),
+            m.Node("qn", "qn"), gate(c, 2), m.Node("vn2", "vp2"), gate(a, 3), rail, gate(b, 4),
+            m.Node("vn2", "vp2")]
+
+
+def dv_tmrdff_1(sizes: dict) -> RowCell:
+    # Three copies and the voter in one row:
+    #   pins D, CLK, RESET_B | copy 1 | copy 2 | voter, pin Q | copy 3
+    # Copies 1 and 2 are mirrored, so that every s2 faces the voter. Each copy
+    # begins and ends with a rail contact, and the rail contacts of two copies
+    # stand COPY_GAP apart, so their nearest storage diffusion is 2.0 um apart
+    # with 0.07 um to spare.
+    t = _tpl.TEMPLATE
+    break_tie = 2 * m.TO_GATE_TIE
+    copy_gap = 1.20
+
+    pins = {"D": 1, "CLK": 2, "RESET_B": 3}
+    ties = [snap(t.tie_pad_edge + t.tie_pad / 2), snap(t.pin_x(3) + m.TIE_CLEAR + 0.105)]
+    x = snap(ties[-1] + m.TO_GATE_TIE)
+    placed = []
+    copies = {}
+
+    def lay_copy(k, mirror):
+        nonlocal x
+        strings = _copy(k)
+        if mirror:
+            strings = [m.mirrored(tokens) for tokens in reversed(strings)]
+        spans = []
+        for index, tokens in enumerate(strings):
+            if index:
+                ties.append(snap(x + m.TO_GATE_TIE))
+                x = snap(x + break_tie)
+            string = m.place(tokens, x)
+            spans.append(string)
+            x = string.columns[-1].x
+            for column in string.columns:
+                if isinstance(column.token, m.Node) and column.token.tie:
+                    ties.append(column.x)
+        copies[k] = spans
+        placed.extend(spans)
+
+    lay_copy(1, mirror=True)
+    ties.append(snap(x + copy_gap / 2))
+    x = snap(x + copy_gap)
+    lay_copy(2, mirror=True)
+
+    # voter, with Q on a routing column
+    ties.append(snap(x + m.TO_GATE_TIE))
+    q_column = math.ceil((x + break_tie - t.m2_offset) / t.m2_pitch - 1e-9)
+    x = t.pin_x(q_column)
+    voter = m.place(_voter(), x)
+    placed.append(voter)
+    ties += [column.x for column in voter.columns
+             if isinstance(column.token, m.Node) and column.token.tie]
+    x = snap(voter.columns[-1].x + break_tie)
+    ties.append(snap(x - m.TO_GATE_TIE))
+    lay_copy(3, mirror=False)
+
+    sites = math.ceil((x + m.ACTIV_HALF + t.device_edge) / t.site_width - 1e-9)
+    ties.append(snap(t.width(sites) - t.tie_pad_edge - t.tie_pad / 2))
+    devices = [device for string in placed for device in m.devices(string, sizes)]
+    cell = RowCell("dv_tmrdff_1", sites=sites, devices=devices,
+                   ports=["D", "CLK", "RESET_B", "Q"], ties=ties)
+    matrix = m.Matrix(cell)
+    matrix.ring()
+    for string in placed:
+        matrix.draw(string)
+
+    # pins
+    bottom = snap(t.rail_width / 2 + _tpl.RULES["M1.b"])
+    top = snap(t.row_height - bottom)
+    for net, column in pins.items():
+        matrix.pin(net, column, bottom, top)
+    q_metal = [s for s in matrix.metal1 if s.net == "Q"]
+    q_range = (min(s.bottom for s in q_metal), max(s.top for s in q_metal))
+    cell.pin_strip("Q", q_column, *q_range)
+    matrix.block("Q", t.pin_x(q_column) - 0.105, q_range[0], t.pin_x(q_column) + 0.105, q_range[1])
+
+    # nets, the longest first
+    # the shared inputs and the voter's inputs run on Metal3
+    for net in ("D", "CLK", "RESET_B"):
+        matrix.route(net, tracks=m.OUTER, metal3=True)
+    # each s2 joins its own copy on a middle track, and reaches the voter
+    # along an outer one from the copy's s2 gate
+    voter_span = (voter.left, voter.right)
+    for k in (1, 2, 3):
+        net = f"s2_{k}"
+        terminals = matrix.terminals[net]
+        far = [i for i, term in enumerate(terminals) if voter_span[0] <= term.x <= voter_span[1]]
+        near = [i for i in range(len(terminals)) if i not in far]
+        gate = [i for i in near if terminals[i].bottom < 1.5 and terminals[i].top > 2.8]
+        matrix.route(net, groups=[near], tracks=m.INNER)
+        matrix.route(net, groups=[gate + far], tracks=m.OUTER, metal3=True)
+    for k in (1, 2, 3):
+        for name in ("m1", "s1"):
+            matrix.route(f"{name}_{k}", tracks=m.OUTER)
+        for name in ("ckn", "ckp"):
+            net = f"{name}_{k}"
+            terminals = matrix.terminals[net]
+            link = [i for i, term in enumerate(terminals) if term.bottom < 1.3 and term.top > 2.9]
+            low = [i for i, term in enumerate(terminals) if term.top < 2.0]
+            high = [i for i, term in enumerate(terminals) if term.bottom > 2.0]
+            through = [i for i, term in enumerate(terminals)
+                       if i not in link and i not in low and i not in high]
+            matrix.route(net, groups=[link + low, link + through + high], tracks=[m.LOW, m.HIGH])
+        matrix.route(f"m2_{k}")
+        matrix.route(f"r_{k}", tracks=m.OUTER)
+    matrix.route("qn")
+    matrix.route("vn2", tracks=m.LOW)
+    matrix.route("vp2", tracks=m.HIGH)
     return cell

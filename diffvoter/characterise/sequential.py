@@ -1,0 +1,641 @@
+"""Characterisation of flip-flops"""
+
+import itertools
+import re
+from dataclasses import dataclass
+
+import numpy as np
+
+from diffvoter import library
+from diffvoter.characterise import logic
+from diffvoter.characterise.cell import (LONGER_RUNS, SETTLE_NS, SETTLE_NS_PER_PF, START_NS, CharacteriseError,
+                                         Characteriser)
+from diffvoter.characterise.dynamic import (BISECTIONS, SETTLED_NS, WINDOW_DELAYS, WINDOW_NS, SearchError,
+                                            constraint_slews)
+from diffvoter.characterise.measure import MeasurementError, integral, last_crossing, read_table
+from diffvoter.characterise.session import Session, SpiceError
+
+# judges of a constraint or pulse-width run
+PUSH_OUT = 0.10      # Q crossing half swing later than the reference by this share is disturbed
+STANDING = 0.10      # a Q that must stay put and moves by this share of VDD is disturbed
+SETTLED = 0.10       # Q must end within this share of VDD of the level it should take
+
+# least number of time steps of a run; ngspice's own error control shortens them during an edge
+STEPS = 100
+
+# Searches run with a looser truncation error and fewer steps than the tables, which
+# halves their time. On the extracted cell this moved no constraint or pulse width
+# by more than two bisection steps (6 ps at a 1.5 ns slew); the tables keep the
+# project's options, because the same change moved a slew by 2%.
+SEARCH_TRTOL = 3.0
+SEARCH_STEPS = 40
+
+# edges that write a state before its node voltages are taken: the clear's release,
+# the clock's rise and fall, and D's move
+PREPARE_SLEW_NS = 0.05
+PREPARE_NS = (0.1, 0.6, 1.1, 1.6)
+
+# stored level, clock level and D level of each circuit with nodesets
+STATES = tuple(itertools.product((0, 1), repeat=3))
+
+KINDS = ("setup", "hold", "recovery", "removal")
+PULSES = ("high", "low", "clear")
+
+
+@dataclass(frozen=True)
+class Edge:
+    """One input ramp, centred on middle_ns"""
+    pin: str
+    middle_ns: float
+    slew_ns: float
+    rising: bool
+
+    @property
+    def begin_ns(self) -> float:
+        return self.middle_ns - self.slew_ns / 0.6 / 2
+
+    @property
+    def end_ns(self) -> float:
+        return self.middle_ns + self.slew_ns / 0.6 / 2
+
+
+@dataclass(frozen=True)
+class Race:
+    """The stored level a run starts from, the inputs at its start, and the
+    level Q must take or keep"""
+    stored: int
+    start: tuple[tuple[str, int], ...]
+    target: int
+
+    @property
+    def inputs(self) -> dict[str, int]:
+        return dict(self.start)
+
+    def text(self) -> str:
+        return f"{logic.when(self.inputs)} storing {self.stored}"
+
+
+@dataclass(frozen=True)
+class Response:
+    """Q in one run: its last crossing of half the swing towards the level it
+    should take, as a delay from the observed edge; its largest distance from
+    where it started; and its level at the end"""
+    delay_ns: float | None
+    excursion_v: float
+    final_v: float
+
+
+def disturbed(response: Response, vdd: float, target: int, reference_ns: float | None) -> bool:
+    """A Q that must switch to target is disturbed when it ends away from it,
+    never crosses half swing, or crosses more than PUSH_OUT later than the
+    reference; with no reference, Q must stay at target and is disturbed when
+    it moves by STANDING of VDD"""
+    if abs(response.final_v - target * vdd) > SETTLED * vdd:
+        return True
+    if reference_ns is None:
+        return response.excursion_v > STANDING * vdd
+    if response.delay_ns is None:
+        return True
+    return response.delay_ns > reference_ns * (1 + PUSH_OUT)
+
+
+def search(works, passing: float, failing: float, steps: int = BISECTIONS) -> float:
+    """Least value that passes, by bisection between a passing bound, which
+    the caller has seen pass, and a failing bound. A step that fails brackets
+    the edge as well as the failing bound does, so that bound is simulated
+    only where every step passed."""
+    if passing <= failing:
+        raise SearchError(f"the passing bound {passing:.4g} is not above the failing bound {failing:.4g}")
+    low, high, failed = failing, passing, False
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if works(middle):
+            high = middle
+        else:
+            low, failed = middle, True
+    if not failed and works(failing):
+        raise SearchError(f"not disturbed at the failing bound {failing:.4g} ns")
+    return high
+
+
+def memo(judge):
+    """The judge, asked once for each value"""
+    known = {}
+
+    def judged(value):
+        if value not in known:
+            known[value] = judge(value)
+        return known[value]
+
+    return judged
+
+
+def nodesets(text: str) -> list[str]:
+    """.nodeset lines for the cell's own nodes from a wrnodev file"""
+    found = re.findall(r"^\.ic\s+v\((xdut\.[^)\s]+)\)\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    lines = []
+    for node, volts in found:
+        try:
+            lines.append(f".nodeset v({node})={float(volts):.6g}")
+        except ValueError:
+            raise MeasurementError(f"cannot read the node voltage {volts!r} of {node}") from None
+    return lines
+
+
+def circuit_numbers(lines: list[str], titles: dict) -> dict:
+    """ngspice's number for each circuit title, from the listing of setcirc,
+    which gives the titles in lower case"""
+    found = {}
+    for line in lines:
+        match = re.match(r"^\s*(?:Current\s+)?(\d+)\s+(.*?)\s*$", line)
+        if match:
+            for level, title in titles.items():
+                if match.group(2).lower() == title.lower():
+                    found[level] = int(match.group(1))
+    missing = [title for level, title in titles.items() if level not in found]
+    if missing:
+        raise SpiceError(f"ngspice lists no circuit {missing[0]!r}")
+    return found
+
+
+class SequentialCharacteriser(Characteriser):
+    """Clock and clear arcs, setup, hold, recovery, removal and pulse widths
+    of a D flip-flop with an active-low clear"""
+
+    def __init__(self, cell: library.Cell, *arguments):
+        if not cell.sequential:
+            raise CharacteriseError(f"{cell.name} is not a flip-flop")
+        if not re.fullmatch(r"\w+", cell.clocked_on) or not re.fullmatch(r"\w+", cell.next_state) \
+                or not re.fullmatch(r"!\w+", cell.clear) or len(cell.outputs) != 1:
+            raise CharacteriseError(f"{cell.name}: only a flip-flop on a rising clock with one data pin, "
+                                    f"an active-low clear and one output can be characterised")
+        super().__init__(cell, *arguments)
+        self.clock = cell.clocked_on
+        self.data = cell.next_state
+        self.reset = cell.clear[1:]
+        self.output = cell.outputs[0]
+        self.constraint_slews = constraint_slews(cell.name)
+        # a light output switches soonest, so constraints are taken at the smallest load
+        self.constraint_load = self.loads[0]
+        self.circuits: dict = {}
+        self.windows: dict[float, float] = {}
+
+    # A side state must be slower by 0.2% to join a table, because three of the clear's
+    # four are within 0.03% of each other on the extracted cell and which is slowest
+    # changes from point to point.
+    side_margin = 0.002
+
+    def evaluators(self) -> dict:
+        return {}
+
+    # --- runs ---
+
+    def wave(self, pin: str, level: int, edges: list[Edge]) -> str:
+        """A source that starts at level and makes each edge in turn"""
+        knots = [(0.0, level)]
+        for edge in sorted(edges, key=lambda edge: edge.middle_ns):
+            if edge.begin_ns <= knots[-1][0] or edge.rising == bool(level):
+                raise CharacteriseError(f"{self.cell.name}: the edges of {pin} overlap or do not alternate")
+            level = int(edge.rising)
+            knots += [(edge.begin_ns, 1 - level), (edge.end_ns, level)]
+        points = [f"0 {self.vdd * knots[0][1]:g}"] + [f"{time:.6g}n {self.vdd * value:g}" for time, value in knots[1:]]
+        return f"alter @v{pin.lower()}[pwl] = [ {' '.join(points)} 1 {self.vdd * level:g} ]"
+
+    def transient(self, session: Session, stored: int, start: dict[str, int], edges: list[Edge],
+                  load_pf: float, stop_ns: float, columns: list[str], steps: int = STEPS) -> dict[str, np.ndarray]:
+        """One run from the operating point that stores the level, or is cleared
+        where the clear is asserted at the start"""
+        names = list(dict.fromkeys(columns + [f"v({self.output.lower()})"]))
+        data = self.folder / "run.txt"
+        data.unlink(missing_ok=True)
+        step = stop_ns / steps
+        commands = [f"setcirc {self.circuit(stored, start)}"]
+        commands += [self.wave(pin, start[pin], [edge for edge in edges if edge.pin == pin])
+                     for pin in self.cell.inputs]
+        commands += [f"alter cload_{self.output.lower()} = {load_pf:g}p",
+                     f"tran {step:.6g}n {stop_ns:.6g}n 0 {step:.6g}n",
+                     f"wrdata {data.name} {' '.join(names)}",
+                     "destroy all"]
+        self.runs += 1
+        session.run(commands)
+        table = read_table(data, names)
+
+        # check the stored level at time zero
+        expected = stored if start[self.reset] else 0
+        first = table[f"v({self.output.lower()})"][0]
+        if abs(first - expected * self.vdd) > SETTLED * self.vdd:
+            raise MeasurementError(f"{self.output} starts at {first:.4g} V, so the operating point lost "
+                                   f"the stored {expected}")
+        return table
+
+    def response(self, table: dict, target: int, observe_ns: float, origin_ns: float) -> Response:
+        time = table["time"]
+        wave = table[f"v({self.output.lower()})"]
+        after = time >= observe_ns * 1e-9
+        excursion = float(np.max(np.abs(wave[after] - wave[0])))
+        try:
+            crossed = last_crossing(time, wave, self.vdd / 2, bool(target), observe_ns * 1e-9) * 1e9 - origin_ns
+        except MeasurementError:
+            crossed = None
+        return Response(crossed, excursion, float(wave[-1]))
+
+    # --- stored levels ---
+
+    def store(self, session: Session) -> dict:
+        """Load the netlist eight times more, each with every node of the cell
+        set as nodesets to where it settles storing 0 or 1 with the clock and D
+        at either level, so that a run with the clear released at its start
+        begins from that state without edges to write it. A nodeset that does
+        not match the inputs of the run (the clock buffers, or the stack under
+        the clocked inverter that takes D) can tip a latch as ngspice releases
+        it, so every start state has its own circuit. A run with the clear
+        asserted at its start has one operating point and takes the netlist as
+        it is."""
+        titles = {"cleared": self.deck().splitlines()[0]}
+        for level, clock, data in STATES:
+            edges = [Edge(self.reset, PREPARE_NS[0], PREPARE_SLEW_NS, True),
+                     Edge(self.clock, PREPARE_NS[1], PREPARE_SLEW_NS, True)]
+            if not clock:
+                edges.append(Edge(self.clock, PREPARE_NS[2], PREPARE_SLEW_NS, False))
+            if data != level:
+                edges.append(Edge(self.data, PREPARE_NS[3], PREPARE_SLEW_NS, bool(data)))
+            start = {self.data: level, self.clock: 0, self.reset: 0}
+            where = (f"{self.cell.name} {self.corner.name} storing {level} with {self.clock} at {clock} "
+                     f"and {self.data} at {data}")
+            stop = PREPARE_NS[3] + SETTLE_NS
+            name = f"stored{level}{clock}{data}"
+            try:
+                commands = [self.wave(pin, start[pin], [edge for edge in edges if edge.pin == pin])
+                            for pin in self.cell.inputs]
+                commands += [f"alter cload_{self.output.lower()} = {self.loads[0]:g}p",
+                             f"tran {stop / STEPS:.6g}n {stop:.6g}n 0 {stop / STEPS:.6g}n",
+                             f"wrdata store.txt v({self.output.lower()})",
+                             f"wrnodev {name}.ic",
+                             "destroy all"]
+                self.runs += 1
+                session.run(commands)
+                final = read_table(self.folder / "store.txt", [f"v({self.output.lower()})"])[
+                    f"v({self.output.lower()})"][-1]
+                if abs(final - level * self.vdd) > SETTLED * self.vdd:
+                    raise MeasurementError(f"{self.output} ends at {final:.4g} V")
+                if not (self.folder / f"{name}.ic").is_file():
+                    raise MeasurementError("ngspice wrote no node voltages")
+                lines = nodesets((self.folder / f"{name}.ic").read_text())
+                if not lines:
+                    raise MeasurementError("the node voltages name no node of the cell")
+            except (SpiceError, MeasurementError) as error:
+                raise CharacteriseError(f"{where}: {error}") from None
+            deck = self.deck().splitlines()
+            titles[level, clock, data] = f"{deck[0]} {name}"
+            deck[0] = titles[level, clock, data]
+            end = deck.index(".end")
+            (self.folder / f"{name}.sp").write_text("\n".join(deck[:end] + lines + deck[end:]) + "\n")
+
+        # Sourcing a deck makes it the current circuit, so every state is written before any is sourced.
+        try:
+            session.run([f"source stored{level}{clock}{data}.sp" for level, clock, data in STATES])
+            return circuit_numbers(session.run(["setcirc"]), titles)
+        except SpiceError as error:
+            raise CharacteriseError(f"{self.cell.name} {self.corner.name}: {error}") from None
+
+    def circuit(self, stored: int, start: dict[str, int]) -> int:
+        """ngspice's number of the circuit a run starts in"""
+        if not start[self.reset]:
+            return self.circuits["cleared"]
+        return self.circuits[stored, start[self.clock], start[self.data]]
+
+    # --- leakage ---
+
+    def leakage_states(self) -> list[tuple[dict[str, int], int]]:
+        """Every input vector with each level the cell can store in it"""
+        found = []
+        for state in logic.states(self.cell.inputs):
+            for level in (0, 1) if state[self.reset] else (0,):
+                found.append((state, level))
+        return found
+
+    def leakage(self, session: Session, states: list | None = None) -> list[dict]:
+        """Power from every source in each input vector and stored level, in pW"""
+        found = []
+        for state, level in states or self.leakage_states():
+            when = logic.when({**state, self.output: level})
+            where = f"{self.cell.name} {self.corner.name} leakage {when}"
+            names = ["i(vvdd)", f"v({self.output.lower()})"] + [f"i(v{pin.lower()})" for pin in self.cell.inputs]
+            commands = [f"setcirc {self.circuit(level, state)}"]
+            commands += [self.hold(pin, value) for pin, value in state.items()]
+            commands += ["op", "print " + " ".join(names), "destroy all"]
+            try:
+                values = session.values(commands, names)
+            except (SpiceError, MeasurementError) as error:
+                raise CharacteriseError(f"{where}: {error}") from None
+            if abs(values[f"v({self.output.lower()})"] - level * self.vdd) > SETTLED * self.vdd:
+                raise CharacteriseError(f"{where}: the operating point does not store {level}")
+            power = -self.vdd * values["i(vvdd)"]
+            power -= sum((self.vdd if state[pin] else 0.0) * values[f"i(v{pin.lower()})"] for pin in self.cell.inputs)
+            if not power > 0:
+                raise CharacteriseError(f"{where}: leakage power {power:.4g} W is not positive")
+            found.append({"when": when, "power_pw": power * 1e12})
+        return found
+
+    # --- arcs ---
+
+    def arcs(self) -> tuple[logic.Arc, logic.Arc]:
+        clock = logic.Arc(self.clock, self.output, "non_unate", ((),))
+        sides = tuple(tuple(state.items()) for state in logic.states((self.clock, self.data)))
+        clear = logic.Arc(self.reset, self.output, "positive_unate", sides)
+        return clock, clear
+
+    def point(self, session: Session, arc: logic.Arc, side: dict, output_rising: bool,
+              slew_ns: float, load_pf: float) -> dict:
+        """One table point: Q takes D on a rising clock, or falls as the clear is asserted"""
+        edge = "rise" if output_rising else "fall"
+        where = (f"{self.cell.name} {self.corner.name} {arc.related}->{arc.output} {edge} "
+                 f"side {logic.when(side) or 'none'} slew {slew_ns:g} ns load {load_pf:g} pF")
+        if arc.related == self.clock:
+            stored, source_rising = int(not output_rising), True
+            start = {self.data: int(output_rising), self.clock: 0, self.reset: 1}
+        elif not output_rising:
+            stored, source_rising = 1, False
+            start = {**side, self.reset: 1}
+        else:
+            raise CharacteriseError(f"{where}: the clear only makes {self.output} fall")
+        related = arc.related.lower()
+        columns = [f"v({related})", f"v({self.output.lower()})", f"i(v{related})", "i(vvdd)"]
+        edges = [Edge(arc.related, START_NS + slew_ns / 0.6 / 2, slew_ns, source_rising)]
+        stop = START_NS + slew_ns / 0.6 + SETTLE_NS + SETTLE_NS_PER_PF * load_pf
+        for _ in range(LONGER_RUNS + 1):
+            try:
+                table = self.transient(session, stored, start, edges, load_pf, stop, columns)
+                figures = self.measure(table, columns, source_rising, output_rising, load_pf)
+            except (SpiceError, MeasurementError) as error:
+                raise CharacteriseError(f"{where}: {error}") from None
+            if figures is not None:
+                return figures
+            stop *= 2
+        raise CharacteriseError(f"{where}: the output had not settled after {LONGER_RUNS + 1} runs "
+                                f"of up to {stop / 2:.4g} ns")
+
+    # --- inputs that leave Q alone ---
+
+    def quiet(self, session: Session, pin: str, rising: bool, start: dict[str, int], stored: int,
+              slew_ns: float) -> dict:
+        """Supply energy beyond leakage and input charge over swing of one
+        input edge that must not move Q"""
+        where = (f"{self.cell.name} {self.corner.name} {pin} {'rise' if rising else 'fall'} from "
+                 f"{logic.when(start)} storing {stored} slew {slew_ns:g} ns")
+        columns = [f"i(v{pin.lower()})", "i(vvdd)"]
+        stop = START_NS + slew_ns / 0.6 + SETTLE_NS
+        edges = [Edge(pin, START_NS + slew_ns / 0.6 / 2, slew_ns, rising)]
+        try:
+            table = self.transient(session, stored, start, edges, self.loads[0], stop, columns)
+        except (SpiceError, MeasurementError) as error:
+            raise CharacteriseError(f"{where}: {error}") from None
+        held = stored if start[self.reset] else 0
+        response = self.response(table, held, START_NS, START_NS)
+        if disturbed(response, self.vdd, held, None):
+            raise CharacteriseError(f"{where}: {self.output} moved by {response.excursion_v:.3g} V")
+        time, start_s = table["time"], START_NS * 1e-9
+        power = -self.vdd * table["i(vvdd)"]
+        leakage = (power[0] + power[-1]) / 2
+        charge = -integral(time, table[f"i(v{pin.lower()})"], start_s)
+        capacitance = (charge if rising else -charge) / self.vdd
+        if not capacitance > 0:
+            raise CharacteriseError(f"{where}: input charge over swing {capacitance:.4g} F is not positive")
+        return {"energy_pj": (integral(time, power, start_s) - leakage * (time[-1] - start_s)) * 1e12,
+                "capacitance_pf": capacitance * 1e12}
+
+    def clock_energy(self, session: Session, slews: list[float]) -> dict:
+        """Energy of a clock edge that leaves Q alone (D equal to the stored
+        level), the mean of both levels, at each slew"""
+        found = {"slews_ns": slews, "rise_pj": [], "fall_pj": [], "capacitance_pf": {"rise": [], "fall": []}}
+        for slew_ns in slews:
+            for rising, key in ((True, "rise"), (False, "fall")):
+                runs = [self.quiet(session, self.clock, rising, {self.data: level, self.clock: int(not rising),
+                                                                 self.reset: 1}, level, slew_ns) for level in (0, 1)]
+                found[f"{key}_pj"].append(sum(run["energy_pj"] for run in runs) / len(runs))
+                found["capacitance_pf"][key].append(max(run["capacitance_pf"] for run in runs))
+        return found
+
+    def input_capacitance(self, session: Session, timing: list[dict], energy: dict) -> dict:
+        """Charge over swing of each input at the centre slew, the largest over the states tried"""
+        centre = self.slews[len(self.slews) // 2]
+        clock_arc, clear_arc = timing
+        at = energy["slews_ns"].index(centre)
+        clock_rise = [clock_arc[edge]["centre"]["capacitance_pf"] for edge in ("rise", "fall")]
+        data = {key: max(self.quiet(session, self.data, rising, {self.data: int(not rising), self.clock: clock,
+                                                                 self.reset: 1}, int(not rising), centre)[
+                                        "capacitance_pf"] for clock in (0, 1))
+                for rising, key in ((True, "rise_pf"), (False, "fall_pf"))}
+        release = max(self.quiet(session, self.reset, True, {self.data: 1, self.clock: clock, self.reset: 0}, 0,
+                                 centre)["capacitance_pf"] for clock in (0, 1))
+        return {self.data: data,
+                self.clock: {"rise_pf": max(clock_rise + [energy["capacitance_pf"]["rise"][at]]),
+                             "fall_pf": energy["capacitance_pf"]["fall"][at]},
+                self.reset: {"rise_pf": release, "fall_pf": clear_arc["fall"]["centre"]["capacitance_pf"]}}
+
+    # --- constraints ---
+
+    def window(self, timing: list[dict], slew_ns: float) -> float:
+        """Time allowed for Q after the last edge of a constraint or pulse run:
+        a multiple of the slowest delay at the constraint load and this slew"""
+        delays = []
+        for arc in timing:
+            for edge in ("rise", "fall"):
+                if edge not in arc:
+                    continue
+                table = arc[edge]
+                if slew_ns not in table["slews_ns"] or self.constraint_load not in table["loads_pf"]:
+                    raise CharacteriseError(f"{self.cell.name}: the {arc['related']} table has no point at slew "
+                                            f"{slew_ns:g} ns, load {self.constraint_load:g} pF")
+                delays.append(table["delay_ns"][table["slews_ns"].index(slew_ns)]
+                              [table["loads_pf"].index(self.constraint_load)])
+        return WINDOW_DELAYS * max(delays) + WINDOW_NS
+
+    @staticmethod
+    def bounds(data_slew: float, clock_slew: float) -> tuple[float, float]:
+        """Passing and failing values: the two ramps apart by SETTLED_NS on
+        either side of each other"""
+        ramps = (data_slew + clock_slew) / 0.6 / 2 + SETTLED_NS
+        return ramps, -ramps
+
+    def race(self, kind: str, rising: bool) -> Race:
+        """The stored level, the inputs at the start and the level Q must end
+        at, for a constraint of kind on a rising or falling constrained pin"""
+        if kind in ("setup", "hold"):
+            old = int(not rising)
+            stored = old if kind == "setup" else 1 - old
+            start = ((self.data, old), (self.clock, 0), (self.reset, 1))
+            return Race(stored, start, 1 - old if kind == "setup" else old)
+        if kind in ("recovery", "removal") and rising:
+            start = ((self.data, 1), (self.clock, 0), (self.reset, 0))
+            return Race(0, start, 1 if kind == "recovery" else 0)
+        raise CharacteriseError(f"{self.cell.name}: no {kind} for a {'rising' if rising else 'falling'} pin")
+
+    def constrained(self, kind: str) -> str:
+        return self.data if kind in ("setup", "hold") else self.reset
+
+    def constraint_trial(self, session: Session, kind: str, rising: bool, value_ns: float,
+                         data_slew: float, clock_slew: float) -> Response:
+        """The constrained pin reaches half swing value_ns before the rising
+        clock (setup, recovery) or after it (hold, removal)"""
+        race = self.race(kind, rising)
+        reach = self.bounds(data_slew, clock_slew)[0]
+        clock = START_NS + max(clock_slew / 0.6 / 2, reach + data_slew / 0.6 / 2)
+        moved = clock - value_ns if kind in ("setup", "recovery") else clock + value_ns
+        edges = [Edge(self.constrained(kind), moved, data_slew, rising), Edge(self.clock, clock, clock_slew, True)]
+        stop = max(edge.end_ns for edge in edges) + self.windows[clock_slew]
+        table = self.transient(session, race.stored, race.inputs, edges, self.constraint_load, stop, [], SEARCH_STEPS)
+        standing = race.target == (race.stored if race.inputs[self.reset] else 0)
+        observe = min(edge.begin_ns for edge in edges) if standing else edges[1].begin_ns
+        return self.response(table, race.target, observe, clock)
+
+    def constraint(self, session: Session, kind: str, rising: bool, data_slew: float, clock_slew: float) -> dict:
+        """Least value at which Q takes its level on time, by bisection between
+        a passing and a failing bound"""
+        race = self.race(kind, rising)
+        standing = race.target == (race.stored if race.inputs[self.reset] else 0)
+        passing, failing = self.bounds(data_slew, clock_slew)
+        where = (f"{self.cell.name} {self.corner.name} {kind} {self.constrained(kind)} "
+                 f"{'rise' if rising else 'fall'} from {race.text()} data slew {data_slew:g} ns "
+                 f"clock slew {clock_slew:g} ns")
+        try:
+            reference = self.constraint_trial(session, kind, rising, passing, data_slew, clock_slew)
+            if disturbed(reference, self.vdd, race.target, None if standing else np.inf):
+                raise SearchError(f"disturbed at the passing bound {passing:.4g} ns")
+
+            def works(value):
+                trial = self.constraint_trial(session, kind, rising, value, data_slew, clock_slew)
+                return not disturbed(trial, self.vdd, race.target, None if standing else reference.delay_ns)
+
+            value = search(works, passing, failing)
+        except SearchError as error:
+            raise SearchError(f"{where}: {error}") from None
+        except (SpiceError, MeasurementError) as error:
+            raise CharacteriseError(f"{where}: {error}") from None
+        return {"value_ns": value, "reference_ns": reference.delay_ns}
+
+    def constraint_table(self, session: Session, kind: str, rising: bool) -> dict:
+        grid = [[self.constraint(session, kind, rising, data_slew, clock_slew)
+                 for clock_slew in self.constraint_slews] for data_slew in self.constraint_slews]
+        return {"race": self.race(kind, rising).text(),
+                "data_slews_ns": self.constraint_slews,
+                "clock_slews_ns": self.constraint_slews,
+                "values_ns": [[entry["value_ns"] for entry in line] for line in grid],
+                "references_ns": [[entry["reference_ns"] for entry in line] for line in grid]}
+
+    # --- pulse widths ---
+
+    def pulse_races(self, kind: str) -> list[Race]:
+        """Each start of a pulse that must change Q: the clock high or low
+        towards either level, or the clear from 1 with the clock at either level"""
+        if kind in ("high", "low"):
+            clock = int(kind == "low")
+            return [Race(level, ((self.data, 1 - level), (self.clock, clock), (self.reset, 1)), 1 - level)
+                    for level in (0, 1)]
+        if kind == "clear":
+            return [Race(1, ((self.data, 1), (self.clock, clock), (self.reset, 1)), 0) for clock in (0, 1)]
+        raise CharacteriseError(f"{self.cell.name}: no {kind} pulse")
+
+    def pulse_trial(self, session: Session, kind: str, race: Race, width_ns: float, slew_ns: float) -> Response:
+        """A pulse of width_ns between its 50% points; Q is timed from the
+        edge that captures (the rising clock) or clears"""
+        pin = self.reset if kind == "clear" else self.clock
+        first = START_NS + slew_ns / 0.6 / 2
+        rising = kind == "high"
+        edges = [Edge(pin, first, slew_ns, rising), Edge(pin, first + width_ns, slew_ns, not rising)]
+        observed = edges[1] if kind == "low" else edges[0]
+        stop = edges[1].end_ns + self.windows[slew_ns]
+        table = self.transient(session, race.stored, race.inputs, edges, self.constraint_load, stop, [], SEARCH_STEPS)
+        return self.response(table, race.target, observed.begin_ns, observed.middle_ns)
+
+    def pulse_width(self, session: Session, kind: str, slew_ns: float) -> dict:
+        """Shortest pulse after which Q takes its level at most PUSH_OUT later
+        than after a long one, in every race; a pulse no longer than its own
+        ramps that works is the answer"""
+        races = self.pulse_races(kind)
+        length = slew_ns / 0.6
+        passing, shortest = length + self.windows[slew_ns], 1.01 * length
+        where = f"{self.cell.name} {self.corner.name} {kind} pulse width slew {slew_ns:g} ns"
+        try:
+            references = []
+            for race in races:
+                reference = self.pulse_trial(session, kind, race, passing, slew_ns)
+                if disturbed(reference, self.vdd, race.target, np.inf):
+                    raise SearchError(f"disturbed at the passing bound {passing:.4g} ns from {race.text()}")
+                references.append(reference.delay_ns)
+            order = list(range(len(races)))
+
+            # try the race that failed last first
+            @memo
+            def works(value):
+                for index in list(order):
+                    trial = self.pulse_trial(session, kind, races[index], value, slew_ns)
+                    if disturbed(trial, self.vdd, races[index].target, references[index]):
+                        order.remove(index)
+                        order.insert(0, index)
+                        return False
+                return True
+
+            width = shortest if works(shortest) else search(works, passing, shortest)
+        except SearchError as error:
+            raise SearchError(f"{where}: {error}") from None
+        except (SpiceError, MeasurementError) as error:
+            raise CharacteriseError(f"{where}: {error}") from None
+        return {"slew_ns": slew_ns, "width_ns": width, "references_ns": references,
+                "races": [race.text() for race in races]}
+
+    def pulse_widths(self, session: Session) -> list[dict]:
+        found = []
+        for kind in PULSES:
+            print(f"  {self.cell.name} {self.corner.name}: {kind} pulse width", flush=True)
+            widths = [self.pulse_width(session, kind, slew_ns) for slew_ns in self.constraint_slews]
+            found.append({"pin": self.reset if kind == "clear" else self.clock,
+                          "edge": "low" if kind in ("low", "clear") else "high",
+                          "slews_ns": self.constraint_slews,
+                          "widths_ns": [entry["width_ns"] for entry in widths],
+                          "searches": widths})
+        return found
+
+    # --- all ---
+
+    def characterise(self) -> dict:
+        clock_arc, clear_arc = self.arcs()
+        with Session(self.deck(), self.folder, self.pdk_root) as session:
+            self.circuits = self.store(session)
+            leakage = self.leakage(session)
+
+            # time the clock and clear arcs
+            print(f"  {self.cell.name} {self.corner.name}: {self.clock} -> {self.output}", flush=True)
+            timing = [{"related": self.clock, "output": self.output, "type": "rising_edge",
+                       "rise": self.edge_table(session, clock_arc, True),
+                       "fall": self.edge_table(session, clock_arc, False)}]
+            print(f"  {self.cell.name} {self.corner.name}: {self.reset} -> {self.output}", flush=True)
+            timing.append({"related": self.reset, "output": self.output, "type": "clear", "sense": clear_arc.sense,
+                           "fall": self.edge_table(session, clear_arc, False)})
+
+            # take the clock's own energy out of Q's
+            print(f"  {self.cell.name} {self.corner.name}: {self.clock} energy and pin capacitance", flush=True)
+            slews = sorted({slew for edge in ("rise", "fall") for slew in timing[0][edge]["slews_ns"]})
+            energy = self.clock_energy(session, slews)
+            for edge in ("rise", "fall"):
+                table = timing[0][edge]
+                table["supply_energy_pj"] = table["energy_pj"]
+                table["energy_pj"] = [[value - energy["rise_pj"][slews.index(slew)] for value in line]
+                                      for slew, line in zip(table["slews_ns"], table["supply_energy_pj"])]
+            capacitance = self.input_capacitance(session, timing, energy)
+
+            # search constraints and pulse widths
+            self.windows = {slew: self.window(timing, slew) for slew in self.constraint_slews}
+            for number in self.circuits.values():
+                session.run([f"setcirc {number}", f"option trtol={SEARCH_TRTOL:g}"])
+            constraints = []
+            for kind in KINDS:
+                print(f"  {self.cell.name} {self.corner.name}: {kind} {self.constrained(kind)}", flush=True)
+                edges = ("rise", "fall") if kind in ("setup", "hold") else ("rise",)
+                constraints.append({"pin": self.constrained(kind), "kind": kind, "related": self.clock,
+                                    **{edge: self.constraint_table(session, kind, edge == "rise") for edge in edges}})
+            pulses = self.pulse_widths(session)
+        return {**self.summary(), "leakage": leakage, "capacitance": capacitance, "timing": timing,
+                "clock_energy": {"pin": self.clock, "slews_ns": energy["slews_ns"], "rise_pj": energy["rise_pj"],
+                                 "fall_pj": energy["fall_pj"]},
+                "constraints": constraints, "pulse_widths": pulses, "runs": self.runs}

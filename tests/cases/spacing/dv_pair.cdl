@@ -1,0 +1,5 @@
+* dv_pair: one pull-down for each of two copies
+.SUBCKT dv_pair A Q1 Q2 VSS
+MN1 Q1 A VSS VSS sg13_lv_nmos m=1 w=500n l=130n ng=1
+MN2 Q2 A VSS VSS sg13_lv_nmos m=1 w=500n l=130n ng=1
+.ENDS

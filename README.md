@@ -14,10 +14,13 @@ Every cell has the prefix `dv_` and sits on the library's own row template: rows
 | dv_fill_1 | rails and rings only | drawn, DRC clean, placed as filler in the routed block |
 | dv_ldcml_ug_1 | Y = !CLK \| (A & B), Y_N = !CLK \| !(A & B), latched DCML | drawn, DRC and LVS clean, characterised at both corners, in the routed block |
 | dv_ldcml_maj3_1 | Y = !CLK \| MAJ, Y_N = !CLK \| !MAJ, with MAJ the majority of A, B and C, latched DCML | drawn, DRC and LVS clean, characterised at both corners, in the routed block |
+| dv_tmrdff_1 | three D flip-flops on the rising CLK edge with asynchronous clear RESET_B, Q = majority of the three | drawn, DRC and LVS clean, storage-node spacing checked, characterised at both corners, in the routed block |
 
 The two latched DCML cells precharge Y and Y_N high while CLK is low and evaluate while CLK is high. Each data input has a complement pin (A and A_N), which must always be driven to the opposite level, and the data may change only while CLK is low: setup is taken against the rising edge of CLK and hold against the falling edge. CLK must stay high for at least min_pulse_width_high and low for at least min_pulse_width_low, and no output may carry more than max_capacitance, all given in the Liberty files. signoff does not simulate the setup, hold and pulse widths of these cells, so `make constraints` applies each of them to the extracted cell in ngspice.
 
-The DCML and DFCML voters, the buffer, the TMR flip-flop and the SET filter of the plan are listed as open items in signoff/pending until they are drawn.
+dv_tmrdff_1 keeps one CLK and one RESET_B pin and has a Liberty `ff` group, so timing analysis and clock-tree synthesis treat it as an ordinary flip-flop. Each of its three copies has its own clock and reset buffers inside the cell, and the storage nodes of different copies are at least 2.0 um apart (`make spacing`). A strike on the CLK or RESET_B net outside the cell can still reach all three copies.
+
+The DCML and DFCML voters, the buffer and the SET filter of the plan are listed as open items in signoff/pending until they are drawn.
 
 ## Building
 
@@ -27,6 +30,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3.11, OpenROAD,
 | --- | --- |
 | `make venv` | installs the pinned Python packages of requirements.txt into build/venv |
 | `make` | builds the cell layouts (build/gds), the LEF views (build/lef), the Liberty and Verilog views (build/lib, build/verilog) and the routed block (build/block) |
+| `make spacing` | checks the storage-node spacing of every cell with a storage file (build/spacing) |
 | `make extract` | writes the extracted netlists that signoff simulates (build/extracted) |
 | `make -j2 liberty` | characterises every cell with logic at both corners and writes Liberty and Verilog |
 | `make constraints` | applies the setup, hold and CLK pulse widths of the latched DCML cells from the Liberty files to the extracted cells (build/bench) |
@@ -46,6 +50,7 @@ The committed views are lef/ (site and cell abstracts), lib/ (Liberty at typ_1p2
 | doc/template.rst | the row template and the kit rule behind each number |
 | doc/generation.rst | how the layouts are generated and which PDKMaster steps served |
 | doc/characterisation.rst | how the Liberty and Verilog views are made, and their checks against hand calculations and the kit's inverter |
+| doc/spacing.rst | the storage-node spacing rule and its check |
 | doc/block.rst | the routed test block |
 | doc/design_review.rst | review findings of the plan and what covers each |
 | study/review | the ngspice runs behind the review findings |
