@@ -342,7 +342,9 @@ dv_inv_1 has the same two transistors as the kit's sg13g2_inv_1. ``make kit-comp
 Run times
 ---------
 
-The latched DCML voter takes most of the transient runs: 4473 at the typical corner, most of them the setup and hold searches of its six data pins, against 2659 for the universal gate, 636 for dv_maj3_1 and 162 for dv_inv_1 (run of the work tree with the code of commit b4320df). The CLK low pulse width adds about 230 runs to the voter and 90 to the universal gate at each corner. dv_tmrdff_1 takes fewer runs (967 and 1039) but the longest time, 810 s and 765 s with both corners side by side, because each run simulates its 102 transistors and their wiring. The Makefile starts the slowest cells first (LIBERTY_ORDER), so that the two corners of the flip-flop run side by side.
+The latched DCML voter takes most of the transient runs: 4473 at the typical corner, most of them the setup and hold searches of its six data pins, against 2659 for the universal gate, 636 for dv_maj3_1 and 162 for dv_inv_1 (run of the work tree with the code of commit b4320df). The CLK low pulse width adds about 230 runs to the voter and 90 to the universal gate at each corner. dv_tmrdff_1 takes fewer runs (967 and 1039) but the longest time, 844 s and 842 s in the work-tree run of the figures above, because each run simulates its 102 transistors and their wiring. The Makefile starts the slowest cells first (LIBERTY_ORDER), so that the two corners of the flip-flop run side by side.
+
+The step times below are those of ``.ci/run`` on a clean clone of commit d263fcc with an empty HOME, pinned to two cores with ``taskset -c 0,1``. The flip-flop raised the Liberty step from 1293 s (commit 8dc0dc5) to 2258 s, which is far over the plan's 9 minutes, and the whole run to 2966 s of the 60 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -350,22 +352,24 @@ The latched DCML voter takes most of the transient runs: 4473 at the typical cor
    * - step
      - 2 cores
    * - install
-     - 47 s
+     - 55 s
    * - layouts and LEF
-     - 22 s
+     - 36 s
+   * - storage-node spacing
+     - 2 s
    * - extraction
-     - 4 s
-   * - ``make -j liberty``, five cells at two corners
-     - 1293 s
+     - 5 s
+   * - ``make -j liberty``, six cells at two corners
+     - 2258 s
    * - constraint bench, two corners
-     - 100 s
+     - 117 s
    * - routed block
-     - 3 s
+     - 33 s
    * - unit tests
-     - 89 s
+     - 128 s
    * - sign-off
-     - 114 s
+     - 332 s
    * - whole ``.ci/run``
-     - 1672 s
+     - 2966 s
 
 The figures come from ``.ci/run`` on a clean clone with an empty HOME at commit 8dc0dc5 on this project's 8-core machine, pinned to two cores with ``taskset -c 0,1``. The plan's budget for Liberty at two corners is 9 minutes on 2 cores, so this step is over its line by about 12 minutes, and it stays open in signoff/pending (brief:budget:liberty_time). The whole run takes 28 minutes of the 60 that CI allows.

@@ -142,7 +142,7 @@ The PMOS strings carry the same gates, except that the clocked inverters take ck
 
 The strings are routed as a gate matrix. A contact stands 0.37 um from its gates, so that a Metal1 column fits between a gate's Metal1 and a contact's, even with a Via1 pad on one of them. Every gate and every contact with a net to join carries such a column, and the columns are joined along ten Metal2 tracks, 0.41 um apart from y = 0.55 um to 4.24 um. ``diffvoter/layout/matrix.py`` places each net on the first track that all its columns reach and that keeps M1.b, M2.b and V1.b to what is drawn already, and fails naming the net where no track does. A clock net reaches its NMOS gates on a lower track and its PMOS gates on a higher one, joined through the clock buffer's output column. D, CLK and RESET_B, and the long run of each s2 to the voter, are on Metal3 tracks with a Via2 over each Via1. Rail contacts with a middle-stripe pad above them stand 0.45 um from their gates, which keeps the pad M1.b clear of the gates' columns.
 
-Between two copies the rail contacts at their ends are 1.20 um apart, so the nearest storage diffusions of different copies are 2.070 um apart (``make spacing``, build/spacing/dv_tmrdff_1.txt, between ps_1 and r_2). The voter stands between copies 2 and 3. The cell is 105 sites wide (50.40 um by 5.04 um, 254.02 um\ :sup:`2`, the figure dv_tmrdff_1.area_um2 of ``signoff run signoff/diffvoter.toml --only drc,lvs`` in the work tree). D, CLK and RESET_B are on routing columns 1 to 3 at the left edge, and Q on column 64, the voter's output contact. The LEF writes every Metal2, Via1, Metal3 and Via2 shape inside the cell as an obstruction.
+Between two copies the rail contacts at their ends are 1.20 um apart, so the nearest storage diffusions of different copies are 2.070 um apart, between ps_1 and r_2 (``make spacing`` in ``.ci/run`` at commit d263fcc). The voter stands between copies 2 and 3. The cell is 105 sites wide (50.40 um by 5.04 um, 254.02 um\ :sup:`2`, the figure dv_tmrdff_1.area_um2 of ``signoff run`` in ``.ci/run`` at commit d263fcc). Three sg13g2_dfrbp_1 (13.92 um by 3.78 um each) and a voter of three sg13g2_nand2_1 and one sg13g2_nand3_1 take 188.70 um\ :sup:`2` by the sizes in the kit's LEF, so dv_tmrdff_1 is 1.35 times their area. The ring template, the copies' spacing and the wide contact pitch of the gate matrix account for the difference. D, CLK and RESET_B are on routing columns 1 to 3 at the left edge, and Q on column 64, the voter's output contact. The LEF writes every Metal2, Via1, Metal3 and Via2 shape inside the cell as an obstruction.
 
 What c4m-flexcell does not serve
 --------------------------------

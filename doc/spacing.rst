@@ -128,7 +128,7 @@ The check cannot run when a file is missing or cannot be read, when the GDS top 
 dv_tmrdff_1
 -----------
 
-cells/dv_tmrdff_1.storage lists all 17 nodes of each copy, that is every net of the copy in the schematic: the master and slave latch nodes, the inner nodes of their NOR gates and clocked inverters, the clock buffer's ckn and ckp and the reset buffer's r. A test holds the list equal to the copy's nets in the schematic. On the layout that ``make cells`` draws, the check measures 867 pairs, and the least distance is 2.070 um, between ps_1 and r_2 where copies 1 and 2 meet (``make spacing`` in the work tree, before the commit that added the cell). A test takes the same distance from the edges of the two diffusion shapes in the GDS and finds it within 0.01 um.
+cells/dv_tmrdff_1.storage lists all 17 nodes of each copy, that is every net of the copy in the schematic: the master and slave latch nodes, the inner nodes of their NOR gates and clocked inverters, the clock buffer's ckn and ckp and the reset buffer's r. A test holds the list equal to the copy's nets in the schematic. On the layout that ``make cells`` draws, the check measures 867 pairs, and the least distance is 2.070 um, between ps_1 and r_2 where copies 1 and 2 meet (the storage-node spacing step of ``.ci/run`` on a clean clone of commit d263fcc). A test takes the same distance from the edges of the two diffusion shapes in the GDS and finds it within 0.01 um.
 
 Four faults of the sign-off configuration, each a patch under tests/faults, show that the check and the storage list catch what they must:
 

@@ -209,8 +209,8 @@ def dv_tmrdff_1(sizes: dict) -> RowCell:
     #   pins D, CLK, RESET_B | copy 1 | copy 2 | voter, pin Q | copy 3
     # Copies 1 and 2 are mirrored, so that every s2 faces the voter. Each copy
     # begins and ends with a rail contact, and the rail contacts of two copies
-    # stand COPY_GAP apart, so their nearest storage diffusion is 2.0 um apart
-    # with 0.07 um to spare.
+    # stand copy_gap apart, so their nearest storage diffusions are 2.07 um
+    # apart, 0.07 um over the spacing rule.
     t = _tpl.TEMPLATE
     break_tie = 2 * m.TO_GATE_TIE
     copy_gap = 1.20
@@ -219,7 +219,6 @@ def dv_tmrdff_1(sizes: dict) -> RowCell:
     ties = [snap(t.tie_pad_edge + t.tie_pad / 2), snap(t.pin_x(3) + m.TIE_CLEAR + 0.105)]
     x = snap(ties[-1] + m.TO_GATE_TIE)
     placed = []
-    copies = {}
 
     def lay_copy(k, mirror):
         nonlocal x
@@ -237,7 +236,6 @@ def dv_tmrdff_1(sizes: dict) -> RowCell:
             for column in string.columns:
                 if isinstance(column.token, m.Node) and column.token.tie:
                     ties.append(column.x)
-        copies[k] = spans
         placed.extend(spans)
 
     lay_copy(1, mirror=True)
@@ -295,6 +293,8 @@ def dv_tmrdff_1(sizes: dict) -> RowCell:
     for k in (1, 2, 3):
         for name in ("m1", "s1"):
             matrix.route(f"{name}_{k}", tracks=m.OUTER)
+        # a clock net joins its NMOS gate pads on a low track and its PMOS
+        # gate pads on a high one, both through the buffer's output column
         for name in ("ckn", "ckp"):
             net = f"{name}_{k}"
             terminals = matrix.terminals[net]
