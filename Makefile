@@ -25,7 +25,7 @@ CHARACTERISED := $(foreach cell,$(LIBERTY_ORDER),$(CORNERS:%=build/char/%/$(cell
 VERILOG_CORNER := typ_1p20V_25C
 VERILOG_POINT := --slew 0.2 --load 0.04
 
-.PHONY: all venv cells views spacing extract liberty constraints kit-compare update-views test signoff clean
+.PHONY: all venv cells views spacing extract liberty profile constraints kit-compare update-views figures test signoff clean
 .DELETE_ON_ERROR:
 
 all: cells views liberty block
@@ -85,6 +85,12 @@ build/verilog/.done: build/lib/diffvoter_$(VERILOG_CORNER).lib diffvoter/verilog
 	$(PYTHON) -m diffvoter.verilog $< --out build/verilog $(VERILOG_POINT)
 	touch $@
 
+# transients and CPU seconds of each part of the characterisation, by cell and corner
+RUN ?= the last make liberty of this work tree
+
+profile: $(CHARACTERISED)
+	$(PYTHON) -m diffvoter.characterise.report $(CHARACTERISED) --run "$(RUN)"
+
 # setup, hold and CLK pulse widths of every precharged cell, applied to the
 # cell in ngspice, because signoff does not simulate them
 constraints: $(CORNERS:%=build/bench/constraints_%.txt)
@@ -110,6 +116,10 @@ update-views: views liberty
 	mkdir -p lib verilog
 	cp $(LIBS) lib/
 	cp build/verilog/*.v verilog/
+
+# Liberty figure tables of doc/characterisation.rst, from the committed Liberty files
+figures: build/venv/.done
+	$(PYTHON) -m diffvoter.figures
 
 include block/flow.mk
 

@@ -67,13 +67,29 @@ The tables are indexed by input slew and load. The index points are in diffvoter
    * - load (pF)
      - 0.001, 0.01, 0.04, 0.12, 0.3
 
-An arc whose output responds to its input in more than one state of the other inputs is first run in each of those side states at the centre point (0.2 ns, 0.04 pF) and at the four corners of the index, separately for a rising and a falling output. The state with the longest delay at the centre gets the full table.
+An arc whose output responds to its input in more than one state of the other inputs is first run in each of those side states at the centre point (0.2 ns, 0.04 pF) and at the four corners of the index, separately for a rising and a falling output. The state with the longest delay at the centre gets the table.
 
-The table is simulated on a grid with the midpoint between each pair of index points added. A midpoint is kept as an index point where linear interpolation between its neighbours misses the simulated delay or slew by more than both 5% and 2 ps, which is the tolerance of signoff's arcs check. In the committed Liberty (commit 6074f58) this adds a load point at 5.5 fF on dv_inv_1, where the delay under a slow ramp bends sharply, and on some arcs one at 25 fF.
+The table can hold the index points and the midpoints between them. A midpoint is kept as an index point where interpolation between the kept points around it misses the simulated delay or slew by more than both 5% and 2 ps, which is the tolerance of signoff's arcs check, and its row or column then joins the table. A kept midpoint is added to that table's index_1 or index_2, so the index points in the committed Liberty files can differ between arcs and corners.
+
+Midpoints are simulated only where a bend can show. The slowest state is first run at the index points and at the centre of each cell of the index (the midpoint in slew and in load). A cell centre that bilinear interpolation from its four corners misses puts the four midpoints on the edges of its cell under test, and so does an index point that misses the straight line through its two neighbours in a row or column by twice the tolerance, for the midpoints beside it. For a smooth bend a midpoint misses its interpolation by a quarter of that distance. Every point of a kept row or column is simulated. This keeps exactly the index points that the full grid of midpoints kept on every table of the library (38 tables at both corners), at 1978 of the 3078 points. The full grids came from a work-tree run of the code of commit 4a2bc84, which rebuilt that commit's Liberty files exactly, and each was replayed through the new selection. A bend that shows at a single midpoint on the edge of a cell, and neither at the cell centres nor at the index points, is not seen (case test_lone_bump_at_an_edge_midpoint in tests/test_characterise.py, a listed miss).
 
 Any other state that has the longest delay, or a longer slew than the first state, at one of the five points is then run at every point the table keeps, and each point takes the longest delay and the longest slew of those states, with the energy of the state that gives the delay. The Liberty delay is thus that of the slowest state at every table point, which signoff's arcs check asks for. dv_maj3_1 has two side states on each arc (the other two inputs unequal). The order can change across a table: on the precharge edge of Y_N of dv_ldcml_maj3_1, A = B = C = 1 is the slowest state at 20 ps and 1 fF but not at the centre, which signoff's arcs check found in a run of the work tree before commit 422988e, when only the centre's slowest state was tabled.
 
 max_capacitance of each output is the largest table load and max_transition of each input the largest table slew.
+
+Searches
+--------
+
+Every setup, hold, recovery, removal and pulse width is the edge between the values at which the cell works and those at which it is disturbed, searched between a passing and a failing bound. Its resolution is that of ten bisections of the bracket between the bounds, a 1024th of it, and the value written is a simulated value that worked, at most one resolution above a simulated value that was disturbed (both are in the characteriser's output, as values_ns and disturbed_ns).
+
+Each run gives a margin, not just a pass or a fail: the share of its limit that is left (the push-out allowed against the reference, the height of an output above its dip limit, the distance of Q from its rail), negative where the run is disturbed and held between -1 and 1.
+
+- The first point of a kind of constraint and data edge in a cell starts from both bounds. Every later point starts from a guess, the shape of the last table of the same kind and edge moved to this table's centre and corrected by what the points found so far differ from that shape.
+- The second run lies as far from the guess as the cell's recent guesses missed by (the median of the last eight misses, or 16 resolutions before there are any), or just beyond the edge that the margin's slope at the neighbouring point predicts where that is further. The distance doubles until the edge is bracketed or a bound is reached, so a guess that misses costs a few runs and never the answer. The search fails, with a message, only where the failing bound is not disturbed or the passing bound is.
+- Inside the bracket each step is a false position on the two margins (the Illinois method), kept half a resolution inside the bracket. A bracket wider than 64 resolutions, one with an end whose margin is saturated at -1 or 1, and one that three steps have not halved is bisected instead. A search that has not ended after 44 steps fails.
+- A margin need not change sign only once. On dv_ldcml_maj3_1 at slow_1p08V_125C, the hold of A falling with A_N (at 0.02 ns on both pins) is disturbed below -83 ps, where the data change pulls the output that stays high down, and again from 47 to 72 ps, where it pushes out the precharge edge of the other output (a scan of the margin in 5 ps steps on the extracted layout of commit 4a2bc84). The constraint is the upper edge, above which every value works. So, where the middle of the bounds lies above the edge found, it is run too, as a plain bisection would run it first, and a disturbance there moves the search between the middle and the passing bound. A window that holds neither the middle nor a step of the search is not seen.
+
+A smooth margin, such as the push-out of a precharged cell's output, ends a search that starts close to the edge in three or four runs. The flip-flop's Q either captures or not, so its margin is nearly a step (a Q that ends on the wrong side of half swing gives -1), and its searches cost about as many runs as bisection from the guess. A run that repeats one already made, for example the complement moving together with a pin, which is the same run for the pin and for its complement, is taken from a cache.
 
 Precharged cells
 ----------------
@@ -104,47 +120,78 @@ Setup is taken against the rising edge of CLK and hold against the falling edge,
 
 - The cell is disturbed when the output that must stay high dips below half the swing, or when the observed edge comes more than 1% later than in a reference run with the data settled. The observed edge is the evaluate edge for setup and the precharge edge of the output that evaluated low for hold.
 - The complement of the pin is moved in two ways: together with the pin, and apart from it, settled before the passing bound for setup and moving after it for hold. A and A_N are driven by different cells in a design (the block takes A_N from a dv_inv_1), so either can arrive last. A pin that falls apart from its complement only opens a path and cannot disturb a hold, so that case gives no constraint.
-- The search starts from a passing bound, where the data ramp and the CLK ramp are 0.3 ns apart on the safe side, and a failing bound on the other side of the CLK edge, where the data changes half a window plus both half ramps after the rising edge (setup) or before the falling edge (hold). The window is three times the slowest CLK-to-output evaluate delay at the constraint load and CLK slew, plus 0.1 ns. Both bounds are simulated first, and the run fails if the passing bound is disturbed or the failing bound is not. Ten bisection steps follow, and the constraint is the last passing value.
-- Each table is 3 by 3, over the data slew and the CLK slew at 0.02, 0.2 and 1.5 ns, at the smallest table load (1 fF), where a disturbed output moves fastest. Every data pin, true or complement, has its own tables. Each vector in which the pin decides the outputs (the other inputs unequal, for the voter) is run at the centre point with the complement together and apart, and the case with the largest constraint gets the table.
+- The search starts from a passing bound, where the data ramp and the CLK ramp are 0.3 ns apart on the safe side, and a failing bound on the other side of the CLK edge, where the data changes half a window plus both half ramps after the rising edge (setup) or before the falling edge (hold). The window is three times the slowest CLK-to-output evaluate delay at the constraint load and CLK slew, plus 0.1 ns. The reference run is the one at the passing bound. The search, described under Searches, fails if the passing bound is disturbed or the failing bound is not.
+- Each table is 3 by 3, over the data slew and the CLK slew at 0.02, 0.2 and 1.5 ns, at the smallest table load (1 fF), where a disturbed output moves fastest. Every data pin, true or complement, has its own tables. Each vector in which the pin decides the outputs (the other inputs unequal, for the voter) is run at the centre point with the complement together and apart, and the case with the largest constraint gets the table. The case chosen in the last table of the same kind and data edge is searched first, after a run at the failing bound that finds a case with no constraint. Every other case is first run at the largest value found so far, and at the middle of the bounds where that is higher, and a case that works there cannot be larger, so it is not searched.
 
-In the Liberty of commit 450d95d the hold ranges from -1.02 to -0.02 ns at typ_1p20V_25C and from -1.41 to +0.07 ns at slow_1p08V_125C, so the data may change shortly before CLK falls at the typical corner but must be held until it has fallen at the slow corner. Note that a constraint is the edge of disturbance as defined above, so a data change exactly at the hold limit can pull the output that stays high down by up to half the swing just before it is precharged. Keep the data still until CLK has fallen where a following stage needs the full level to the end of evaluate.
+The table gives the smallest and the largest hold_falling entry of each cell in the committed Liberty files, over every data pin, both data edges and every table point. A negative hold lets the data change that long before CLK falls, and a positive one means that the data must be held until after CLK has fallen.
 
-min_pulse_width_high is the shortest CLK pulse, from 50% to 50%, after which the falling output still reaches 10% of VDD at most 1% later than under a long pulse, at the largest table load (0.3 pF). At each of the CLK slews 0.02, 0.2 and 1.5 ns the vector that evaluates slowest under a long pulse is searched by ten bisection steps with real pulses, because the falling ramp of a slow CLK starts the precharge before its 50% point. The longest of the three is the Liberty figure.
-
-min_pulse_width_low is the shortest CLK low phase, from 50% to 50%, after which both outputs are within 10% of VDD when CLK starts to rise, at the largest table load. The outputs are judged at the start of the rising ramp, not at its 50% point, because the footer starts to conduct during the ramp and the next evaluate has begun by then. Each run evaluates one vector until its output is near ground (twice its time to 10% of VDD under a long pulse), lets CLK fall, and moves the data to the next vector at the earliest point that every hold of the cell allows at that CLK slew, and never before CLK has crossed 50%, so the next vector is held through the low phase. The precharge time is the last time either output is below 90% of VDD. Every output with every vector that pulls it low is run against every next vector at each of the three CLK slews. The slowest pair at each slew is searched by ten bisection steps with real pulses and rounded up to a whole picosecond, and the longest of the three is the Liberty figure.
-
-The table gives both pulse widths at 0.3 pF and each CLK slew, as the characteriser wrote them in a run of the work tree with the code of commit b4320df (the committed Liberty holds the largest of each row's three values).
+.. Block precharge-holds, generated by ``python -m diffvoter.figures`` from the committed Liberty files. Do not edit it by hand.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
      - corner
-     - min_pulse_width_high at 0.02, 0.2, 1.5 ns (ns)
-     - min_pulse_width_low at 0.02, 0.2, 1.5 ns (ns)
-     - slowest pair of vectors for the low width
+     - smallest hold (ps)
+     - largest hold (ps)
    * - dv_ldcml_ug_1
      - typ_1p20V_25C
-     - 3.210, 3.297, 4.172
-     - 1.995, 2.224, 3.879
-     - Y low (A = 0), the next vector differs by slew
+     - -1020.1
+     - -23.6
    * - dv_ldcml_ug_1
      - slow_1p08V_125C
-     - 5.247, 5.351, 6.215
-     - 3.057, 3.290, 4.971
-     - Y low (A = 0), the next vector differs by slew
+     - -1390.2
+     - -31.8
    * - dv_ldcml_maj3_1
      - typ_1p20V_25C
-     - 3.247, 3.343, 4.225
-     - 2.020, 2.248, 3.903
-     - Y low from A = 0, B = 1, C = 0, the same vector held
+     - -1012.1
+     - -34.3
    * - dv_ldcml_maj3_1
      - slow_1p08V_125C
-     - 5.310, 5.421, 6.301
-     - 3.095, 3.326, 5.009
-     - Y low from A = 0, B = 1, C = 0, the same vector held
+     - -1410.2
+     - 72.8
 
-The precharge time itself changes by at most 2% between next vectors (1.954 to 2.003 ns over all pairs of dv_ldcml_maj3_1 at 0.02 ns and typ_1p20V_25C), because only the small inner nodes of the pull-down networks are added to the 0.3 pF load. At the slowest CLK slew about a quarter of the 2.5 ns ramp is added to it, because the precharge PMOS opens fully only when CLK reaches ground, and the judging point adds another half ramp. Every hold at the centre data slew is at or below zero, so the data moves at the CLK fall's 50% point.
+.. End of block precharge-holds
+
+Note that a constraint is the edge of disturbance as defined above, so a data change exactly at the hold limit can pull the output that stays high down by up to half the swing just before it is precharged. Keep the data still until CLK has fallen where a following stage needs the full level to the end of evaluate.
+
+min_pulse_width_high is the shortest CLK pulse, from 50% to 50%, after which the falling output still reaches 10% of VDD at most 1% later than under a long pulse, at the largest table load (0.3 pF). At each of the CLK slews 0.02, 0.2 and 1.5 ns the vector that evaluates slowest under a long pulse is searched from both bounds with real pulses, because the falling ramp of a slow CLK starts the precharge before its 50% point. The longest of the three is the Liberty figure.
+
+min_pulse_width_low is the shortest CLK low phase, from 50% to 50%, after which both outputs are within 10% of VDD when CLK starts to rise, at the largest table load. The outputs are judged at the start of the rising ramp, not at its 50% point, because the footer starts to conduct during the ramp and the next evaluate has begun by then. Each run evaluates one vector until its output is near ground (twice its time to 10% of VDD under a long pulse), lets CLK fall, and moves the data to the next vector at the earliest point that every hold of the cell allows at that CLK slew, and never before CLK has crossed 50%, so the next vector is held through the low phase. The precharge time is the last time either output is below 90% of VDD. Every output with every vector that pulls it low is run against every next vector at each of the three CLK slews. The slowest pair at each slew is searched from both bounds with real pulses and rounded up to a whole picosecond, and the longest of the three is the Liberty figure.
+
+The long-pulse runs that give the time to 10% of VDD and the precharge time stop twice the CLK table's delay plus transition (at the CLK slew and 0.3 pF) after the CLK ramp, and after the latest data change. They keep the time step of a run of the full length, 1 ns plus 25 ns per pF after the ramp, so they measure what the full run measures, and a run whose output has not finished by then is repeated at twice the length.
+
+The table gives the min_pulse_width_high and min_pulse_width_low attributes of CLK in the committed Liberty files. Each is the largest of the widths found at the CLK slews 0.02, 0.2 and 1.5 ns, at 0.3 pF.
+
+.. Block precharge-widths, generated by ``python -m diffvoter.figures`` from the committed Liberty files. Do not edit it by hand.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - min_pulse_width_high (ps)
+     - min_pulse_width_low (ps)
+   * - dv_ldcml_ug_1
+     - typ_1p20V_25C
+     - 4171.9
+     - 3878.0
+   * - dv_ldcml_ug_1
+     - slow_1p08V_125C
+     - 6214.2
+     - 4970.0
+   * - dv_ldcml_maj3_1
+     - typ_1p20V_25C
+     - 4224.3
+     - 3902.0
+   * - dv_ldcml_maj3_1
+     - slow_1p08V_125C
+     - 6298.9
+     - 5008.0
+
+.. End of block precharge-widths
+
+The precharge time itself changes by at most 2% between next vectors (1.954 to 2.003 ns over all pairs of dv_ldcml_maj3_1 at 0.02 ns and typ_1p20V_25C), because only the small inner nodes of the pull-down networks are added to the 0.3 pF load. At the slowest CLK slew about a quarter of the 2.5 ns ramp is added to it, because the precharge PMOS opens fully only when CLK reaches ground, and the judging point adds another half ramp. Where every hold at the centre data slew is at or below zero, the data moves at the 50% point of the CLK fall.
 
 The width is a conservative bound. The next evaluate still decides correctly, on time and without a dip, after low phases about half as long at a fast CLK and about 30% shorter at 1.5 ns (finding W2 of the design review), so a clock with a fast edge loses most in the single Liberty value. Two effects near the bound are known and not covered by it. A data change late in the low phase, just before setup, adds a small charge-sharing dip, which leaves the lower output up to 1.3 mV under 90% of VDD at the width on dv_ldcml_ug_1 (W1). After a low phase of exactly the width at a 1.5 ns CLK slew, the next evaluate comes up to 7.0% earlier than cell_fall at 0.3 pF (dv_ldcml_maj3_1 at slow_1p08V_125C, W4), so derate the minimum delay where a hold check downstream depends on it.
 
@@ -223,13 +270,15 @@ Setup, hold, recovery and removal are searched at the smallest load (1 fF) with 
      - RESET_B low, D high
      - stay low
 
-A run works when Q ends within 10% of VDD of the level it must take and crosses half the swing at most 10% later than in a reference run at the passing bound. Where Q must stay low, it must also never move by more than 10% of VDD. The passing bound has both ramps apart by 0.3 ns on the safe side, and the failing bound by 0.3 ns on the other side. The reference run must work, ten bisection steps follow, and the constraint is the last value that worked. The failing bound is simulated only when no step failed, because a step that fails brackets the edge just as well. This definition is what signoff's arcs check asks for. At the value plus its margin the cell stores the level, and at 30% short of the value (or at least 10% of the fastest CLK-to-Q delay) Q is either lost or pushed out well beyond the 1% that the check allows, since it is already pushed out by 10% at the value.
+A run works when Q ends within 10% of VDD of the level it must take and crosses half the swing at most 10% later than in a reference run at the passing bound. Where Q must stay low, it must also never move by more than 10% of VDD. The passing bound has both ramps apart by 0.3 ns on the safe side, and the failing bound by 0.3 ns on the other side. The reference run must work, and the search follows as under Searches. The recovery and removal tables start from the shape of the setup and hold tables of a rising D, because the release of the clear races the clock as D does. This definition is what signoff's arcs check asks for. At the value plus its margin the cell stores the level, and at 30% short of the value (or at least 10% of the fastest CLK-to-Q delay) Q is either lost or pushed out well beyond the 1% that the check allows, since it is already pushed out by 10% at the value.
 
 A pulse works when Q takes its new level at most 10% later than after a pulse one window long. The high and the low CLK pulse are timed from the rising edge that captures, and each is run towards both levels (D opposite the stored level). The RESET_B pulse is timed from its falling edge and run with CLK low and high. A width must work in each of these cases. A pulse of 1.01 times its own ramp that works is taken as it is, because a shorter pulse has no flat part, and signoff does not shorten a pulse below its ramp either.
 
 Searches run with ``trtol=3`` and at least 40 time steps instead of the project's ``trtol=0.15`` and 100 steps, which halves their time. At both corners of the extracted cell this moved no constraint or pulse width by more than two bisection steps (6 ps at 1.5 ns slews). The tables keep the project's options, because the same change moved a slew by 2%.
 
-The figures below are those of the committed Liberty files, which ``make -j6 liberty`` wrote in the work tree from the netlist that ``signoff extract`` gives for the committed layout. CLK-to-Q delays are at 0.2 ns and 0.04 pF, constraints at 0.2 ns on both pins, and pulse widths at 0.02 ns. The run times are those of the same run, with the two corners of dv_tmrdff_1 beside four other jobs on six cores.
+The table gives the figures of dv_tmrdff_1 in the committed Liberty files, each at the index point named in its row.
+
+.. Block tmrdff, generated by ``python -m diffvoter.figures`` from the committed Liberty files. Do not edit it by hand.
 
 .. list-table::
    :header-rows: 1
@@ -237,59 +286,33 @@ The figures below are those of the committed Liberty files, which ``make -j6 lib
    * - figure
      - typ_1p20V_25C
      - slow_1p08V_125C
-   * - CLK to Q rise, fall (ps)
-     - 593.5, 404.6
-     - 918.5, 613.7
-   * - RESET_B to Q fall (ps)
-     - 322.1
-     - 476.6
-   * - setup, D rising and falling (ps)
-     - 60.5, 80.1
-     - 100.3, 123.0
-   * - hold, D rising and falling (ps)
-     - -48.2, 26.0
-     - -83.3, 58.6
-   * - recovery, removal (ps)
-     - 33.9, -26.0
-     - 52.1, -37.8
-   * - CLK high, CLK low, RESET_B low pulse width (ps)
-     - 187.8, 287.3, 163.7
-     - 306.3, 461.7, 265.5
-   * - capacitance of D, CLK, RESET_B (fF)
+   * - CLK to Q rise, fall (ps) at CLK slew 0.2 ns and 0.04 pF
+     - 707.5, 497.7
+     - 1096.7, 767.5
+   * - RESET_B to Q fall (ps) at RESET_B slew 0.2 ns and 0.04 pF
+     - 415.5
+     - 630.8
+   * - setup, D rising and falling (ps) at D and CLK slew 0.2 ns
+     - 72.1, 48.2
+     - 113.3, 96.4
+   * - hold, D rising and falling (ps) at D and CLK slew 0.2 ns
+     - -58.0, 44.5
+     - -92.0, 63.0
+   * - recovery, removal (ps) at RESET_B and CLK slew 0.2 ns
+     - 31.9, -23.7
+     - 50.4, -36.5
+   * - CLK high, CLK low, RESET_B low pulse width (ps) at a slew of 0.2 ns on the pulsed pin
+     - 336.7, 336.7, 336.7
+     - 385.7, 455.6, 362.4
+   * - capacitance attribute of D, CLK, RESET_B (fF)
      - 17.1, 23.8, 23.3
      - 16.8, 23.5, 23.1
-   * - transients
-     - 967
-     - 1039
-   * - run time
-     - 844 s
-     - 842 s
 
-At 1.5 ns every pulse width is 1.01 times its ramp (2525 ps), and at 0.2 ns all three are 337 ps at the typical corner, which is again the ramp's limit. No table gained a midpoint at either corner.
+.. End of block tmrdff
 
-.. list-table:: Transients of each part
-   :header-rows: 1
+A pulse width of exactly 1.01 times its ramp (336.7 ps at a 0.2 ns slew, 2525.0 ps at 1.5 ns) is not a measured edge. It means that the cell already worked with the shortest pulse that has a flat part.
 
-   * - part
-     - typ_1p20V_25C
-     - slow_1p08V_125C
-   * - stored states
-     - 8
-     - 8
-   * - table points, CLK and clear
-     - 258
-     - 278
-   * - edges that leave Q alone (energy, capacitance)
-     - 26
-     - 26
-   * - constraint searches, 54 points
-     - 594
-     - 594
-   * - pulse widths, 9 searches
-     - 81
-     - 133
-
-Every constraint search took eleven runs, because a step failed in each before the failing bound was needed. The clear table has one side state at the typical corner and two at the slow corner.
+The transients and CPU seconds of each part are in the profile under Run times.
 
 A whole ``signoff run signoff/diffvoter.toml`` of the work tree with these Liberty and Verilog files passed. Its arcs check simulated 24 items of dv_tmrdff_1 at each corner, and every setup, hold, recovery, removal and pulse width worked at its value plus margin and was disturbed 30% short of it, at one grid point each. Its logic check agreed with the Liberty function and the Verilog model in 55 steps at each corner. An earlier run of these checks during the characterisation work, on dv_tmrdff_1 alone and an earlier extraction of its layout, also carried ``min_pulse_width_high`` and ``min_pulse_width_low`` attributes, which the arcs check noted as not simulated. They were dropped afterwards for the reason given above.
 
@@ -310,27 +333,39 @@ A run fails, and writes nothing, on any ngspice error line, a time-out of 600 s 
 Checks against hand calculations
 --------------------------------
 
-signoff simulates the delays, slews, pin capacitances, leakage and the sum of the two energies again. Three figures are also held to hand calculations in tests/test_figures.py, on the committed typical Liberty. The figures below are those it printed under ``pytest -s tests/test_figures.py`` at commit 6074f58.
+signoff simulates the delays, slews, pin capacitances, leakage and the sum of the two energies again. Three figures are also held to hand calculations in tests/test_figures.py, on the committed typical Liberty. The first table gives each hand calculation and the bound that the test puts on the Liberty figure, and the second the Liberty figures themselves. ``pytest -s tests/test_figures.py`` prints both sides of each comparison.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - hand calculation
-     - Liberty
      - bound in the test
    * - pin A capacitance of dv_inv_1
      - 4.222 fF from the gate area, the kit's PSP oxide, overlap and fringe parameters with pre_layout=0, full Miller doubling of the gate-drain part, and the extracted wiring (diffvoter/characterise/hand.py)
-     - 3.529 fF
-     - hand over Liberty from 1.0 to 1.45 (1.196)
-   * - supply energy of one rise and one fall of dv_inv_1 at 300 fF and 20 ps
+     - hand over Liberty from 1.0 to 1.45
+   * - supply energy of one rise and one fall of dv_inv_1 at 300 fF and 20 ps, which is rise_power + fall_power + C_load VDD\ :sup:`2` in the Liberty
      - (C_load + 2 fF) VDD\ :sup:`2` = 434.9 fJ, with 2 fF for the cell's own output (drain junctions, overlap and wiring)
-     - rise_power + fall_power + C_load VDD\ :sup:`2` = 436.5 fJ
-     - 0.95 to 1.1 (1.004)
+     - 0.95 to 1.1
    * - rise_power and fall_power of dv_inv_1 at 300 fF and 20 ps
      - 2 fF VDD\ :sup:`2` = 2.88 fJ for the rise, which charges the cell's own output, and near zero for the fall
-     - 4.74 fJ and -0.25 fJ
-     - rise from 0.5 to 2.5 times the hand figure (1.65), fall under half the rise
+     - rise from 0.5 to 2.5 times the hand figure, fall under half the rise
+
+.. Block inverter-energy, generated by ``python -m diffvoter.figures`` from the committed Liberty files. Do not edit it by hand.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typ_1p20V_25C
+   * - pin A capacitance (fF)
+     - 3.529
+   * - rise_power + fall_power + C_load VDD\ :sup:`2` at input slew 0.02 ns and 0.3 pF (fJ)
+     - 436.5
+   * - rise_power, fall_power at input slew 0.02 ns and 0.3 pF (fJ)
+     - 4.74, -0.25
+
+.. End of block inverter-energy
 
 The hand estimate of the capacitance is high because it takes the whole oxide capacitance for the channel and a complete Miller doubling. A factor of 2 in the capacitance or the supply energy, or rise_power and fall_power swapped, falls outside its bound.
 
@@ -342,7 +377,10 @@ dv_inv_1 has the same two transistors as the kit's sg13g2_inv_1. ``make kit-comp
 Run times
 ---------
 
-The latched DCML voter takes most of the transient runs: 4473 at the typical corner, most of them the setup and hold searches of its six data pins, against 2659 for the universal gate, 636 for dv_maj3_1 and 162 for dv_inv_1 (run of the work tree with the code of commit b4320df). The CLK low pulse width adds about 230 runs to the voter and 90 to the universal gate at each corner. dv_tmrdff_1 takes fewer runs (967 and 1039) but the longest time, 844 s and 842 s in the work-tree run of the figures above, because each run simulates its 102 transistors and their wiring. The Makefile starts the slowest cells first (LIBERTY_ORDER), so that the two corners of the flip-flop run side by side.
+CI rebuilds every table on each landing, so the characterisation time is a budget of its own, 9 minutes on 2 cores for both corners. Each run records in its JSON output the transients and the CPU seconds (of ngspice and of the characteriser) of each part, and ``make profile`` prints them by cell and corner. The table below was written by ``python -m diffvoter.characterise.report`` from the run that it names. The Makefile starts the slowest cells first (LIBERTY_ORDER), so that the two corners of the flip-flop run side by side.
+
+.. Block profile, generated by ``python -m diffvoter.characterise.report`` from the characteriser's output.
+.. End of block profile
 
 The step times below are those of ``.ci/run`` on a clean clone of commit d263fcc with an empty HOME, pinned to two cores with ``taskset -c 0,1``. The flip-flop raised the Liberty step from 1293 s (commit 8dc0dc5) to 2258 s, which is far over the plan's 9 minutes, and the whole run to 2966 s of the 60 minutes.
 

@@ -298,12 +298,12 @@ The latched DCML cells changed three rules of the plan's characterisation: side 
      - The failing bound of the hold search was described as half a window after the CLK edge, which is a passing point.
      - minor
      - The description in doc/characterisation.rst now puts the failing bound on the far side of the edge (before the falling edge for hold). A pair of bounds that does not bracket fails the run, except for the harmless case of V2.
-     - tests/test_dynamic.py (the bisection tests)
+     - tests/test_search.py (bounds that do not bracket)
    * - V7
      - The rules need several thousand transient runs for each corner, and the reviewer's own runs put ``make liberty`` far over the plan's 9 minutes on 2 cores.
      - serious
-     - The plan's ten bisection steps and 3 by 3 tables are kept, and the step's time is measured in CI and stands in signoff/pending until it meets the line (brief:budget:liberty_time). The reviewer's proposal of six steps from a bracket around the centre result was not adopted, because the plan fixes ten steps.
-     - the measured time of the Liberty step in doc/characterisation.rst; brief:budget:liberty_time
+     - The 3 by 3 tables are kept, and the step's time is measured in CI and stands in signoff/pending until it meets the line (brief:budget:liberty_time). The reviewer's proposal of six steps from a bracket around the centre result, which would have coarsened the resolution, was not adopted. The resolution of ten bisection steps is kept, and the search now reaches it from a guessed bracket with false-position steps (Searches in the characterisation document).
+     - the measured time of the Liberty step in doc/characterisation.rst; brief:budget:liberty_time; tests/test_search.py
 
 Review of the second-review rules and the order of work (T)
 -----------------------------------------------------------

@@ -229,9 +229,21 @@ def test_refine():
     assert cell.refine([5.0]) == [5.0]
 
 
+class Grid:
+    """Table points given on demand, with the points that were asked for"""
+
+    def __init__(self, delays, slews):
+        self.points = [[{"delay_ns": delay_ns, "slew_ns": slew_ns} for delay_ns, slew_ns in zip(delay_row, slew_row)]
+                       for delay_row, slew_row in zip(delays, slews)]
+        self.asked = set()
+
+    def __call__(self, row, column):
+        self.asked.add((row, column))
+        return self.points[row][column]
+
+
 def grid(delays, slews):
-    return [[{"delay_ns": delay_ns, "slew_ns": slew_ns} for delay_ns, slew_ns in zip(delay_row, slew_row)]
-            for delay_row, slew_row in zip(delays, slews)]
+    return Grid(delays, slews)
 
 
 def test_linear_grid_keeps_even_points():
@@ -292,6 +304,45 @@ def test_kinked_column(error_ps, percent, kept):
     rows, columns = cell.bends(grid(delays, slews), SLEWS, LOADS)
     assert rows == [0, 2, 4, 6, 8]
     assert columns == ([0, 2, 4, 5, 6, 8] if kept else [0, 2, 4, 6, 8])
+
+
+def test_smooth_table_keeps_no_extra_point():
+    print("selecting the points of a smooth table, curved in slew and load")
+    delays = [[0.01 + 0.1 * math.sqrt(slew_ns) + 3.0 * load_pf for load_pf in LOADS] for slew_ns in SLEWS]
+    slews = [[0.005 + 0.05 * math.sqrt(slew_ns) + 6.0 * load_pf for load_pf in LOADS] for slew_ns in SLEWS]
+    table = grid(delays, slews)
+    rows, columns = cell.bends(table, SLEWS, LOADS)
+    assert (rows, columns) == ([0, 2, 4, 6, 8], [0, 2, 4, 6, 8])
+    # no more than the coarse grid, its cell centres and the midpoints around curved coarse points
+    coarse = {(row, column) for row in range(0, 9, 2) for column in range(0, 9, 2)}
+    centres = {(row, column) for row in range(1, 9, 2) for column in range(1, 9, 2)}
+    print(f"  {len(table.asked)} of 81 points asked for")
+    assert coarse | centres <= table.asked
+    assert len(table.asked) < 81
+
+
+def test_sharp_bend_is_kept():
+    print("selecting the points of a table whose delay bends sharply at 5.5 fF under slow ramps")
+    knee = LOADS[1]
+    delays = [[0.02 + 0.1 * slew_ns + 2.0 * load_pf + (0.2 * slew_ns * (1 - load_pf / knee) if load_pf < knee else 0.0)
+               for load_pf in LOADS] for slew_ns in SLEWS]
+    slews = [[0.01 + 6.0 * load_pf for load_pf in LOADS] for _ in SLEWS]
+    table = grid(delays, slews)
+    rows, columns = cell.bends(table, SLEWS, LOADS)
+    print(f"  kept rows {rows}, columns {columns}")
+    assert 1 in columns
+    assert all((row, column) in table.asked for row in rows for column in columns)
+
+
+@pytest.mark.xfail(strict=True, reason="a bump at an edge midpoint alone, seen by neither a cell centre nor the "
+                                       "coarse grid, is not simulated, so it is not kept")
+def test_lone_bump_at_an_edge_midpoint():
+    print("selecting the points of a flat table with a 10 ps bump at one edge midpoint only")
+    delays = [[0.1 for _ in LOADS] for _ in SLEWS]
+    delays[4][3] += 0.010
+    slews = [[0.05 for _ in LOADS] for _ in SLEWS]
+    rows, columns = cell.bends(grid(delays, slews), SLEWS, LOADS)
+    assert 3 in columns
 
 
 def test_missed_limits():
@@ -540,8 +591,9 @@ def test_edge_table_takes_the_slowest_side(tmp_path, monkeypatch, slow_side):
     monkeypatch.setattr(maker, "point", point)
     table = maker.edge_table(None, arc, True)
     assert table["sides"] == [slow]
-    # both states at the centre and the four corners, then the slow one alone
-    assert len(used) == 5 * len(arc.sides) + 9 * 9 - 5
+    # both states at the centre and the four corners, then the slow one alone at
+    # the rest of the index points and the cell centres of this linear table
+    assert len(used) == 5 * len(arc.sides) + 5 * 5 + 4 * 4 - 5
     assert all(side == slow for side in used[5 * len(arc.sides):])
     assert table["delay_ns"][0][0] == pytest.approx(0.2 + 0.02 + 0.001)
 

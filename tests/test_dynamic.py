@@ -12,7 +12,8 @@ import pytest
 from diffvoter import library, liberty
 from diffvoter.characterise import cell, dynamic, logic, measure
 from diffvoter.characterise.cell import CharacteriseError
-from diffvoter.characterise.dynamic import DynamicCharacteriser, SearchError, Trial, bisect, largest
+from diffvoter.characterise.dynamic import DynamicCharacteriser, SearchError, Trial, largest
+from diffvoter.characterise.search import Found
 from diffvoter.characterise.measure import MeasurementError
 from diffvoter.characterise.session import Session, SpiceError
 
@@ -107,38 +108,18 @@ def test_clock_arcs(tmp_path):
 def test_trial_judge(trial, disturbed):
     print(f"judging {trial} against a 100 ps reference")
     assert trial.disturbed(VDD, 0.1) is disturbed
+    assert (trial.margin(VDD, 0.1) < 0) is disturbed
 
 
-# Bisection
-
-def test_bisect_finds_the_boundary():
-    print("searching a boundary at 0.123 ns between -1 and 1 ns")
-    tried = []
-
-    def works(value):
-        tried.append(value)
-        return value >= 0.123
-
-    found = bisect(works, 1.0, -1.0)
-    assert tried[:2] == [1.0, -1.0]
-    assert len(tried) == 2 + dynamic.BISECTIONS
-    assert 0.123 <= found <= 0.123 + 2.0 / 2 ** dynamic.BISECTIONS
-
-
-@pytest.mark.parametrize("boundary, message", [
-    (1.5, "disturbed at the passing bound"),
-    (-1.5, "not disturbed at the failing bound"),
+@pytest.mark.parametrize("trial, expected", [
+    (Trial(0.1005, 1.2), 0.005),           # push-out allowance left
+    (Trial(0.1000, 0.606), 0.005),         # dip nearer its limit than the push-out
+    (Trial(0.3000, 1.2), -1.0),            # far past both, held at -1
+    (Trial(None, 1.2), -1.0),
 ])
-def test_bisect_refuses_bounds_that_do_not_bracket(boundary, message):
-    print(f"searching a boundary at {boundary} ns outside the bounds")
-    with pytest.raises(SearchError, match=message):
-        bisect(lambda value: value >= boundary, 1.0, -1.0)
-
-
-def test_bisect_refuses_swapped_bounds():
-    print("searching with the passing bound below the failing one")
-    with pytest.raises(SearchError, match="is not above"):
-        bisect(lambda value: True, -1.0, 1.0)
+def test_trial_margin(trial, expected):
+    print(f"measuring the margin of {trial} against a 100 ps reference")
+    assert trial.margin(VDD, 0.1) == pytest.approx(expected)
 
 
 @pytest.mark.parametrize("values, expected", [
@@ -320,10 +301,14 @@ def test_constraint_table_takes_the_largest_case(tmp_path, monkeypatch, slow, wo
              for state in maker.decisive("A")]
     calls = []
 
-    def constraint(session, kind, pin, rising, side, data_slew, clock_slew, window_ns, together=False):
+    def constraint(session, kind, pin, rising, side, data_slew, clock_slew, window_ns, together=False,
+                   guess=None, slope=None, screened=False, above=None, spread=None):
         calls.append((dict(side), together, data_slew, clock_slew))
         worse = 0.05 if together == worse_together else 0.0
-        return (0.2 if side == sides[slow] else 0.1) + worse + data_slew + 10 * clock_slew
+        value = (0.2 if side == sides[slow] else 0.1) + worse + data_slew + 10 * clock_slew
+        if above is not None and value <= above:
+            return None
+        return Found(value, value - 0.001, 1.0, 1)
 
     monkeypatch.setattr(maker, "constraint", constraint)
     table = maker.constraint_table(None, "setup", "A", True, {0.02: 1.0, 0.2: 1.0, 1.5: 1.0})
@@ -337,14 +322,39 @@ def test_constraint_table_takes_the_largest_case(tmp_path, monkeypatch, slow, wo
     assert all(side == sides[slow] and together is worse_together for side, together, _, _ in calls[4:])
 
 
+def test_case_chosen_before_is_searched_first(tmp_path, monkeypatch):
+    print("building the setup tables of A and A_N rising on dv_ldcml_maj3_1, the second from the first's case")
+    maker = characteriser(tmp_path, "dv_ldcml_maj3_1")
+    calls = []
+
+    def constraint(session, kind, pin, rising, side, data_slew, clock_slew, window_ns, together=False,
+                   guess=None, slope=None, screened=False, above=None, spread=None):
+        calls.append((pin, dict(side), together, above))
+        value = 0.3 if together and side.get("B") == 0 else 0.1
+        if above is not None and value <= above:
+            return None
+        return Found(value, value - 0.001, 1.0, 1)
+
+    monkeypatch.setattr(maker, "constraint", constraint)
+    windows = {0.02: 1.0, 0.2: 1.0, 1.5: 1.0}
+    first = maker.constraint_table(None, "setup", "A", True, windows)
+    calls.clear()
+    maker.constraint_table(None, "setup", "A_N", True, windows)
+    assert first["together"] is True and first["side"]["B"] == 0
+    # the second table starts with that case and runs every other one at its value
+    assert calls[0][1]["B"] == 0 and calls[0][2] is True and calls[0][3] is None
+    assert all(above == pytest.approx(0.3) for _, _, _, above in calls[1:4])
+
+
 def test_harmless_case_has_no_constraint(tmp_path, monkeypatch):
     print("building a hold table where the pin moving apart from its complement disturbs nothing")
     maker = characteriser(tmp_path)
 
-    def constraint(session, kind, pin, rising, side, data_slew, clock_slew, window_ns, together=False):
+    def constraint(session, kind, pin, rising, side, data_slew, clock_slew, window_ns, together=False,
+                   guess=None, slope=None, screened=False, above=None, spread=None):
         if not together:
             raise SearchError("not disturbed at the failing bound -1 ns")
-        return -0.3
+        return Found(-0.3, -0.301, 1.0, 1)
 
     monkeypatch.setattr(maker, "constraint", constraint)
     table = maker.constraint_table(None, "hold", "A", False, {0.02: 1.0, 0.2: 1.0, 1.5: 1.0})
@@ -356,7 +366,8 @@ def test_search_failure_together_is_raised(tmp_path, monkeypatch):
     print("building a hold table whose search fails with the complement moving together")
     maker = characteriser(tmp_path)
 
-    def constraint(session, kind, pin, rising, side, data_slew, clock_slew, window_ns, together=False):
+    def constraint(session, kind, pin, rising, side, data_slew, clock_slew, window_ns, together=False,
+                   guess=None, slope=None, screened=False, above=None, spread=None):
         raise SearchError("not disturbed at the failing bound -1 ns")
 
     monkeypatch.setattr(maker, "constraint", constraint)
@@ -509,3 +520,44 @@ def test_both_pulse_widths_on_the_clock(corner):
         high, low = (float(clock.attributes[kind]) for kind in ("min_pulse_width_high", "min_pulse_width_low"))
         print(f"  {name}: high {high:.3f} ns, low {low:.3f} ns")
         assert high > 0 and low > 1.5 / 0.6
+
+
+# Long-pulse runs cut short
+
+def edge_tables(values):
+    table = lambda delay: {"slews_ns": [0.02, 0.2, 1.5], "loads_pf": [0.001, 0.3],
+                           "delay_ns": [[9.0, delay]] * 3, "slew_ns": [[9.0, 0.5]] * 3}
+    return [{"rise": table(value), "fall": table(value)} for value in values]
+
+
+@pytest.mark.parametrize("values", [(1.0, 2.0), (2.0, 1.0)])
+def test_edges_take_the_slowest_arc(tmp_path, values):
+    print(f"taking CLK edges from arcs with delays {values} ns at 0.3 pF")
+    found = characteriser(tmp_path).edges(edge_tables(values), "fall")
+    assert found == {0.02: 2.5, 0.2: 2.5, 1.5: 2.5}
+
+
+def test_edges_without_the_point(tmp_path):
+    print("taking CLK edges from a table without the largest load")
+    tables = edge_tables((1.0,))
+    tables[0]["fall"]["loads_pf"] = [0.001, 0.12]
+    with pytest.raises(CharacteriseError, match="no point at slew 0.02 ns, load 0.3 pF"):
+        characteriser(tmp_path).edges(tables, "fall")
+
+
+def test_short_evaluate_run_keeps_the_full_step(tmp_path, monkeypatch):
+    print("timing an evaluate with and without the CLK table's edge")
+    maker = characteriser(tmp_path)
+    runs = []
+
+    def transient(session, commands, outputs, stop_ns, step_ns, load_pf):
+        runs.append((stop_ns, step_ns))
+        time = np.arange(0, stop_ns + step_ns / 2, step_ns) * 1e-9
+        return {"time": time, f"v({outputs[0].lower()})": np.clip(VDD * (1.5 - time / 1e-9), 0.0, VDD)}
+
+    monkeypatch.setattr(maker, "transient", transient)
+    full = maker.evaluate_times(None, 0.3, [0.2])
+    cut = maker.evaluate_times(None, 0.3, [0.2], edges={0.2: 0.4})
+    assert [entry["time_ns"] for entry in cut] == pytest.approx([entry["time_ns"] for entry in full])
+    assert runs[0][1] == runs[-1][1]
+    assert runs[-1][0] < runs[0][0]

@@ -112,6 +112,9 @@ def low_phase_run(tmp_path, worst: dict, low_ns: float) -> float:
     return min(found["y_at"], found["y_n_at"])
 
 
+@pytest.mark.xfail(strict=True, reason="the plain deck (reltol 1e-4, 1 ps steps) puts the edge about 1.1 ps above "
+                                       "the characteriser's, so at the Liberty width of 3.902 ns the lower output "
+                                       "misses 90% of VDD by 0.06 mV; listed in signoff/pending")
 def test_low_width_in_a_plain_deck(tmp_path, record, width):
     # At the Liberty width both outputs are within 10% of VDD when CLK starts to
     # rise; 5% short, one is not

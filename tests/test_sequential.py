@@ -9,7 +9,7 @@ import pytest
 from diffvoter import library
 from diffvoter.characterise import cell, sequential
 from diffvoter.characterise.cell import CharacteriseError
-from diffvoter.characterise.dynamic import BISECTIONS, SearchError
+from diffvoter.characterise.search import BISECTIONS, SearchError
 from diffvoter.characterise.measure import MeasurementError, last_crossing
 from diffvoter.characterise.sequential import (PUSH_OUT, SETTLED, STANDING, Edge, Response, SequentialCharacteriser,
                                                circuit_numbers, disturbed, nodesets)
@@ -69,6 +69,18 @@ def test_other_cells_refused(tmp_path):
 def test_judge(response, target, reference, expected):
     print(f"judging {response} towards {target} against {reference}")
     assert disturbed(response, VDD, target, reference) is expected
+
+
+@pytest.mark.parametrize("response, target, reference, expected", [
+    (Response(0.21, 1.2, 1.2), 1, 0.2, 0.05),                  # push-out allowance left
+    (Response(0.2, 1.2, 1.2 - 0.06), 1, 0.2, 0.05),            # nearer the rail limit
+    (Response(None, 0.0, 0.7), 0, None, -1.0),                 # ends past half swing: a plain failure
+    (Response(None, 0.7, 0.1), 0, None, -1.0),                 # a standing Q that moved past half swing
+    (Response(None, 0.06, 0.0), 0, None, 0.05),
+])
+def test_margin(response, target, reference, expected):
+    print(f"measuring the margin of {response} towards {target} against {reference}")
+    assert sequential.margin(response, VDD, target, reference) == pytest.approx(expected)
 
 
 def test_last_crossing():
@@ -141,9 +153,8 @@ def boundary_trials(maker, boundary_ns, kind="setup", calls=None):
 
 # 0.2 ns data and clock slew: bounds at +-0.6333 ns, steps of 1.24 ps
 @pytest.mark.parametrize("kind, rising", [("setup", True), ("hold", False), ("recovery", True), ("removal", True)])
-@pytest.mark.parametrize("boundary, runs", [(-0.633, 2 + BISECTIONS), (-0.55, 1 + BISECTIONS),
-                                            (0.04, 1 + BISECTIONS), (0.6, 1 + BISECTIONS)])
-def test_search_finds_the_boundary(tmp_path, monkeypatch, kind, rising, boundary, runs):
+@pytest.mark.parametrize("boundary", [-0.633, -0.55, 0.04, 0.6])
+def test_search_finds_the_boundary(tmp_path, monkeypatch, kind, rising, boundary):
     print(f"searching a {kind} boundary at {boundary} ns")
     maker = characteriser(tmp_path)
     calls = []
@@ -151,36 +162,26 @@ def test_search_finds_the_boundary(tmp_path, monkeypatch, kind, rising, boundary
     found = maker.constraint(None, kind, rising, 0.2, 0.2)
     passing, failing = maker.bounds(0.2, 0.2)
     step = (passing - failing) / 2 ** BISECTIONS
-    print(f"  {found['value_ns']:.4f} ns after {len(calls)} runs")
-    assert boundary <= found["value_ns"] <= boundary + step
+    print(f"  {found.value:.4f} ns after {len(calls)} runs")
+    assert boundary <= found.value <= boundary + step
     assert calls[0] == passing
-    assert len(calls) == runs
-    # the failing bound is run only where no step failed
-    assert (failing in calls) == (runs == 2 + BISECTIONS)
+    # a judge that only passes or fails gives the margins no slope, so the
+    # false position steps are at most twice the bisection steps
+    assert len(calls) <= 2 + 2 * BISECTIONS
 
 
-@pytest.mark.parametrize("passing, failing, message", [
-    (-1.0, 1.0, "is not above the failing bound"),
-    (1.0, -1.0, "not disturbed at the failing bound -1 ns"),
-])
-def test_search_refused(passing, failing, message):
-    print(f"searching from {passing} to {failing} ns with a judge that always passes")
-    with pytest.raises(SearchError, match=message):
-        sequential.search(lambda value: True, passing, failing)
-
-
-@pytest.mark.parametrize("boundary", [-0.9, 0.3])
-def test_search_in_both_halves(boundary):
-    print(f"searching a boundary at {boundary} ns between -1 and 1 ns")
-    tried = []
-
-    def works(value):
-        tried.append(value)
-        return value >= boundary
-
-    found = sequential.search(works, 1.0, -1.0)
-    assert boundary <= found <= boundary + 2.0 / 2 ** BISECTIONS
-    assert len(tried) == BISECTIONS
+def test_search_from_a_guess(tmp_path, monkeypatch):
+    print("searching a setup boundary from a guess 20 steps off")
+    maker = characteriser(tmp_path)
+    calls = []
+    monkeypatch.setattr(maker, "constraint_trial", boundary_trials(maker, 0.04, calls=calls))
+    passing, failing = maker.bounds(0.2, 0.2)
+    step = (passing - failing) / 2 ** BISECTIONS
+    found = maker.constraint(None, "setup", True, 0.2, 0.2, guess=0.04 + 20 * step)
+    print(f"  {found.value:.4f} ns after {len(calls)} runs")
+    assert 0.04 <= found.value <= 0.04 + step
+    assert failing not in calls
+    assert len(calls) < 2 + BISECTIONS
 
 
 def test_search_with_push_out(tmp_path, monkeypatch):
@@ -192,8 +193,8 @@ def test_search_with_push_out(tmp_path, monkeypatch):
         return Response(0.3 + max(0.0, 0.1 - value_ns), VDD, VDD)
 
     monkeypatch.setattr(maker, "constraint_trial", trial)
-    found = maker.constraint(None, "setup", True, 0.2, 0.2)["value_ns"]
-    assert 0.1 - 0.3 * PUSH_OUT <= found <= 0.1 - 0.3 * PUSH_OUT + 0.002
+    found = maker.constraint(None, "setup", True, 0.2, 0.2).value
+    assert 0.1 - 0.3 * PUSH_OUT - 1e-12 <= found <= 0.1 - 0.3 * PUSH_OUT + 0.002
 
 
 @pytest.mark.parametrize("boundary, message", [
@@ -216,7 +217,7 @@ def test_unbracketed_search_named(tmp_path, monkeypatch, boundary, message):
 def test_never_capturing_named(tmp_path, monkeypatch):
     print("searching the setup of a flip-flop whose Q never moves")
     maker = characteriser(tmp_path)
-    monkeypatch.setattr(maker, "constraint_trial", lambda *arguments: Response(None, 0.0, 0.0))
+    monkeypatch.setattr(maker, "constraint_trial", lambda *arguments, **keywords: Response(None, 0.0, 0.0))
     with pytest.raises(SearchError, match=r"setup D rise from !D&!CLK&RESET_B storing 0 data slew 0.2 ns "
                                           r"clock slew 0.02 ns: disturbed at the passing bound"):
         maker.constraint(None, "setup", True, 0.2, 0.02)

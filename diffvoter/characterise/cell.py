@@ -12,6 +12,7 @@ import numpy as np
 from diffvoter import library
 from diffvoter.characterise import logic
 from diffvoter.characterise.measure import MeasurementError, delay, integral, read_table, settled, slew
+from diffvoter.characterise.profile import Profile
 from diffvoter.characterise.session import Session, SpiceError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -28,6 +29,10 @@ LONGER_RUNS = 3
 # tolerance of an arc) is a sharp bend, and joins the index
 BEND_PCT = 5.0
 BEND_PS = 2.0
+# A coarse point off the line through its coarse neighbours by this many times
+# the bend limits puts its midpoints under test. For a smooth bend the
+# midpoint misses its interpolation by a quarter of that distance.
+COARSE_FACTOR = 2.0
 
 OPTIONS = ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.2e-09"
 
@@ -93,6 +98,15 @@ class Characteriser:
         self.functions = self.evaluators()
         self.slews, self.loads = index_points(cell.name)
         self.runs = 0
+        self.profile = Profile()
+
+    def counted(self):
+        """Count one transient, in the total and in the part under way"""
+        self.runs += 1
+        self.profile.count()
+
+    def session(self) -> Session:
+        return Session(self.deck(), self.folder, self.pdk_root, self.profile)
 
     def evaluators(self) -> dict:
         return {pin: logic.evaluator(self.cell.function(pin), self.cell.inputs) for pin in self.cell.outputs}
@@ -162,7 +176,7 @@ class Characteriser:
                  f"side {logic.when(side) or 'none'} slew {slew_ns:g} ns load {load_pf:g} pF")
         stop = START_NS + slew_ns / 0.6 + SETTLE_NS + SETTLE_NS_PER_PF * load_pf
         for _ in range(LONGER_RUNS + 1):
-            self.runs += 1
+            self.counted()
             data = self.folder / "point.txt"
             data.unlink(missing_ok=True)
             step = min(stop / 400, slew_ns / 0.6 / 4)
@@ -222,15 +236,17 @@ class Characteriser:
 
     def edge_table(self, session: Session, arc: logic.Arc, output_rising: bool) -> dict:
         """Every side state at the centre and the four corners of the index. The
-        slowest at the centre gets the full grid, which finds the sharp bends.
+        slowest at the centre gets the coarse grid and its cell centres, and
+        the midpoints where those show a sharp bend.
         Any other state that is slowest at a corner is run at the points kept,
         and each point takes the slowest state there."""
         centre_slew, centre_load = self.slews[len(self.slews) // 2], self.loads[len(self.loads) // 2]
         probes = [(centre_slew, centre_load)] + [(slew_ns, load_pf) for slew_ns in (self.slews[0], self.slews[-1])
                                                  for load_pf in (self.loads[0], self.loads[-1])]
         sides = arc.side_states()
-        probed = {(index, probe): self.point(session, arc, side, output_rising, *probe)
-                  for probe in probes for index, side in enumerate(sides)}
+        with self.profile.part("side-state probes"):
+            probed = {(index, probe): self.point(session, arc, side, output_rising, *probe)
+                      for probe in probes for index, side in enumerate(sides)}
         chosen = []
         for probe in probes:
             by_delay = logic.slowest({index: probed[index, probe]["delay_ns"] for index in range(len(sides))})
@@ -245,15 +261,29 @@ class Characteriser:
             known = probed.get((index, (slew_ns, load_pf)))
             return known or self.point(session, arc, sides[index], output_rising, slew_ns, load_pf)
 
-        # full grid of the slowest state at the centre
+        # coarse grid and cell centres of the slowest state at the centre, and
+        # the midpoints where they show a bend
         fine_slews, fine_loads = refine(self.slews), refine(self.loads)
-        grid = [[at(chosen[0], slew_ns, load_pf) for load_pf in fine_loads] for slew_ns in fine_slews]
-        rows, columns = bends(grid, fine_slews, fine_loads)
+        grid: dict[tuple[int, int], dict] = {}
+
+        def value(row, column):
+            if (row, column) not in grid:
+                grid[row, column] = at(chosen[0], fine_slews[row], fine_loads[column])
+            return grid[row, column]
+
+        with self.profile.part("grid"):
+            for row, column in itertools.product(range(len(fine_slews)), range(len(fine_loads))):
+                if row % 2 == column % 2:
+                    value(row, column)
+        with self.profile.part("bend points"):
+            rows, columns = bends(value, fine_slews, fine_loads)
+            table = [[value(row, column) for column in columns] for row in rows]
 
         # the other states at the points kept
-        table = [[slowest_point([grid[row][column]] + [at(index, fine_slews[row], fine_loads[column])
-                                                        for index in chosen[1:]])
-                  for column in columns] for row in rows]
+        with self.profile.part("other side states"):
+            table = [[slowest_point([table[down][across]] + [at(index, fine_slews[row], fine_loads[column])
+                                                              for index in chosen[1:]])
+                      for across, column in enumerate(columns)] for down, row in enumerate(rows)]
         pick = lambda key: [[point[key] for point in line] for line in table]
         return {"sides": [sides[index] for index in chosen],
                 "centre_delays_ns": {logic.when(sides[index]) or "none": probed[index, probes[0]]["delay_ns"]
@@ -267,8 +297,9 @@ class Characteriser:
 
     def characterise(self) -> dict:
         arcs = logic.arcs(self.cell.inputs, {pin: self.cell.function(pin) for pin in self.cell.outputs})
-        with Session(self.deck(), self.folder, self.pdk_root) as session:
-            leakage = self.leakage(session)
+        with self.session() as session:
+            with self.profile.part("leakage"):
+                leakage = self.leakage(session)
             timing = []
             for arc in arcs:
                 print(f"  {self.cell.name} {self.corner.name}: {arc.related} -> {arc.output}", flush=True)
@@ -279,7 +310,8 @@ class Characteriser:
                 "leakage": leakage,
                 "capacitance": pin_capacitance(timing),
                 "timing": timing,
-                "runs": self.runs}
+                "runs": self.runs,
+                "profile": self.profile.table()}
 
     def summary(self) -> dict:
         return {"cell": self.cell.name,
@@ -309,32 +341,65 @@ def pin_capacitance(timing: list[dict]) -> dict:
     return found
 
 
-def bends(grid: list[list[dict]], slews: list[float], loads: list[float]) -> tuple[list[int], list[int]]:
+def bends(value, slews: list[float], loads: list[float]) -> tuple[list[int], list[int]]:
     """Rows and columns of the fine grid to keep: every even one, and the row
-    and column of each point that bilinear interpolation between the kept
-    points around it misses, until none is missed"""
+    and column of each point that interpolation between the kept points
+    around it misses, until none is missed. value(row, column) gives a point,
+    simulated where it is first asked for. Besides the kept points, only
+    those where a bend can show are asked for: the cell centres, the four
+    midpoints around a missed cell centre, and the midpoints beside a coarse
+    point that its coarse neighbours miss."""
     rows = set(range(0, len(slews), 2))
     columns = set(range(0, len(loads), 2))
-    values = {key: np.array([[point[key] for point in row] for row in grid]) for key in ("delay_ns", "slew_ns")}
+    keys = ("delay_ns", "slew_ns")
+
+    def number(row, column, key):
+        return value(row, column)[key]
+
+    # midpoints beside a coarse point off the line through its coarse neighbours
+    suspects = {(row, column) for row in range(1, len(slews), 2) for column in range(1, len(loads), 2)}
+    for row, column in itertools.product(sorted(rows), sorted(columns)):
+        for down, across, axis, place in ((0, 2, loads, column), (2, 0, slews, row)):
+            if place < 2 or place + 2 >= len(axis):
+                continue
+            weight = (axis[place] - axis[place - 2]) / (axis[place + 2] - axis[place - 2])
+            for key in keys:
+                line = [number(row + sign * down, column + sign * across, key) for sign in (-1, 0, 1)]
+                if missed(np.array([line[1]]), np.array([line[0] + weight * (line[2] - line[0])]), COARSE_FACTOR)[0]:
+                    suspects |= {(row - down // 2, column - across // 2), (row + down // 2, column + across // 2)}
+
+    def misses(row, column, kept_rows, kept_columns):
+        for key in keys:
+            guess = interpolate(lambda down, across: number(down, across, key), slews, loads,
+                                sorted(kept_rows), sorted(kept_columns), row, column)
+            if missed(np.array([number(row, column, key)]), np.array([guess]))[0]:
+                return True
+        return False
+
+    # A missed cell centre first puts the four midpoints around it under test,
+    # which are taken in row order like every other point, so that a bend along
+    # one axis adds its row or its column alone, as with the full grid.
     changed = True
     while changed:
         changed = False
-        for row, column in itertools.product(range(len(slews)), range(len(loads))):
-            if row in rows and column in columns:
+        for row, column in sorted(suspects):
+            if row in rows and column in columns or not misses(row, column, rows, columns):
                 continue
-            for table in values.values():
-                guess = interpolate(table, slews, loads, sorted(rows), sorted(columns), row, column)
-                if missed(np.array([table[row, column]]), np.array([guess]))[0]:
-                    changed = changed or row not in rows or column not in columns
-                    rows.add(row)
-                    columns.add(column)
-                    break
+            around = {(row + down, column + across) for down, across in ((-1, 0), (1, 0), (0, -1), (0, 1))}
+            if row % 2 and column % 2 and not around <= suspects:
+                suspects |= around
+            else:
+                rows.add(row)
+                columns.add(column)
+            changed = True
+            break
     return sorted(rows), sorted(columns)
 
 
-def interpolate(table: np.ndarray, slews: list[float], loads: list[float], rows: list[int], columns: list[int],
+def interpolate(table, slews: list[float], loads: list[float], rows: list[int], columns: list[int],
                 row: int, column: int) -> float:
-    """Bilinear value at a fine point from the kept rows and columns around it"""
+    """Bilinear value at a fine point from the kept rows and columns around
+    it; table(row, column) gives the value at a kept point"""
     def around(kept, index, axis):
         low = max(k for k in kept if k <= index)
         high = min(k for k in kept if k >= index)
@@ -343,11 +408,11 @@ def interpolate(table: np.ndarray, slews: list[float], loads: list[float], rows:
 
     row_low, row_high, row_weight = around(rows, row, slews)
     column_low, column_high, column_weight = around(columns, column, loads)
-    low = table[row_low, column_low] + column_weight * (table[row_low, column_high] - table[row_low, column_low])
-    high = table[row_high, column_low] + column_weight * (table[row_high, column_high] - table[row_high, column_low])
+    low = table(row_low, column_low) + column_weight * (table(row_low, column_high) - table(row_low, column_low))
+    high = table(row_high, column_low) + column_weight * (table(row_high, column_high) - table(row_high, column_low))
     return float(low + row_weight * (high - low))
 
 
-def missed(value: np.ndarray, guess: np.ndarray) -> np.ndarray:
+def missed(value: np.ndarray, guess: np.ndarray, factor: float = 1.0) -> np.ndarray:
     error = np.abs(value - guess)
-    return (error > BEND_PCT / 100 * np.abs(value)) & (error > BEND_PS / 1000)
+    return (error > factor * BEND_PCT / 100 * np.abs(value)) & (error > factor * BEND_PS / 1000)

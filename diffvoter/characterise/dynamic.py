@@ -11,10 +11,10 @@ from diffvoter.characterise import logic
 from diffvoter.characterise.cell import (LONGER_RUNS, SETTLE_NS, SETTLE_NS_PER_PF, START_NS, TABLES,
                                          CharacteriseError, Characteriser, pin_capacitance)
 from diffvoter.characterise.measure import MeasurementError, crossing, last_rise, read_table
+from diffvoter.characterise.search import Found, SearchError, fill, search
 from diffvoter.characterise.session import Session, SpiceError
 
 # constraint searches
-BISECTIONS = 10
 GUARD = 0.5          # a high output that dips below this share of VDD is disturbed
 PUSH_OUT = 0.01      # a delay longer than the reference by this share is disturbed
 SETTLED_NS = 0.3     # lead of the passing bound beyond both ramps
@@ -31,38 +31,23 @@ PRECHARGED = 0.9
 PRECHARGE_LEAD_NS = 0.05
 
 
-class SearchError(CharacteriseError):
-    """A constraint search whose bounds do not bracket the answer"""
-
-
 @dataclass(frozen=True)
 class Trial:
     """One constraint transient: the observed edge's delay and the guarded output's lowest voltage"""
     delay_ns: float | None
     lowest_v: float
 
+    def margin(self, vdd: float, reference_ns: float) -> float:
+        """The least of the guarded output's height above GUARD and the push-out
+        left, each as a share, within -1 and 1; negative where disturbed"""
+        if self.delay_ns is None:
+            return -1.0
+        dip = (self.lowest_v - GUARD * vdd) / vdd
+        late = (reference_ns * (1 + PUSH_OUT) - self.delay_ns) / reference_ns
+        return max(-1.0, min(dip, late, 1.0))
+
     def disturbed(self, vdd: float, reference_ns: float) -> bool:
-        if self.delay_ns is None or self.lowest_v < GUARD * vdd:
-            return True
-        return self.delay_ns > reference_ns * (1 + PUSH_OUT)
-
-
-def bisect(trial, passing: float, failing: float, steps: int = BISECTIONS) -> float:
-    """Least value that passes, for a judge that passes above the boundary and
-    fails below it. Both bounds are tried first."""
-    if passing <= failing:
-        raise SearchError(f"the passing bound {passing:.4g} is not above the failing bound {failing:.4g}")
-    if not trial(passing):
-        raise SearchError(f"disturbed at the passing bound {passing:.4g} ns")
-    if trial(failing):
-        raise SearchError(f"not disturbed at the failing bound {failing:.4g} ns")
-    for _ in range(steps):
-        middle = (passing + failing) / 2
-        if trial(middle):
-            passing = middle
-        else:
-            failing = middle
-    return passing
+        return self.margin(vdd, reference_ns) < 0
 
 
 def constraint_slews(cell: str) -> list[float]:
@@ -114,6 +99,11 @@ class DynamicCharacteriser(Characteriser):
         self.constraint_slews = constraint_slews(cell.name)
         # a light output is disturbed soonest, so constraints are taken at the smallest load
         self.constraint_load = self.loads[0]
+        self.made: dict = {}
+        # the last table of each kind of constraint and data edge, whose shape guesses the next, and its case
+        self.priors: dict[tuple[str, bool], list[list[float]]] = {}
+        self.chosen: dict[tuple[str, bool], tuple] = {}
+        self.misses: list[float] = []
 
     # --- states ---
 
@@ -163,10 +153,18 @@ class DynamicCharacteriser(Characteriser):
         columns = [f"v({self.clock.lower()})"] + [f"v({pin.lower()})" for pin in outputs]
         loads = [f"alter cload_{pin.lower()} = {load_pf:g}p" for pin in self.cell.outputs]
         resets = [f"alter cload_{pin.lower()} = {self.loads[0]:g}p" for pin in self.cell.outputs]
-        self.runs += 1
-        session.run(commands + loads + [f"tran {step_ns:.6g}n {stop_ns:.6g}n 0 {step_ns:.6g}n",
-                                        f"wrdata {data.name} {' '.join(columns)}", "destroy all"] + resets)
-        return read_table(data, columns)
+        # a run already made (the complement moving with the pin is the same run
+        # for both pins) is taken from the cache; the sources it alters are
+        # distinct, so their order does not matter
+        targets = [command.split("[")[0] for command in commands]
+        key = (tuple(sorted(commands)) if len(set(targets)) == len(targets) else tuple(commands),
+               tuple(outputs), round(stop_ns, 9), round(step_ns, 9), load_pf)
+        if key not in self.made:
+            self.counted()
+            session.run(commands + loads + [f"tran {step_ns:.6g}n {stop_ns:.6g}n 0 {step_ns:.6g}n",
+                                            f"wrdata {data.name} {' '.join(columns)}", "destroy all"] + resets)
+            self.made[key] = read_table(data, columns)
+        return self.made[key]
 
     # --- clock arcs ---
 
@@ -199,7 +197,7 @@ class DynamicCharacteriser(Characteriser):
                          self.edge(complement, not rising, middle, slew_ns),
                          f"tran {stop / 400:.6g}n {stop:.6g}n 0 {stop / 400:.6g}n",
                          f"wrdata {data.name} i(v{pin.lower()})", "destroy all"]
-            self.runs += 1
+            self.counted()
             try:
                 session.run(commands)
                 table = read_table(data, [f"i(v{pin.lower()})"])
@@ -315,7 +313,14 @@ class DynamicCharacteriser(Characteriser):
         return WINDOW_DELAYS * max(delays) + WINDOW_NS
 
     def constraint(self, session: Session, kind: str, pin: str, rising: bool, side: dict,
-                   data_slew: float, clock_slew: float, window_ns: float, together: bool = False) -> float:
+                   data_slew: float, clock_slew: float, window_ns: float, together: bool = False,
+                   guess: float | None = None, slope: float | None = None, screened: bool = False,
+                   above: float | None = None, spread: float | None = None) -> Found | None:
+        """The edge of disturbance, from a guess where one is given; screened
+        simulates the failing bound first, so that a case the cell is never
+        disturbed in is found as such. Where above is given, a case that works
+        there, and at the middle of the bounds where that is higher, is not
+        searched and gives None."""
         trial_of = self.setup_trial if kind == "setup" else self.hold_trial
         passing, failing = self.bounds(data_slew, clock_slew, window_ns)
         where = (f"{self.cell.name} {self.corner.name} {kind} {pin} {'rise' if rising else 'fall'} "
@@ -327,11 +332,20 @@ class DynamicCharacteriser(Characteriser):
             if reference.delay_ns is None:
                 raise SearchError("the observed output has no edge at the passing bound")
 
-            def works(value):
-                return not trial_of(session, pin, rising, side, value, data_slew, clock_slew, window_ns,
-                                    together=together).disturbed(self.vdd, reference.delay_ns)
+            def margin(value):
+                return trial_of(session, pin, rising, side, value, data_slew, clock_slew, window_ns,
+                                together=together).margin(self.vdd, reference.delay_ns)
 
-            return bisect(works, passing, failing)
+            # a case that works at the largest value so far, and at the middle of
+            # the bounds where that lies higher, cannot be larger
+            if above is not None:
+                middle = (passing + failing) / 2
+                if margin(above) >= 0 and (middle <= above or margin(middle) >= 0):
+                    return None
+                guess = above
+            return search(margin, passing, failing, passing_margin=reference.margin(self.vdd, reference.delay_ns),
+                          failing_margin=margin(failing) if screened and guess is not None else None,
+                          guess=guess, slope=slope, spread=spread)
         except SearchError as error:
             raise SearchError(f"{where}: {error}") from None
         except (SpiceError, MeasurementError) as error:
@@ -342,41 +356,70 @@ class DynamicCharacteriser(Characteriser):
         """Each vector at the centre, with the complement apart from the pin and
         with it; the largest gets the table. A pin whose move apart from its
         complement cannot disturb the cell (a falling input only opens a path)
-        has no constraint in that case."""
-        centre = self.constraint_slews[len(self.constraint_slews) // 2]
+        has no constraint in that case. The case chosen in the last table of
+        this kind and data edge is searched first, from that table's centre,
+        and every other case is first run at the largest value found so far,
+        where one that works cannot be larger. The other points start from the
+        shape of that table."""
+        slews = self.constraint_slews
+        middle = len(slews) // 2
+        prior = self.priors.get((kind, rising))
         others = [{name: value for name, value in state.items() if name not in (pin, self.partner[pin])}
                   for state in self.decisive(pin)]
         cases = [(side, together) for side in others for together in (False, True)]
-        values = {}
-        for index, (side, together) in enumerate(cases):
+        order = sorted(range(len(cases)), key=lambda index: cases[index] != self.chosen.get((kind, rising)))
+        values: dict[int, Found] = {}
+        outcome: dict[int, str | float] = {}
+        best = None
+        for index in order:
+            side, together = cases[index]
+            guess = best.value if best else prior[middle][middle] if prior else None
             try:
-                values[index] = self.constraint(session, kind, pin, rising, side, centre, centre, windows[centre],
-                                                together)
+                found = self.constraint(session, kind, pin, rising, side, slews[middle], slews[middle],
+                                        windows[slews[middle]], together, guess, best.slope if best else None,
+                                        screened=True, above=best.value if best else None)
             except SearchError as error:
                 if together or "not disturbed at the failing bound" not in str(error):
                     raise
-        chosen = largest(values)
+                outcome[index] = "no constraint"
+                continue
+            if found is None:
+                outcome[index] = f"works at {best.value:.6g}"
+                continue
+            values[index] = outcome[index] = found
+            if best is None or found.value > best.value:
+                best = found
+        chosen = largest({index: found.value for index, found in values.items()})
         side, together = cases[chosen]
+        self.chosen[kind, rising] = cases[chosen]
 
         # the centre point of the chosen case is already known
-        grid = [[values[chosen] if data_slew == clock_slew == centre else
-                 self.constraint(session, kind, pin, rising, side, data_slew, clock_slew, windows[clock_slew],
-                                 together)
-                 for clock_slew in self.constraint_slews] for data_slew in self.constraint_slews]
+        def point(row, column, guess, slope, spread):
+            return self.constraint(session, kind, pin, rising, side, slews[row], slews[column],
+                                   windows[slews[column]], together, guess, slope, spread=spread)
+
+        searched = fill(point, len(slews), {(middle, middle): values[chosen]}, prior, self.misses)
+        grid = [[found.value for found in line] for line in searched]
+        self.priors[kind, rising] = grid
         return {"side": side,
                 "together": together,
-                "centre_ns": {f"{logic.when(case)} {'together' if both else 'apart'}": values.get(index)
+                "centre_ns": {f"{logic.when(case)} {'together' if both else 'apart'}":
+                              outcome[index].value if isinstance(outcome[index], Found) else outcome[index]
                               for index, (case, both) in enumerate(cases)},
-                "data_slews_ns": self.constraint_slews,
-                "clock_slews_ns": self.constraint_slews,
-                "values_ns": grid}
+                "data_slews_ns": slews,
+                "clock_slews_ns": slews,
+                "values_ns": grid,
+                "disturbed_ns": [[found.below for found in line] for line in searched]}
 
     # --- pulse width ---
 
-    def evaluate_times(self, session: Session, load: float, slews: list[float] | None = None) -> list[dict]:
+    def evaluate_times(self, session: Session, load: float, slews: list[float] | None = None,
+                       edges: dict[float, float] | None = None) -> list[dict]:
         """Time from CLK at 50% to the falling output at 10% of VDD under a long
         CLK pulse, for every output, vector and CLK slew (the constraint slews
-        unless given)"""
+        unless given). Where edges gives the evaluate delay and transition at
+        a CLK slew, the first run stops after twice that; its time step is
+        that of the full run, so what it measures is the same."""
         found = []
         for output in self.cell.outputs:
             for state in self.legal_states():
@@ -385,14 +428,16 @@ class DynamicCharacteriser(Characteriser):
                 for clock_slew in slews or self.constraint_slews:
                     clock = START_NS + clock_slew / 0.6 / 2
                     stop = clock + clock_slew / 0.6 + SETTLE_NS + SETTLE_NS_PER_PF * load
+                    step = min(stop / 400, clock_slew / 0.6 / 4)
+                    if edges:
+                        stop = min(stop, clock + clock_slew / 0.6 + 2 * edges[clock_slew] + WINDOW_NS)
                     where = (f"{self.cell.name} {self.corner.name} CLK high pulse width {output} from "
                              f"{logic.when(state)} clock slew {clock_slew:g} ns")
 
                     def evaluate(stop_ns):
                         commands = [self.hold(name, value) for name, value in state.items()]
                         commands.append(self.pulse(clock, stop_ns + 1, clock_slew))
-                        table = self.transient(session, commands, [output], stop_ns,
-                                               min(stop_ns / 400, clock_slew / 0.6 / 4), load)
+                        table = self.transient(session, commands, [output], stop_ns, step, load)
                         return crossing(table["time"], table[f"v({output.lower()})"],
                                         EVALUATED * self.vdd, False) * 1e9 - clock
 
@@ -406,6 +451,12 @@ class DynamicCharacteriser(Characteriser):
                     load: float, long_ns: float) -> bool:
         """A CLK pulse of width_ns (50% to 50%) works when the output reaches 10%
         of VDD at most 1% later than under a long pulse"""
+        return self.pulse_margin(session, output, state, width_ns, clock_slew, load, long_ns) >= 0
+
+    def pulse_margin(self, session: Session, output: str, state: dict, width_ns: float, clock_slew: float,
+                     load: float, long_ns: float) -> float:
+        """Share of the long pulse's time to 10% of VDD left before the
+        output is 1% late, within -1 and 1"""
         clock_length = clock_slew / 0.6
         clock = START_NS + clock_length / 2
         stop = clock + max(width_ns + clock_length / 2, long_ns) * (1 + 2 * PUSH_OUT) + WINDOW_NS
@@ -415,8 +466,8 @@ class DynamicCharacteriser(Characteriser):
         try:
             time = crossing(table["time"], table[f"v({output.lower()})"], EVALUATED * self.vdd, False) * 1e9
         except MeasurementError:
-            return False
-        return time - clock <= long_ns * (1 + PUSH_OUT)
+            return -1.0
+        return max(-1.0, min(1.0, (long_ns * (1 + PUSH_OUT) - (time - clock)) / long_ns))
 
     def evaluate_width(self, session: Session, times: list[dict]) -> dict:
         """Shortest CLK high pulse at each constraint CLK slew, at the largest
@@ -432,9 +483,9 @@ class DynamicCharacteriser(Characteriser):
             where = (f"{self.cell.name} {self.corner.name} CLK high pulse width {worst['output']} from "
                      f"{worst['when']} clock slew {clock_slew:g} ns")
             try:
-                width = bisect(lambda value: self.pulse_trial(session, worst["output"], worst["state"], value,
-                                                              clock_slew, load, worst["time_ns"]),
-                               passing, failing)
+                width = search(lambda value: self.pulse_margin(session, worst["output"], worst["state"], value,
+                                                               clock_slew, load, worst["time_ns"]),
+                               passing, failing).value
             except (SpiceError, MeasurementError, SearchError) as error:
                 raise CharacteriseError(f"{where}: {error}") from None
             widths.append({"output": worst["output"], "when": worst["when"], "clock_slew_ns": clock_slew,
@@ -457,7 +508,7 @@ class DynamicCharacteriser(Characteriser):
 
     def precharge_wave(self, session: Session, output: str, before: dict, after: dict, clock_slew: float,
                        load: float, high_ns: float, change_ns: float, low_ns: float | None,
-                       stop_ns: float) -> tuple[dict, float]:
+                       stop_ns: float, step_ns: float | None = None) -> tuple[dict, float]:
         """CLK high for high_ns with the vector before, then low, rising again
         after low_ns (50% to 50%) where it is given; the data moves to the
         vector after, reaching 50% change_ns after CLK falls. Returns the
@@ -482,7 +533,7 @@ class DynamicCharacteriser(Characteriser):
             commands.append(f"alter @v{self.clock.lower()}[pwl] = [ 0 0 {text} 1 {self.vdd:g} ]")
         stop = fall + stop_ns
         table = self.transient(session, commands, list(self.cell.outputs), stop,
-                               min(stop / 400, clock_length / 4), load)
+                               step_ns or min(stop / 400, clock_length / 4), load)
 
         # the vector before must have evaluated, so that the output starts low
         time = table["time"] * 1e9
@@ -493,11 +544,15 @@ class DynamicCharacteriser(Characteriser):
                                     f"{high_ns:.4g} ns CLK pulse")
         return table, fall
 
-    def precharge_times(self, session: Session, load: float, times: list[dict], constraints: list[dict]) -> list[dict]:
+    def precharge_times(self, session: Session, load: float, times: list[dict], constraints: list[dict],
+                        edges: dict[float, float] | None = None) -> list[dict]:
         """Time from CLK falling through 50% until both outputs stay at or above
         90% of VDD, with the next vector held through the low phase from the
         earliest change that the holds allow; for every output that evaluated
-        low, the vector that pulled it low, every next vector and CLK slew"""
+        low, the vector that pulled it low, every next vector and CLK slew.
+        Where edges gives the precharge delay and transition at a CLK slew,
+        the first run stops after twice that and the latest data change, with
+        the time step of the full run."""
         found = []
         for clock_slew in self.constraint_slews:
             change = self.earliest_change(constraints, clock_slew)
@@ -511,13 +566,19 @@ class DynamicCharacteriser(Characteriser):
                     where = (f"{self.cell.name} {self.corner.name} CLK low pulse width: {output} low from "
                              f"{logic.when(before)}, next vector {logic.when(after)}, clock slew {clock_slew:g} ns")
 
+                    full = clock_slew / 0.6 + SETTLE_NS + SETTLE_NS_PER_PF * load
+                    step = min((START_NS + clock_slew / 0.6 / 2 + high + full) / 400, clock_slew / 0.6 / 4)
+                    stop = full
+                    if edges:
+                        stop = min(full, clock_slew / 0.6 + max(change, 0.0) + 2 * edges[clock_slew] + WINDOW_NS)
+
                     def precharge(stop_ns):
                         table, fall = self.precharge_wave(session, output, before, after, clock_slew, load,
-                                                          high, change, None, stop_ns)
+                                                          high, change, None, stop_ns, step)
                         return max(last_rise(table["time"] * 1e9, table[f"v({pin.lower()})"],
                                              PRECHARGED * self.vdd, fall) for pin in self.cell.outputs) - fall
 
-                    time = longer_runs(precharge, clock_slew / 0.6 + SETTLE_NS + SETTLE_NS_PER_PF * load, where,
+                    time = longer_runs(precharge, stop, where,
                                        "below", f"an output had not stayed above {PRECHARGED * self.vdd:.3g} V")
                     found.append({"output": output, "state": before, "when": logic.when(before),
                                   "next": after, "next_when": logic.when(after), "clock_slew_ns": clock_slew,
@@ -535,7 +596,23 @@ class DynamicCharacteriser(Characteriser):
         time = table["time"] * 1e9
         return min(float(np.interp(fall + start, time, table[f"v({pin.lower()})"])) for pin in self.cell.outputs)
 
-    def precharge_width(self, session: Session, times: list[dict], constraints: list[dict]) -> dict:
+    def edges(self, timing: list[dict], edge: str) -> dict[float, float]:
+        """The longest delay plus transition of a CLK edge at the largest load,
+        for each constraint CLK slew"""
+        found = {}
+        for clock_slew in self.constraint_slews:
+            for arc in timing:
+                table = arc[edge]
+                if clock_slew not in table["slews_ns"] or max(self.loads) not in table["loads_pf"]:
+                    raise CharacteriseError(f"{self.cell.name}: the CLK table has no point at slew "
+                                            f"{clock_slew:g} ns, load {max(self.loads):g} pF")
+                row, column = table["slews_ns"].index(clock_slew), table["loads_pf"].index(max(self.loads))
+                value = table["delay_ns"][row][column] + table["slew_ns"][row][column]
+                found[clock_slew] = max(found.get(clock_slew, 0.0), value)
+        return found
+
+    def precharge_width(self, session: Session, times: list[dict], constraints: list[dict],
+                        edges: dict[float, float] | None = None) -> dict:
         """Shortest CLK low phase after which both outputs are within 10% of VDD
         when CLK starts to rise, at the largest load, for the slowest pair of
         vectors at each constraint CLK slew; the longest is the cell's
@@ -544,7 +621,7 @@ class DynamicCharacteriser(Characteriser):
         50% to 50%, holds half the ramp beyond the precharge. Each width is found
         by bisection on real pulses and rounded up to a whole picosecond."""
         load = max(self.loads)
-        measured = self.precharge_times(session, load, times, constraints)
+        measured = self.precharge_times(session, load, times, constraints, edges)
         widths = []
         for clock_slew in self.constraint_slews:
             worst = slowest([entry for entry in measured if entry["clock_slew_ns"] == clock_slew], "time_ns")
@@ -552,16 +629,19 @@ class DynamicCharacteriser(Characteriser):
             where = (f"{self.cell.name} {self.corner.name} CLK low pulse width: {worst['output']} low from "
                      f"{worst['when']}, next vector {worst['next_when']}, clock slew {clock_slew:g} ns")
 
-            def works(value):
-                return self.low_trial(session, worst, value, load) >= PRECHARGED * self.vdd
+            def margin(value):
+                return self.low_trial(session, worst, value, load) / self.vdd - PRECHARGED
 
             passing = worst["time_ns"] + clock_length / 2 + PRECHARGE_LEAD_NS
             shortest = 1.01 * clock_length
+            failing = max(shortest, 0.5 * worst["time_ns"] + clock_length / 2)
             try:
-                if works(shortest):
+                first = margin(shortest)
+                if first >= 0:
                     width = shortest
                 else:
-                    width = bisect(works, passing, max(shortest, 0.5 * worst["time_ns"] + clock_length / 2))
+                    width = search(margin, passing, failing,
+                                   failing_margin=first if failing == shortest else None).value
             except (SpiceError, MeasurementError, CharacteriseError) as error:
                 raise CharacteriseError(f"{where}: {error}") from None
             widths.append({"output": worst["output"], "when": worst["when"], "next_when": worst["next_when"],
@@ -575,9 +655,10 @@ class DynamicCharacteriser(Characteriser):
 
     def characterise(self) -> dict:
         result = {}
-        with Session(self.deck(), self.folder, self.pdk_root) as session:
+        with self.session() as session:
             states = [{**state, self.clock: level} for level in (0, 1) for state in self.legal_states()]
-            result["leakage"] = self.leakage(session, states)
+            with self.profile.part("leakage"):
+                result["leakage"] = self.leakage(session, states)
             timing = []
             for arc in self.clock_arcs():
                 print(f"  {self.cell.name} {self.corner.name}: {arc.related} -> {arc.output}", flush=True)
@@ -586,26 +667,25 @@ class DynamicCharacteriser(Characteriser):
                                "rise": self.edge_table(session, arc, True),
                                "fall": self.edge_table(session, arc, False)})
             capacitance = pin_capacitance(timing)
-            for true, complement in self.cell.pairs:
-                rise = self.data_capacitance(session, true, True)
-                fall = self.data_capacitance(session, true, False)
-                capacitance[true] = {"rise_pf": rise, "fall_pf": fall}
-                rise = self.data_capacitance(session, complement, True)
-                fall = self.data_capacitance(session, complement, False)
-                capacitance[complement] = {"rise_pf": rise, "fall_pf": fall}
+            with self.profile.part("energy and pin capacitance"):
+                for pin in self.partner:
+                    capacitance[pin] = {"rise_pf": self.data_capacitance(session, pin, True),
+                                        "fall_pf": self.data_capacitance(session, pin, False)}
             windows = {slew: self.window(timing, slew) for slew in self.constraint_slews}
             constraints = []
             for pin in self.partner:
                 for kind in ("setup", "hold"):
                     print(f"  {self.cell.name} {self.corner.name}: {kind} {pin}", flush=True)
-                    constraints.append({"pin": pin, "kind": kind,
-                                        "rise": self.constraint_table(session, kind, pin, True, windows),
-                                        "fall": self.constraint_table(session, kind, pin, False, windows)})
-            print(f"  {self.cell.name} {self.corner.name}: CLK high pulse width", flush=True)
-            times = self.evaluate_times(session, max(self.loads))
-            high = self.evaluate_width(session, times)
-            print(f"  {self.cell.name} {self.corner.name}: CLK low pulse width", flush=True)
-            low = self.precharge_width(session, times, constraints)
+                    with self.profile.part(kind):
+                        constraints.append({"pin": pin, "kind": kind,
+                                            "rise": self.constraint_table(session, kind, pin, True, windows),
+                                            "fall": self.constraint_table(session, kind, pin, False, windows)})
+            with self.profile.part("pulse widths"):
+                print(f"  {self.cell.name} {self.corner.name}: CLK high pulse width", flush=True)
+                times = self.evaluate_times(session, max(self.loads), edges=self.edges(timing, "fall"))
+                high = self.evaluate_width(session, times)
+                print(f"  {self.cell.name} {self.corner.name}: CLK low pulse width", flush=True)
+                low = self.precharge_width(session, times, constraints, self.edges(timing, "rise"))
         return {**self.summary(), **result, "capacitance": capacitance, "timing": timing,
                 "constraints": constraints, "clock": {"pin": self.clock, "min_pulse_width_high": high, "min_pulse_width_low": low},
-                "pairs": [list(pair) for pair in self.cell.pairs], "runs": self.runs}
+                "pairs": [list(pair) for pair in self.cell.pairs], "runs": self.runs, "profile": self.profile.table()}

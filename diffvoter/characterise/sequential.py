@@ -10,9 +10,9 @@ from diffvoter import library
 from diffvoter.characterise import logic
 from diffvoter.characterise.cell import (LONGER_RUNS, SETTLE_NS, SETTLE_NS_PER_PF, START_NS, CharacteriseError,
                                          Characteriser)
-from diffvoter.characterise.dynamic import (BISECTIONS, SETTLED_NS, WINDOW_DELAYS, WINDOW_NS, SearchError,
-                                            constraint_slews)
+from diffvoter.characterise.dynamic import SETTLED_NS, WINDOW_DELAYS, WINDOW_NS, constraint_slews
 from diffvoter.characterise.measure import MeasurementError, integral, last_crossing, read_table
+from diffvoter.characterise.search import Found, SearchError, fill, search
 from diffvoter.characterise.session import Session, SpiceError
 
 # judges of a constraint or pulse-width run
@@ -39,6 +39,8 @@ PREPARE_NS = (0.1, 0.6, 1.1, 1.6)
 STATES = tuple(itertools.product((0, 1), repeat=3))
 
 KINDS = ("setup", "hold", "recovery", "removal")
+# the release of the clear races the clock as D does, so its first guesses take the shape of D's tables
+LIKE = {"recovery": "setup", "removal": "hold"}
 PULSES = ("high", "low", "clear")
 
 
@@ -85,37 +87,31 @@ class Response:
     final_v: float
 
 
-def disturbed(response: Response, vdd: float, target: int, reference_ns: float | None) -> bool:
-    """A Q that must switch to target is disturbed when it ends away from it,
-    never crosses half swing, or crosses more than PUSH_OUT later than the
-    reference; with no reference, Q must stay at target and is disturbed when
-    it moves by STANDING of VDD"""
-    if abs(response.final_v - target * vdd) > SETTLED * vdd:
-        return True
+def margin(response: Response, vdd: float, target: int, reference_ns: float | None) -> float:
+    """The least share left before Q is disturbed, within -1 and 1, and -1
+    where Q ends on the wrong side of half swing or a standing Q moves by
+    more than that. A Q that must switch to target is disturbed when it ends
+    away from it, never crosses half swing, or crosses more than PUSH_OUT
+    later than the reference; with no reference, Q must stay at target and
+    is disturbed when it moves by STANDING of VDD"""
+    settle = (SETTLED * vdd - abs(response.final_v - target * vdd)) / vdd
+    if abs(response.final_v - target * vdd) > vdd / 2:
+        return -1.0
     if reference_ns is None:
-        return response.excursion_v > STANDING * vdd
-    if response.delay_ns is None:
-        return True
-    return response.delay_ns > reference_ns * (1 + PUSH_OUT)
+        if response.excursion_v > vdd / 2:
+            return -1.0
+        other = (STANDING * vdd - response.excursion_v) / vdd
+    elif response.delay_ns is None:
+        other = -1.0
+    elif np.isinf(reference_ns):
+        other = 1.0
+    else:
+        other = (reference_ns * (1 + PUSH_OUT) - response.delay_ns) / reference_ns
+    return max(-1.0, min(settle, other, 1.0))
 
 
-def search(works, passing: float, failing: float, steps: int = BISECTIONS) -> float:
-    """Least value that passes, by bisection between a passing bound, which
-    the caller has seen pass, and a failing bound. A step that fails brackets
-    the edge as well as the failing bound does, so that bound is simulated
-    only where every step passed."""
-    if passing <= failing:
-        raise SearchError(f"the passing bound {passing:.4g} is not above the failing bound {failing:.4g}")
-    low, high, failed = failing, passing, False
-    for _ in range(steps):
-        middle = (low + high) / 2
-        if works(middle):
-            high = middle
-        else:
-            low, failed = middle, True
-    if not failed and works(failing):
-        raise SearchError(f"not disturbed at the failing bound {failing:.4g} ns")
-    return high
+def disturbed(response: Response, vdd: float, target: int, reference_ns: float | None) -> bool:
+    return margin(response, vdd, target, reference_ns) < 0
 
 
 def memo(judge):
@@ -179,6 +175,11 @@ class SequentialCharacteriser(Characteriser):
         self.constraint_load = self.loads[0]
         self.circuits: dict = {}
         self.windows: dict[float, float] = {}
+        # the last table of each kind of constraint, whose shape guesses the next
+        self.priors: dict[tuple[str, bool], list[list[float]]] = {}
+        self.references: dict = {}
+        self.made: dict = {}
+        self.misses: list[float] = []
 
     # A side state must be slower by 0.2% to join a table, because three of the clear's
     # four are within 0.03% of each other on the extracted cell and which is slowest
@@ -216,9 +217,14 @@ class SequentialCharacteriser(Characteriser):
                      f"tran {step:.6g}n {stop_ns:.6g}n 0 {step:.6g}n",
                      f"wrdata {data.name} {' '.join(names)}",
                      "destroy all"]
-        self.runs += 1
-        session.run(commands)
-        table = read_table(data, names)
+
+        # a run already made is taken from the cache, which is emptied where the options change
+        key = tuple(commands)
+        if key not in self.made:
+            self.counted()
+            session.run(commands)
+            self.made[key] = read_table(data, names)
+        table = self.made[key]
 
         # check the stored level at time zero
         expected = stored if start[self.reset] else 0
@@ -272,7 +278,7 @@ class SequentialCharacteriser(Characteriser):
                              f"wrdata store.txt v({self.output.lower()})",
                              f"wrnodev {name}.ic",
                              "destroy all"]
-                self.runs += 1
+                self.counted()
                 session.run(commands)
                 final = read_table(self.folder / "store.txt", [f"v({self.output.lower()})"])[
                     f"v({self.output.lower()})"][-1]
@@ -489,9 +495,10 @@ class SequentialCharacteriser(Characteriser):
         observe = min(edge.begin_ns for edge in edges) if standing else edges[1].begin_ns
         return self.response(table, race.target, observe, clock)
 
-    def constraint(self, session: Session, kind: str, rising: bool, data_slew: float, clock_slew: float) -> dict:
-        """Least value at which Q takes its level on time, by bisection between
-        a passing and a failing bound"""
+    def constraint(self, session: Session, kind: str, rising: bool, data_slew: float, clock_slew: float,
+                   guess: float | None = None, slope: float | None = None, spread: float | None = None) -> Found:
+        """Least value at which Q takes its level on time, searched between a
+        passing and a failing bound, from a guess where one is given"""
         race = self.race(kind, rising)
         standing = race.target == (race.stored if race.inputs[self.reset] else 0)
         passing, failing = self.bounds(data_slew, clock_slew)
@@ -502,26 +509,41 @@ class SequentialCharacteriser(Characteriser):
             reference = self.constraint_trial(session, kind, rising, passing, data_slew, clock_slew)
             if disturbed(reference, self.vdd, race.target, None if standing else np.inf):
                 raise SearchError(f"disturbed at the passing bound {passing:.4g} ns")
+            against = None if standing else reference.delay_ns
 
-            def works(value):
+            def measure(value):
                 trial = self.constraint_trial(session, kind, rising, value, data_slew, clock_slew)
-                return not disturbed(trial, self.vdd, race.target, None if standing else reference.delay_ns)
+                return margin(trial, self.vdd, race.target, against)
 
-            value = search(works, passing, failing)
+            found = search(measure, passing, failing, passing_margin=margin(reference, self.vdd, race.target, against),
+                           guess=guess, slope=slope, spread=spread)
         except SearchError as error:
             raise SearchError(f"{where}: {error}") from None
         except (SpiceError, MeasurementError) as error:
             raise CharacteriseError(f"{where}: {error}") from None
-        return {"value_ns": value, "reference_ns": reference.delay_ns}
+        self.references[kind, rising, data_slew, clock_slew] = reference.delay_ns
+        return found
 
     def constraint_table(self, session: Session, kind: str, rising: bool) -> dict:
-        grid = [[self.constraint(session, kind, rising, data_slew, clock_slew)
-                 for clock_slew in self.constraint_slews] for data_slew in self.constraint_slews]
+        """Every point searched from a guess: the shape of the last table of
+        this kind and edge, or of the kind it resembles, or the points around
+        it"""
+        slews = self.constraint_slews
+
+        def point(row, column, guess, slope, spread):
+            return self.constraint(session, kind, rising, slews[row], slews[column], guess, slope, spread)
+
+        prior = self.priors.get((kind, rising), self.priors.get((LIKE.get(kind), rising)))
+        searched = fill(point, len(slews), prior=prior, misses=self.misses)
+        grid = [[found.value for found in line] for line in searched]
+        self.priors[kind, rising] = grid
         return {"race": self.race(kind, rising).text(),
-                "data_slews_ns": self.constraint_slews,
-                "clock_slews_ns": self.constraint_slews,
-                "values_ns": [[entry["value_ns"] for entry in line] for line in grid],
-                "references_ns": [[entry["reference_ns"] for entry in line] for line in grid]}
+                "data_slews_ns": slews,
+                "clock_slews_ns": slews,
+                "values_ns": grid,
+                "disturbed_ns": [[found.below for found in line] for line in searched],
+                "references_ns": [[self.references[kind, rising, data_slew, clock_slew] for clock_slew in slews]
+                                  for data_slew in slews]}
 
     # --- pulse widths ---
 
@@ -557,26 +579,31 @@ class SequentialCharacteriser(Characteriser):
         passing, shortest = length + self.windows[slew_ns], 1.01 * length
         where = f"{self.cell.name} {self.corner.name} {kind} pulse width slew {slew_ns:g} ns"
         try:
-            references = []
+            references, margins = [], []
             for race in races:
                 reference = self.pulse_trial(session, kind, race, passing, slew_ns)
                 if disturbed(reference, self.vdd, race.target, np.inf):
                     raise SearchError(f"disturbed at the passing bound {passing:.4g} ns from {race.text()}")
                 references.append(reference.delay_ns)
+                margins.append(margin(reference, self.vdd, race.target, reference.delay_ns))
             order = list(range(len(races)))
 
-            # try the race that failed last first
+            # try the race that failed last first, and stop at the first that fails
             @memo
-            def works(value):
+            def measure(value):
+                least = 1.0
                 for index in list(order):
                     trial = self.pulse_trial(session, kind, races[index], value, slew_ns)
-                    if disturbed(trial, self.vdd, races[index].target, references[index]):
+                    least = min(least, margin(trial, self.vdd, races[index].target, references[index]))
+                    if least < 0:
                         order.remove(index)
                         order.insert(0, index)
-                        return False
-                return True
+                        break
+                return least
 
-            width = shortest if works(shortest) else search(works, passing, shortest)
+            first = measure(shortest)
+            width = shortest if first >= 0 else search(measure, passing, shortest, passing_margin=min(margins),
+                                                               failing_margin=first).value
         except SearchError as error:
             raise SearchError(f"{where}: {error}") from None
         except (SpiceError, MeasurementError) as error:
@@ -600,9 +627,11 @@ class SequentialCharacteriser(Characteriser):
 
     def characterise(self) -> dict:
         clock_arc, clear_arc = self.arcs()
-        with Session(self.deck(), self.folder, self.pdk_root) as session:
-            self.circuits = self.store(session)
-            leakage = self.leakage(session)
+        with self.session() as session:
+            with self.profile.part("stored states"):
+                self.circuits = self.store(session)
+            with self.profile.part("leakage"):
+                leakage = self.leakage(session)
 
             # time the clock and clear arcs
             print(f"  {self.cell.name} {self.corner.name}: {self.clock} -> {self.output}", flush=True)
@@ -616,26 +645,32 @@ class SequentialCharacteriser(Characteriser):
             # take the clock's own energy out of Q's
             print(f"  {self.cell.name} {self.corner.name}: {self.clock} energy and pin capacitance", flush=True)
             slews = sorted({slew for edge in ("rise", "fall") for slew in timing[0][edge]["slews_ns"]})
-            energy = self.clock_energy(session, slews)
+            with self.profile.part("energy and pin capacitance"):
+                energy = self.clock_energy(session, slews)
+                capacitance = self.input_capacitance(session, timing, energy)
             for edge in ("rise", "fall"):
                 table = timing[0][edge]
                 table["supply_energy_pj"] = table["energy_pj"]
                 table["energy_pj"] = [[value - energy["rise_pj"][slews.index(slew)] for value in line]
                                       for slew, line in zip(table["slews_ns"], table["supply_energy_pj"])]
-            capacitance = self.input_capacitance(session, timing, energy)
 
             # search constraints and pulse widths
             self.windows = {slew: self.window(timing, slew) for slew in self.constraint_slews}
             for number in self.circuits.values():
                 session.run([f"setcirc {number}", f"option trtol={SEARCH_TRTOL:g}"])
+            self.made.clear()
             constraints = []
             for kind in KINDS:
                 print(f"  {self.cell.name} {self.corner.name}: {kind} {self.constrained(kind)}", flush=True)
                 edges = ("rise", "fall") if kind in ("setup", "hold") else ("rise",)
-                constraints.append({"pin": self.constrained(kind), "kind": kind, "related": self.clock,
-                                    **{edge: self.constraint_table(session, kind, edge == "rise") for edge in edges}})
-            pulses = self.pulse_widths(session)
+                with self.profile.part(kind):
+                    constraints.append({"pin": self.constrained(kind), "kind": kind, "related": self.clock,
+                                        **{edge: self.constraint_table(session, kind, edge == "rise")
+                                           for edge in edges}})
+            with self.profile.part("pulse widths"):
+                pulses = self.pulse_widths(session)
         return {**self.summary(), "leakage": leakage, "capacitance": capacitance, "timing": timing,
                 "clock_energy": {"pin": self.clock, "slews_ns": energy["slews_ns"], "rise_pj": energy["rise_pj"],
                                  "fall_pj": energy["fall_pj"]},
-                "constraints": constraints, "pulse_widths": pulses, "runs": self.runs}
+                "constraints": constraints, "pulse_widths": pulses, "runs": self.runs,
+                "profile": self.profile.table()}

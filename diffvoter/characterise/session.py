@@ -54,8 +54,9 @@ def spiceinit(pdk_root: Path) -> str:
 class Session:
     """One ngspice process that keeps its circuit and models between runs"""
 
-    def __init__(self, deck: str, folder: Path, pdk_root: Path):
+    def __init__(self, deck: str, folder: Path, pdk_root: Path, profile=None):
         self.folder = folder
+        self.profile = profile
         folder.mkdir(parents=True, exist_ok=True)
         if shutil.which("ngspice") is None:
             raise SpiceError("ngspice is not on the PATH")
@@ -66,6 +67,8 @@ class Session:
         self.process = subprocess.Popen(
             ["ngspice", "-p", "cell.sp"], cwd=folder, env=environment, text=True, bufsize=1,
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        if profile is not None:
+            profile.watch(self.process.pid)
         # read on a thread, because select() does not see lines already buffered
         self.lines: queue.Queue = queue.Queue()
         threading.Thread(target=self._read, daemon=True).start()
@@ -124,6 +127,8 @@ class Session:
         return found
 
     def close(self):
+        if self.profile is not None and self.process.pid in self.profile.pids:
+            self.profile.forget(self.process.pid)
         if self.process.poll() is None:
             try:
                 self.process.stdin.write("quit\n")

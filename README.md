@@ -33,8 +33,10 @@ You need the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3.11, OpenROAD,
 | `make spacing` | checks the storage-node spacing of every cell with a storage file (build/spacing) |
 | `make extract` | writes the extracted netlists that signoff simulates (build/extracted) |
 | `make -j2 liberty` | characterises every cell with logic at both corners and writes Liberty and Verilog |
+| `make profile` | prints the transients and CPU seconds of each part of the last `make liberty`, by cell and corner |
 | `make constraints` | applies the setup, hold and CLK pulse widths of the latched DCML cells from the Liberty files to the extracted cells (build/bench) |
 | `make kit-compare` | characterises the kit's sg13g2_inv_1 the same way and writes study/kit/dv_inv_1.rst |
+| `make figures` | rewrites the Liberty figure tables of doc/characterisation.rst from the committed Liberty files in lib/ |
 | `make test` | runs the tests |
 | `make update-views` | copies the rebuilt LEF, Liberty and Verilog views over the committed ones in lef/, lib/ and verilog/ |
 | `make signoff` | runs `signoff run signoff/diffvoter.toml` |
