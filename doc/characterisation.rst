@@ -89,6 +89,8 @@ Each run gives a margin, not just a pass or a fail: the share of its limit that 
 - Inside the bracket each step is a false position on the two margins (the Illinois method), kept half a resolution inside the bracket. A bracket wider than 64 resolutions, one with an end whose margin is saturated at -1 or 1, and one that three steps have not halved is bisected instead. A search that has not ended after 44 steps fails.
 - A margin need not change sign only once. On dv_ldcml_maj3_1 at slow_1p08V_125C, the hold of A falling with A_N (at 0.02 ns on both pins) is disturbed below -83 ps, where the data change pulls the output that stays high down, and again from 47 to 72 ps, where it pushes out the precharge edge of the other output (a scan of the margin in 5 ps steps on the extracted layout of commit 4a2bc84). The constraint is the upper edge, above which every value works. So, where the middle of the bounds lies above the edge found, it is run too, as a plain bisection would run it first, and a disturbance there moves the search between the middle and the passing bound. A window that holds neither the middle nor a step of the search is not seen.
 
+Where one slew is 1.5 ns the margin of a precharged cell is shallow, and the simulator's own noise makes its edge a few picoseconds wide. On dv_ldcml_ug_1 at slow_1p08V_125C the setup of A rising at 0.2 ns data and 1.5 ns CLK slew works at 113.0 ps, is disturbed at 114.0 ps and works again from 115.0 ps (a scan in 0.5 ps steps on the extracted layout of commit 4a2bc84). A value at such a point can move by that much between searches that take different steps, which is less than the resolution there.
+
 A smooth margin, such as the push-out of a precharged cell's output, ends a search that starts close to the edge in three or four runs. The flip-flop's Q either captures or not, so its margin is nearly a step (a Q that ends on the wrong side of half swing gives -1), and its searches cost about as many runs as bisection from the guess. A run that repeats one already made, for example the complement moving together with a pin, which is the same run for the pin and for its complement, is taken from a cache.
 
 Precharged cells
