@@ -302,7 +302,7 @@ The latched DCML cells changed three rules of the plan's characterisation: side 
    * - V7
      - The rules need several thousand transient runs for each corner, and the reviewer's own runs put ``make liberty`` far over the plan's 9 minutes on 2 cores.
      - serious
-     - The 3 by 3 tables are kept, and the step's time is measured in CI and stands in signoff/pending until it meets the line (brief:budget:liberty_time). The reviewer's proposal of six steps from a bracket around the centre result, which would have coarsened the resolution, was not adopted. The resolution of ten bisection steps is kept, and the search now reaches it from a guessed bracket with false-position steps (Searches in the characterisation document).
+     - The 3 by 3 tables and the resolution of ten bisection steps are kept, and the step's time is measured in CI and stands in signoff/pending until it meets the line (brief:budget:liberty_time). The search now reaches that resolution from a guessed bracket with false-position steps (Searches in the characterisation document).
      - the measured time of the Liberty step in doc/characterisation.rst; brief:budget:liberty_time; tests/test_search.py
 
 Review of the second-review rules and the order of work (T)
