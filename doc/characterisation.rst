@@ -193,7 +193,7 @@ The table gives the min_pulse_width_high and min_pulse_width_low attributes of C
 
 .. End of block precharge-widths
 
-The precharge time itself changes by at most 2% between next vectors (1.954 to 2.003 ns over all pairs of dv_ldcml_maj3_1 at 0.02 ns and typ_1p20V_25C), because only the small inner nodes of the pull-down networks are added to the 0.3 pF load. At the slowest CLK slew about a quarter of the 2.5 ns ramp is added to it, because the precharge PMOS opens fully only when CLK reaches ground, and the judging point adds another half ramp. Where every hold at the centre data slew is at or below zero, the data moves at the 50% point of the CLK fall.
+The precharge time itself changes by at most 2% between next vectors (1.954 to 2.003 ns over all 64 pairs of dv_ldcml_maj3_1 at 0.02 ns and typ_1p20V_25C, in the 2-core ``.ci/run`` of commit fc241a4), because only the small inner nodes of the pull-down networks are added to the 0.3 pF load. At the slowest CLK slew about a quarter of the 2.5 ns ramp is added to it, because the precharge PMOS opens fully only when CLK reaches ground, and the judging point adds another half ramp. Where every hold at the centre data slew is at or below zero, the data moves at the 50% point of the CLK fall.
 
 The width is a conservative bound. The next evaluate still decides correctly, on time and without a dip, after low phases about half as long at a fast CLK and about 30% shorter at 1.5 ns (finding W2 of the design review), so a clock with a fast edge loses most in the single Liberty value. Two effects near the bound are known and not covered by it. A data change late in the low phase, just before setup, adds a small charge-sharing dip, which leaves the lower output up to 1.3 mV under 90% of VDD at the width on dv_ldcml_ug_1 (W1). After a low phase of exactly the width at a 1.5 ns CLK slew, the next evaluate comes up to 7.0% earlier than cell_fall at 0.3 pF (dv_ldcml_maj3_1 at slow_1p08V_125C, W4), so derate the minimum delay where a hold check downstream depends on it.
 
@@ -316,7 +316,7 @@ A pulse width of exactly 1.01 times its ramp (336.7 ps at a 0.2 ns slew, 2525.0 
 
 The transients and CPU seconds of each part are in the profile under Run times.
 
-A whole ``signoff run signoff/diffvoter.toml`` of the work tree with these Liberty and Verilog files passed. Its arcs check simulated 24 items of dv_tmrdff_1 at each corner, and every setup, hold, recovery, removal and pulse width worked at its value plus margin and was disturbed 30% short of it, at one grid point each. Its logic check agreed with the Liberty function and the Verilog model in 55 steps at each corner. An earlier run of these checks during the characterisation work, on dv_tmrdff_1 alone and an earlier extraction of its layout, also carried ``min_pulse_width_high`` and ``min_pulse_width_low`` attributes, which the arcs check noted as not simulated. They were dropped afterwards for the reason given above.
+The ``signoff run`` of the 2-core ``.ci/run`` of commit fc241a4 passed with these Liberty and Verilog files. Its arcs check simulated 24 items of dv_tmrdff_1 at each corner, and every setup, hold, recovery, removal and pulse width worked at its value plus margin and was disturbed 30% short of it, at one grid point each. Its logic check agreed with the Liberty function and the Verilog model in 55 steps at each corner. An earlier run of these checks during the characterisation work of commit d263fcc, on dv_tmrdff_1 alone and an earlier extraction of its layout, also carried ``min_pulse_width_high`` and ``min_pulse_width_low`` attributes, which the arcs check noted as not simulated. They were dropped afterwards for the reason given above.
 
 Liberty and Verilog
 -------------------
