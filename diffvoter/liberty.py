@@ -505,6 +505,27 @@ def index(group: Group, name: str) -> list[float]:
     return [float(word) for word in entry[0][0].split(",")]
 
 
+def entry(table: Group, slew: float, load: float) -> tuple[int, int, float]:
+    """Row, column and value of a table at an index point it holds"""
+    slews, loads = index(table, "index_1"), index(table, "index_2")
+    try:
+        row, column = slews.index(slew), loads.index(load)
+    except ValueError:
+        raise LibertyError(f"table {table.kind} has no point at slew {slew:g} ns, load {load:g} pF") from None
+    return row, column, values(table)[row][column]
+
+
+def pulse_entry(table: Group, slew: float) -> tuple[int, float]:
+    """Column and value of a one-row table at an index point it holds"""
+    slews = index(table, "index_1")
+    if slew not in slews:
+        raise LibertyError(f"table {table.kind} has no point at slew {slew:g} ns")
+    found = values(table)
+    if len(found) != 1 or len(found[0]) != len(slews):
+        raise LibertyError(f"table {table.kind} is not one row of {len(slews)} values")
+    return slews.index(slew), found[0][slews.index(slew)]
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description="write a Liberty file from characterisation results")
     parser.add_argument("results", nargs="+", type=Path, help="CELL.json files of one corner")

@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from diffvoter.liberty import Group, LibertyError, index, read, values
+from diffvoter.liberty import Group, LibertyError, entry, pulse_entry, read
 
 GENERATOR = "diffvoter/verilog.py"
 
@@ -18,16 +18,6 @@ def expression(function: str) -> str:
     if re.search(r"[^A-Za-z0-9_!&|^()\s]", text):
         raise LibertyError(f"function {function!r} cannot be written in Verilog")
     return text.replace("!", "~")
-
-
-def entry(table: Group, slew: float, load: float) -> tuple[int, int, float]:
-    """Row, column and value of a table at an index point it holds"""
-    slews, loads = index(table, "index_1"), index(table, "index_2")
-    try:
-        row, column = slews.index(slew), loads.index(load)
-    except ValueError:
-        raise LibertyError(f"table {table.kind} has no point at slew {slew:g} ns, load {load:g} pF") from None
-    return row, column, values(table)[row][column]
 
 
 def edge_of(function: str, what: str) -> tuple[str, str]:
@@ -101,17 +91,6 @@ def timing_checks(cell: Group, slew: float) -> list[str]:
             events = f"{reference}, {data}" if task == "$setuphold" else f"{data}, {reference}"
             lines += [f"    // {claim} {other_claim}", f"    {task}({events}, {value:.6g}, {other:.6g});"]
     return lines + widths
-
-
-def pulse_entry(table: Group, slew: float) -> tuple[int, float]:
-    """Column and value of a one-row table at an index point it holds"""
-    slews = index(table, "index_1")
-    if slew not in slews:
-        raise LibertyError(f"table {table.kind} has no point at slew {slew:g} ns")
-    found = values(table)
-    if len(found) != 1 or len(found[0]) != len(slews):
-        raise LibertyError(f"table {table.kind} is not one row of {len(slews)} values")
-    return slews.index(slew), found[0][slews.index(slew)]
 
 
 def module(cell: Group, corner: str, slew: float, load: float) -> str:

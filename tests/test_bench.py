@@ -170,3 +170,34 @@ def test_hold_far_too_large_is_not_tight(gate_bench):
     verdict = maker.setup_hold(session, loose, "A", "hold", True)
     print(f"  {verdict.line()}")
     assert not verdict.failing and not verdict.disturbed and not verdict.passed
+
+
+# Every case at a point away from the centre (brief:case:constraint_case_per_point)
+
+@pytest.mark.xfail(strict=True, reason="the table follows the case largest at the centre only; the other apart "
+                                       "case of this hold needs about -546 ps at 1.5 ns data and 0.02 ns CLK slew, "
+                                       "where the table gives -613 ps; listed in signoff/pending")
+def test_every_case_works_at_a_corner_of_the_hold_table(tmp_path):
+    voter = library.cell("dv_ldcml_maj3_1")
+    netlist = ROOT / "build/extracted/dv_ldcml_maj3_1.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing: run make extract")
+    maker = ConstraintBench(voter, cell.corners()["typ_1p20V_25C"], netlist, tmp_path,
+                            Path(os.environ.get("PDK_ROOT", "/opt/pdk")))
+    group = liberty.read(TYPICAL).child("cell", "dv_ldcml_maj3_1")
+    hold = [timing for timing in group.child("pin", "A").children("timing")
+            if timing.attributes.get("timing_type") == "hold_falling"][0]
+    value = liberty.entry(hold.child("rise_constraint"), 1.5, 0.02)[-1]
+    delays = [liberty.entry(timing.child("cell_fall"), 0.02, 0.001)[-1]
+              for output in voter.outputs for timing in group.child("pin", output).children("timing")
+              if timing.attributes.get("related_pin") == "CLK"]
+    window = bench.WINDOW_DELAYS * max(delays) + bench.WINDOW_NS
+    passing = maker.bounds(1.5, 0.02, window)[0]
+    print(f"dv_ldcml_maj3_1 typ_1p20V_25C hold A rise at 1.5 ns data, 0.02 ns CLK slew: Liberty {value:.4f} ns")
+    with Session(maker.deck(), tmp_path, maker.pdk_root) as session:
+        for side in maker.decisive("A"):
+            side = {name: level for name, level in side.items() if name not in ("A", "A_N")}
+            reference = maker.hold_trial(session, "A", True, side, passing, 1.5, 0.02, window)
+            trial = maker.hold_trial(session, "A", True, side, value, 1.5, 0.02, window)
+            print(f"  {side} apart: margin {trial.margin(maker.vdd, reference.delay_ns):.4f}")
+            assert not trial.disturbed(maker.vdd, reference.delay_ns)

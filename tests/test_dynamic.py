@@ -308,7 +308,7 @@ def test_constraint_table_takes_the_largest_case(tmp_path, monkeypatch, slow, wo
         value = (0.2 if side == sides[slow] else 0.1) + worse + data_slew + 10 * clock_slew
         if above is not None and value <= above:
             return None
-        return Found(value, value - 0.001, 1.0, 1)
+        return Found(value, value - 0.001, 1.0, 1, 0.001)
 
     monkeypatch.setattr(maker, "constraint", constraint)
     table = maker.constraint_table(None, "setup", "A", True, {0.02: 1.0, 0.2: 1.0, 1.5: 1.0})
@@ -333,7 +333,7 @@ def test_case_chosen_before_is_searched_first(tmp_path, monkeypatch):
         value = 0.3 if together and side.get("B") == 0 else 0.1
         if above is not None and value <= above:
             return None
-        return Found(value, value - 0.001, 1.0, 1)
+        return Found(value, value - 0.001, 1.0, 1, 0.001)
 
     monkeypatch.setattr(maker, "constraint", constraint)
     windows = {0.02: 1.0, 0.2: 1.0, 1.5: 1.0}
@@ -354,7 +354,7 @@ def test_harmless_case_has_no_constraint(tmp_path, monkeypatch):
                    guess=None, slope=None, screened=False, above=None, spread=None):
         if not together:
             raise SearchError("not disturbed at the failing bound -1 ns")
-        return Found(-0.3, -0.301, 1.0, 1)
+        return Found(-0.3, -0.301, 1.0, 1, 0.001)
 
     monkeypatch.setattr(maker, "constraint", constraint)
     table = maker.constraint_table(None, "hold", "A", False, {0.02: 1.0, 0.2: 1.0, 1.5: 1.0})

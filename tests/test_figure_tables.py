@@ -94,7 +94,7 @@ def test_changed_figure_is_named(tmp_path):
 
 @pytest.mark.parametrize("old, new, message", [
     ('index_2 ("0.001, 0.01, 0.04, 0.12, 0.3");', 'index_2 ("0.001, 0.01, 0.05, 0.12, 0.3");',
-     "no index_2 point 0.04"),
+     "has no point at slew 0.2 ns, load 0.04 pF"),
     ("min_pulse_width_high :", "max_transition_high :", "has no min_pulse_width_high"),
     ("cell (dv_tmrdff_1)", "cell (dv_tmrdff_2)", "0 cells dv_tmrdff_1"),
     ("timing_type : removal_rising;", "timing_type : removal_falling;", "(removal_rising): 0 groups"),

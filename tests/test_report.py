@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from diffvoter import document
 from diffvoter.characterise import report
 from diffvoter.characterise.report import ReportError
 
@@ -18,8 +19,7 @@ def test_slowest_cell_first_in_either_order(order):
     lines = report.table(report.read([CASES / name for name in order]), "a test run")
     cells = [line.split("- ")[1] for line in lines if line.startswith("   * - dv_")]
     assert cells[0] == "dv_tmrdff_1" and cells[-1] == "dv_inv_1"
-    assert lines[0] == report.BEGIN and lines[-1] == report.END
-    assert "a test run" in lines[2]
+    assert lines[0].startswith(".. list-table::") and "a test run" in lines[0]
 
 
 def test_parts_and_totals():
@@ -57,15 +57,30 @@ def test_missing_file_and_block_fail(tmp_path):
     print("reading a missing result and a document with no profile block")
     with pytest.raises(ReportError, match="no profile"):
         report.read([tmp_path / "absent.json"])
-    with pytest.raises(ReportError, match="no single block profile"):
-        report.replace("no block here\n", [report.BEGIN, report.END])
+    with pytest.raises(document.DocumentError, match="no markers for blocks profile"):
+        document.replace("no block here\n", report.GENERATOR, report.SOURCE, {report.BLOCK: []}, "doc.rst")
+
+
+def document_block(body):
+    return document.block(report.BLOCK, report.GENERATOR, report.SOURCE, body)
 
 
 def test_document_block_replaced(tmp_path):
     print("rewriting the profile block of a document")
-    document = tmp_path / "doc.rst"
-    document.write_text(f"Title\n\n{report.BEGIN}\nstale lines\n{report.END}\n\nAfter\n")
-    status = report.main([str(CASES / name) for name in FILES] + ["--run", "a test run", "--document", str(document)])
-    text = document.read_text()
+    stale = document_block(["stale lines"])
+    path = tmp_path / "doc.rst"
+    path.write_text("Title\n\n" + "\n".join(stale) + "\n\nAfter\n")
+    status = report.main([str(CASES / name) for name in FILES] + ["--run", "a test run", "--document", str(path)])
+    text = path.read_text()
     assert status == 0
     assert "stale lines" not in text and text.startswith("Title\n\n") and text.endswith("\n\nAfter\n")
+
+
+def test_other_generators_block_left_alone(tmp_path):
+    print("rewriting the profile block of a document that also holds a Liberty figure block")
+    figures = document.block("tmrdff", "diffvoter.figures", "the committed Liberty files", ["kept as it is"])
+    path = tmp_path / "doc.rst"
+    path.write_text("\n".join(figures + [""] + document_block(["stale lines"])) + "\n")
+    assert report.main([str(CASES / name) for name in FILES] + ["--run", "a test run", "--document", str(path)]) == 0
+    text = path.read_text()
+    assert "kept as it is" in text and "stale lines" not in text

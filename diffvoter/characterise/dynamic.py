@@ -298,18 +298,23 @@ class DynamicCharacteriser(Characteriser):
         ramps = (data_slew + clock_slew) / 0.6 / 2
         return ramps + SETTLED_NS, -(ramps + window_ns / 2)
 
+    def clock_point(self, timing: list[dict], edge: str, clock_slew: float, load: float,
+                    keys: tuple[str, ...]) -> list[float]:
+        """The sum of the figures under keys at one point of each CLK arc's edge table"""
+        found = []
+        for arc in timing:
+            table = arc[edge]
+            if clock_slew not in table["slews_ns"] or load not in table["loads_pf"]:
+                raise CharacteriseError(f"{self.cell.name}: the CLK table has no point at slew {clock_slew:g} ns, "
+                                        f"load {load:g} pF")
+            row, column = table["slews_ns"].index(clock_slew), table["loads_pf"].index(load)
+            found.append(sum(table[key][row][column] for key in keys))
+        return found
+
     def window(self, timing: list[dict], clock_slew: float) -> float:
         """Time allowed for an output edge: a multiple of the slowest evaluate
         delay at the constraint load and this CLK slew"""
-        delays = []
-        for arc in timing:
-            fall = arc["fall"]
-            row = fall["slews_ns"].index(clock_slew) if clock_slew in fall["slews_ns"] else None
-            column = fall["loads_pf"].index(self.constraint_load) if self.constraint_load in fall["loads_pf"] else None
-            if row is None or column is None:
-                raise CharacteriseError(f"{self.cell.name}: the CLK table has no point at slew {clock_slew:g} ns, "
-                                        f"load {self.constraint_load:g} pF")
-            delays.append(fall["delay_ns"][row][column])
+        delays = self.clock_point(timing, "fall", clock_slew, self.constraint_load, ("delay_ns",))
         return WINDOW_DELAYS * max(delays) + WINDOW_NS
 
     def constraint(self, session: Session, kind: str, pin: str, rising: bool, side: dict,
@@ -599,17 +604,8 @@ class DynamicCharacteriser(Characteriser):
     def edges(self, timing: list[dict], edge: str) -> dict[float, float]:
         """The longest delay plus transition of a CLK edge at the largest load,
         for each constraint CLK slew"""
-        found = {}
-        for clock_slew in self.constraint_slews:
-            for arc in timing:
-                table = arc[edge]
-                if clock_slew not in table["slews_ns"] or max(self.loads) not in table["loads_pf"]:
-                    raise CharacteriseError(f"{self.cell.name}: the CLK table has no point at slew "
-                                            f"{clock_slew:g} ns, load {max(self.loads):g} pF")
-                row, column = table["slews_ns"].index(clock_slew), table["loads_pf"].index(max(self.loads))
-                value = table["delay_ns"][row][column] + table["slew_ns"][row][column]
-                found[clock_slew] = max(found.get(clock_slew, 0.0), value)
-        return found
+        return {clock_slew: max(self.clock_point(timing, edge, clock_slew, max(self.loads), ("delay_ns", "slew_ns")))
+                for clock_slew in self.constraint_slews}
 
     def precharge_width(self, session: Session, times: list[dict], constraints: list[dict],
                         edges: dict[float, float] | None = None) -> dict:

@@ -34,13 +34,13 @@ def resolution(passing: float, failing: float, steps: int = BISECTIONS) -> float
 
 @dataclass(frozen=True)
 class Found:
-    """A search's answer, the value that failed just below it, and the
-    margin's slope between the two, per ns"""
+    """A search's answer, the value that failed just below it, the margin's
+    slope between the two per ns, the runs it took and its resolution"""
     value: float
     below: float
     slope: float
     runs: int
-    finest: float = 0.0
+    finest: float
 
 
 def search(margin, passing: float, failing: float, passing_margin: float | None = None,
@@ -240,6 +240,6 @@ def fill(point, size: int, known: dict | None = None, prior: list[list[float]] |
                   if (row + down, column + across) in found]
         slope = sum(slopes) / len(slopes) if slopes else None
         found[row, column] = point(row, column, guess, slope, spread(misses))
-        if guess is not None and found[row, column].finest > 0:
+        if guess is not None:
             misses.append(abs(found[row, column].value - guess) / found[row, column].finest)
     return [[found[row, column] for column in range(size)] for row in range(size)]

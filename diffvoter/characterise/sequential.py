@@ -94,9 +94,10 @@ def margin(response: Response, vdd: float, target: int, reference_ns: float | No
     away from it, never crosses half swing, or crosses more than PUSH_OUT
     later than the reference; with no reference, Q must stay at target and
     is disturbed when it moves by STANDING of VDD"""
-    settle = (SETTLED * vdd - abs(response.final_v - target * vdd)) / vdd
-    if abs(response.final_v - target * vdd) > vdd / 2:
+    off = abs(response.final_v - target * vdd)
+    if off > vdd / 2:
         return -1.0
+    settle = (SETTLED * vdd - off) / vdd
     if reference_ns is None:
         if response.excursion_v > vdd / 2:
             return -1.0
