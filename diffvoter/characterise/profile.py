@@ -43,13 +43,7 @@ class Profile:
         self.mark = self.seconds()
 
     def seconds(self) -> float:
-        total = time.process_time()
-        for pid in self.pids:
-            try:
-                total += process_seconds(pid)
-            except (OSError, IndexError, ValueError):
-                pass
-        return total
+        return time.process_time() + sum(process_seconds(pid) for pid in self.pids)
 
     def entry(self, kind: str) -> dict:
         return self.parts.setdefault(kind, {"transients": 0, "cpu_s": 0.0})
