@@ -1,7 +1,8 @@
 # diffvoter: cells, views, routed block, tests and sign-off
 
 PYTHON ?= build/venv/bin/python
-CELLS := dv_inv_1 dv_tie_1 dv_maj3_1 dv_fill_1 dv_ldcml_ug_1 dv_ldcml_maj3_1 dv_tmrdff_1
+CELLS := dv_inv_1 dv_tie_1 dv_maj3_1 dv_fill_1 dv_ldcml_ug_1 dv_ldcml_maj3_1 dv_tmrdff_1 \
+	dv_dcml_maj3_1 dv_dfcml_maj3_1 dv_buf_2
 GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := build/lef/dv_site.lef $(CELLS:%=build/lef/%.lef)
 LAYOUT_SOURCES := diffvoter/template.py diffvoter/sizing.toml $(wildcard diffvoter/layout/*.py)
@@ -15,7 +16,8 @@ LIBS := $(CORNERS:%=build/lib/diffvoter_%.lib)
 
 # Cells with logic, longest characterisation first, so that make -j2 starts
 # the two corners of the slowest cell together and keeps both cores busy
-LIBERTY_ORDER := dv_tmrdff_1 dv_ldcml_maj3_1 dv_ldcml_ug_1 dv_maj3_1 dv_inv_1 dv_tie_1
+LIBERTY_ORDER := dv_tmrdff_1 dv_dcml_maj3_1 dv_ldcml_maj3_1 dv_dfcml_maj3_1 dv_ldcml_ug_1 dv_maj3_1 \
+	dv_buf_2 dv_inv_1 dv_tie_1
 ifneq ($(sort $(LIBERTY_ORDER)),$(sort $(LOGIC_CELLS)))
 $(error LIBERTY_ORDER must list exactly the cells with logic: $(LOGIC_CELLS))
 endif
@@ -25,7 +27,8 @@ CHARACTERISED := $(foreach cell,$(LIBERTY_ORDER),$(CORNERS:%=build/char/%/$(cell
 VERILOG_CORNER := typ_1p20V_25C
 VERILOG_POINT := --slew 0.2 --load 0.04
 
-.PHONY: all venv cells views spacing extract liberty profile constraints kit-compare update-views figures test signoff clean
+.PHONY: all venv cells views spacing extract liberty profile constraints kit-compare update-views figures \
+	truth dfcml-ratio test signoff clean
 .DELETE_ON_ERROR:
 
 all: cells views liberty block
@@ -120,6 +123,19 @@ update-views: views liberty
 # Liberty figure tables of doc/characterisation.rst, from the committed Liberty files
 figures: build/venv/.done
 	$(PYTHON) -m diffvoter.figures
+
+# logic of the layouts on Magic's own extraction, with no comparison to the
+# schematic, so that a layout that fails lvs can still be simulated
+TRUTH_CELLS ?= $(filter-out dv_fill_1 dv_tmrdff_1,$(CELLS))
+
+truth: cells
+	$(PYTHON) -m diffvoter.characterise.truth $(TRUTH_CELLS) --gds build/gds --out build/truth
+
+# input-to-feedback ratio of the DFCML voter, swept on its schematic; a
+# sweep that chooses nothing still writes its table, then fails
+STUDY_RUN ?= make dfcml-ratio in this work tree
+dfcml-ratio: build/venv/.done
+	$(PYTHON) -m diffvoter.study.dfcml_ratio --out study/dfcml_ratio.csv --run "$(STUDY_RUN)"
 
 include block/flow.mk
 

@@ -20,7 +20,11 @@ module tmr_slice (
   y_ug,
   y_ug_n,
   y_ldcml_maj3,
-  y_ldcml_maj3_n
+  y_ldcml_maj3_n,
+  y_dcml_maj3,
+  y_dcml_maj3_n,
+  y_dfcml_maj3,
+  y_dfcml_maj3_n
 );
   input d_a;
   input d_b;
@@ -40,6 +44,10 @@ module tmr_slice (
   output y_ug_n;
   output y_ldcml_maj3;
   output y_ldcml_maj3_n;
+  output y_dcml_maj3;
+  output y_dcml_maj3_n;
+  output y_dfcml_maj3;
+  output y_dfcml_maj3_n;
 
   wire a;
   wire b;
@@ -53,6 +61,10 @@ module tmr_slice (
   wire tie_hi;
   wire tie_lo;
   wire clk_n;
+  wire dcml_maj3;
+  wire dcml_maj3_n;
+  wire dfcml_maj3;
+  wire dfcml_maj3_n;
 
   dv_tmrdff_1 u_ff_a (
     .D(d_a),
@@ -182,5 +194,46 @@ module tmr_slice (
     .CLK(clk_n),
     .Y(y_ldcml_maj3),
     .Y_N(y_ldcml_maj3_n)
+  );
+
+  dv_dcml_maj3_1 u_dcml_maj3 (
+    .A(a),
+    .A_N(a_n),
+    .B(b),
+    .B_N(b_n),
+    .C(c),
+    .C_N(c_n),
+    .CLK(clk_n),
+    .Y(dcml_maj3),
+    .Y_N(dcml_maj3_n)
+  );
+
+  dv_dfcml_maj3_1 u_dfcml_maj3 (
+    .A(a),
+    .B(b),
+    .C(c),
+    .CLK(clk_n),
+    .Y(dfcml_maj3),
+    .Y_N(dfcml_maj3_n)
+  );
+
+  dv_buf_2 u_y_dcml_maj3 (
+    .A(dcml_maj3),
+    .Y(y_dcml_maj3)
+  );
+
+  dv_buf_2 u_y_dcml_maj3_n (
+    .A(dcml_maj3_n),
+    .Y(y_dcml_maj3_n)
+  );
+
+  dv_buf_2 u_y_dfcml_maj3 (
+    .A(dfcml_maj3),
+    .Y(y_dfcml_maj3)
+  );
+
+  dv_buf_2 u_y_dfcml_maj3_n (
+    .A(dfcml_maj3_n),
+    .Y(y_dfcml_maj3_n)
   );
 endmodule

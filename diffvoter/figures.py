@@ -11,7 +11,7 @@ from diffvoter.liberty import Group
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
-PRECHARGED = ("dv_ldcml_ug_1", "dv_ldcml_maj3_1")
+PRECHARGED = ("dv_ldcml_ug_1", "dv_ldcml_maj3_1", "dv_dcml_maj3_1", "dv_dfcml_maj3_1")
 
 # index points of the flip-flop table
 DELAY_SLEW_NS = 0.2

@@ -110,7 +110,7 @@ def header(corner: dict, results: list[dict]) -> list[str]:
     constraints = {}
     for result in results:
         for constraint in result.get("constraints", []):
-            for edge in [edge for edge in ("rise", "fall") if edge in constraint]:
+            for edge in [edge for edge in ("rise", "fall") if constraint.get(edge)]:
                 data = constraint[edge]
                 constraints.setdefault(constraint_template(data), data)
     for name, data in sorted(constraints.items()):
@@ -147,7 +147,8 @@ def constraint_template(data: dict) -> str:
 
 
 def constraint_groups(result: dict, pin: str) -> list[str]:
-    """Setup against the rising and hold against the falling CLK edge"""
+    """Setup against the rising and hold against the falling CLK edge; a data
+    edge that the characteriser found no constraint for has no table"""
     cell = library.cell(result["cell"])
     lines = []
     for kind, timing_type in (("setup", "setup_rising"), ("hold", "hold_falling")):
@@ -157,8 +158,11 @@ def constraint_groups(result: dict, pin: str) -> list[str]:
         lines += ["      timing () {",
                   f'        related_pin : "{cell.clock}";',
                   f"        timing_type : {timing_type};"]
-        for group, edge in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
-            data = found[0][edge]
+        tables = [(group, found[0][edge]) for group, edge in (("rise_constraint", "rise"), ("fall_constraint", "fall"))
+                  if found[0][edge] is not None]
+        if not tables:
+            raise LibertyError(f"{cell.name}: {pin} has no {kind} table on either data edge")
+        for group, data in tables:
             lines += table(group, constraint_template(data), data["data_slews_ns"], data["clock_slews_ns"],
                            data["values_ns"], "        ")
         lines.append("      }")
@@ -228,6 +232,8 @@ def cell_group(result: dict) -> list[str]:
         arcs = [arc for arc in result["timing"] if arc["output"] == pin]
         if arcs:
             lines.append(f"      max_capacitance : {number(max(result['loads_pf']))};")
+            if "min_capacitance_pf" in result:
+                lines.append(f"      min_capacitance : {number(result['min_capacitance_pf'])};")
         for arc in arcs:
             rise, fall = arc["rise"], arc["fall"]
             when = [f'        when : "{arc["when"]}";'] if arc.get("when") else []

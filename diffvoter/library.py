@@ -39,6 +39,11 @@ class Cell:
         return bool(self.clocked_on)
 
     @property
+    def data(self) -> tuple[str, ...]:
+        """Inputs other than the clock"""
+        return tuple(pin for pin in self.inputs if pin != self.clock)
+
+    @property
     def legal(self) -> str:
         """Allowed inputs, as the sign-off configuration states them"""
         return " & ".join(f"({true} ^ {complement})" for true, complement in self.pairs)
@@ -52,9 +57,11 @@ class Cell:
         raise KeyError(f"{self.name} has no output {pin}")
 
 
-def precharged(name: str, pairs: tuple[tuple[str, str], ...], evaluates: str, sites: int) -> Cell:
-    """A differential cell that precharges Y and Y_N high while CLK is low"""
-    inputs = tuple(pin for pair in pairs for pin in pair) + ("CLK",)
+def precharged(name: str, pairs: tuple[tuple[str, str], ...], evaluates: str, sites: int,
+               singles: tuple[str, ...] = ()) -> Cell:
+    """A cell that precharges Y and Y_N high while CLK is low, with each
+    differential input beside its complement and any single-ended inputs after them"""
+    inputs = tuple(pin for pair in pairs for pin in pair) + singles + ("CLK",)
     return Cell(name, inputs=inputs, outputs=("Y", "Y_N"), sites=sites,
                 functions=(f"!CLK | ({evaluates})", f"!CLK | !({evaluates})"),
                 clock="CLK", evaluates=evaluates, pairs=pairs)
@@ -77,13 +84,13 @@ CELLS = (
     precharged("dv_ldcml_ug_1", (("A", "A_N"), ("B", "B_N")), "A & B", sites=8),
     precharged("dv_ldcml_maj3_1", (("A", "A_N"), ("B", "B_N"), ("C", "C_N")), MAJ, sites=15),
     flip_flop("dv_tmrdff_1", sites=105),
+    precharged("dv_dcml_maj3_1", (("A", "A_N"), ("B", "B_N"), ("C", "C_N")), MAJ, sites=14),
+    precharged("dv_dfcml_maj3_1", (), MAJ, sites=12, singles=("A", "B", "C")),
+    Cell("dv_buf_2", inputs=("A",), outputs=("Y",), sites=6, functions=("A",)),
 )
 
 # planned, not drawn yet
 PLANNED = (
-    "dv_dcml_maj3_1",
-    "dv_dfcml_maj3_1",
-    "dv_buf_2",
     "dv_setfilter_1",
 )
 

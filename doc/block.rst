@@ -14,11 +14,15 @@ dv_tmrdff_1, which capture d_a, d_b and d_c on the rising edge of clk and are
 cleared by reset_b. Their outputs feed complement and buffer chains of
 dv_inv_1, one dv_tie_1 whose HI and LO each drive a dv_inv_1, one dv_maj3_1 that
 votes the three inputs, the latched DCML universal gate dv_ldcml_ug_1 on a and
-b, the latched DCML voter dv_ldcml_maj3_1 on a, b and c, and dv_fill_1 in every
-gap of the rows. The two latched DCML cells take their complement inputs from
-the dv_inv_1 complements and their clock through one more dv_inv_1, so they
-precharge while clk is high, when the data that feeds them may change, and
-evaluate while it is low. The block is not timed, and no clock tree is built.
+b, the latched DCML voter dv_ldcml_maj3_1 and the DCML voter dv_dcml_maj3_1 on
+a, b and c, the DFCML voter dv_dfcml_maj3_1 on the same bits, and dv_fill_1 in
+every gap of the rows. The DCML and latched DCML cells take their complement
+inputs from the dv_inv_1 complements, and the DFCML voter takes a, b and c
+directly. All four precharged cells take their clock through one more dv_inv_1,
+so they precharge while clk is high, when the data that feeds them may change,
+and evaluate while it is low. Both outputs of the DCML and DFCML voters reach
+their ports through dv_buf_2, which also gives Y and Y_N of each voter the same
+load, as the DFCML voter needs. The block is not timed, and no clock tree is built.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -53,6 +57,12 @@ evaluate while it is low. The block is not timed, and no clock tree is built.
    * - y_ldcml_maj3, y_ldcml_maj3_n
      - output
      - the majority of a, b and c and its complement while clk is low, both high while clk is high, from dv_ldcml_maj3_1
+   * - y_dcml_maj3, y_dcml_maj3_n
+     - output
+     - the same from dv_dcml_maj3_1, through dv_buf_2
+   * - y_dfcml_maj3, y_dfcml_maj3_n
+     - output
+     - the same from dv_dfcml_maj3_1, through dv_buf_2
    * - VDD, VSS
      - supply
      - Metal5 straps, taken to the die edge
@@ -134,31 +144,26 @@ The router's seed is fixed, so a rerun gives the same DEF and the same GDS.
 Results
 -------
 
-The numbers below come from ``make block`` at commit c4f392e (the commit that
-added dv_maj3_1), run on two cores with a clean ``build/`` directory.
-
-.. list-table:: Block results
+The numbers below come from ``make block`` in a run of the work tree on top of
+commit 01691c3 with the DCML and DFCML voters and dv_buf_2 added, on eight
+cores. .. list-table:: Block results
    :header-rows: 1
 
    * - figure
      - value
    * - die
-     - 22.08 um by 30.24 um
+     - 67.20 um by 50.40 um
    * - core
-     - 4 rows of 38 sites, 18.24 um by 20.16 um
+     - 8 rows of 132 sites, 63.36 um by 40.32 um
    * - instances
-     - 16 logic and tie cells, 84 dv_fill_1
+     - 28 logic and tie cells, 596 dv_fill_1
    * - cell area
-     - 164.5 um\ :sup:`2` (45% of the core)
+     - 1112.8 um\ :sup:`2` (44% of the core)
    * - router DRC violations
      - 0
-   * - kit KLayout DRC, without density
-     - 0 violations
-   * - run time
-     - 15 s for ``make block``, including ``cells`` and ``views``
+   * - place and route
+     - 49 s in OpenROAD
 
-The DRC row was run with the kit's ``run_drc.py`` on
-``build/block/tmr_slice.gds`` with ``--topcell=tmr_slice --no_density``, which
-includes the extra rule set. Density rules are not met by a block this small
-and are not checked. LVS of the block against its netlist is left to
-``signoff``, in its routed check.
+The kit's DRC and the LVS of the block against its netlist are left to
+``signoff``, in its routed check. Density rules are not met by a block this
+small and are not judged there.

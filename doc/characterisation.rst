@@ -32,7 +32,7 @@ How a cell is run
 
 ``python -m diffvoter.characterise CELL --corner NAME`` starts one ngspice process in pipe mode for the cell and corner, in its own run folder build/char/CORNER/CELL with a copy of the kit's .spiceinit, set to one thread. The models and the netlist load once, and every table point is a transient run in that session, with the input ramp and the load changed by ``alter``. A make target exists for each cell and corner, so ``make -j`` runs them side by side.
 
-The input is a straight ramp whose 20 to 80% time is the table's input slew, as signoff drives it. Other inputs are held at a side state, and every output carries the table's load as a capacitor. A run lasts 1 ns plus 25 ns per pF of load after the ramp. If the output has not settled within 1% of its rail by then, the run is repeated with twice the time, three times at most, and the cell fails after that.
+The input is a straight ramp whose 20 to 80% time is the table's input slew, as signoff drives it. Other inputs are held at a side state, and the arc's output carries the table's load as a capacitor. Any other output carries the smallest table load, except in the evaluate edge of a precharged cell, where both outputs carry the table's load, because they race each other (the DFCML voter's feedback device is gated by Y_N). signoff's arcs check loads both outputs alike too. A light second output in the precharge edge keeps a DC artefact small: the output of a cell without keepers that should stay high has leaked low at the DC point with CLK high, and its recharge counts in the energy. A run lasts 1 ns plus 25 ns per pF of load after the ramp. If the output has not settled within 1% of its rail by then, the run is repeated with twice the time, three times at most, and the cell fails after that.
 
 .. list-table:: Measurements
    :header-rows: 1
@@ -96,7 +96,7 @@ A smooth margin, such as the push-out of a precharged cell's output, ends a sear
 Precharged cells
 ----------------
 
-dv_ldcml_ug_1 and dv_ldcml_maj3_1 precharge Y and Y_N high while CLK is low and pull one of them low while CLK is high, so CLK is part of their function (``Y = !CLK | f``, ``Y_N = !CLK | !f``). The characteriser (diffvoter/characterise/dynamic.py) drives each complement opposite its true input, so only the legal vectors are ever simulated, and the sign-off configuration states the same pairs as ``legal`` with ``precharge = "!CLK"``.
+dv_ldcml_ug_1, dv_ldcml_maj3_1, dv_dcml_maj3_1 and dv_dfcml_maj3_1 precharge Y and Y_N high while CLK is low and pull one of them low while CLK is high, so CLK is part of their function (``Y = !CLK | f``, ``Y_N = !CLK | !f``). The characteriser (diffvoter/characterise/dynamic.py) drives each complement opposite its true input, so only the legal vectors are ever simulated, and the sign-off configuration states the same pairs as ``legal`` with ``precharge = "!CLK"``. The DFCML voter has single-ended inputs, so every vector is legal and its configuration gives only ``precharge``.
 
 .. list-table::
    :header-rows: 1
@@ -117,13 +117,23 @@ dv_ldcml_ug_1 and dv_ldcml_maj3_1 precharge Y and Y_N high while CLK is low and 
      - see below
    * - max_capacitance of Y and Y_N
      - the largest table load, 0.3 pF, beyond which the precharge is not measured
+   * - min_capacitance of Y and Y_N (dv_dfcml_maj3_1 only)
+     - the smallest table load, 4 fF
 
 Setup is taken against the rising edge of CLK and hold against the falling edge, because the data must be still for the whole evaluate phase. A search moves the 50% point of one data pin against the CLK edge and judges each run:
 
 - The cell is disturbed when the output that must stay high dips below half the swing, or when the observed edge comes more than 1% later than in a reference run with the data settled. The observed edge is the evaluate edge for setup and the precharge edge of the output that evaluated low for hold.
 - The complement of the pin is moved in two ways: together with the pin, and apart from it, settled before the passing bound for setup and moving after it for hold. A and A_N are driven by different cells in a design (the block takes A_N from a dv_inv_1), so either can arrive last. A pin that falls apart from its complement only opens a path and cannot disturb a hold, so that case gives no constraint.
 - The search starts from a passing bound, where the data ramp and the CLK ramp are 0.3 ns apart on the safe side, and a failing bound on the other side of the CLK edge, where the data changes half a window plus both half ramps after the rising edge (setup) or before the falling edge (hold). The window is three times the slowest CLK-to-output evaluate delay at the constraint load and CLK slew, plus 0.1 ns. The reference run is the one at the passing bound. The search, described under Searches, fails if the passing bound is disturbed or the failing bound is not.
-- Each table is 3 by 3, over the data slew and the CLK slew at 0.02, 0.2 and 1.5 ns, at the smallest table load (1 fF), where a disturbed output moves fastest. Every data pin, true or complement, has its own tables. Each vector in which the pin decides the outputs (the other inputs unequal, for the voter) is run at the centre point with the complement together and apart, and the case with the largest constraint gets the table. The case chosen in the last table of the same kind and data edge is searched first, after a run at the failing bound that finds a case with no constraint. Every other case is first run at the largest value found so far, and at the middle of the bounds where that is higher, and a case that works there cannot be larger, so it is not searched.
+- Each table is 3 by 3, over the data slew and the CLK slew at 0.02, 0.2 and 1.5 ns, at the smallest table load (1 fF, and 4 fF for the DFCML voter), where a disturbed output moves fastest. Every data pin, true or complement, has its own tables. Each vector in which the pin decides the outputs (the other inputs unequal, for the voter) is run at the centre point with the complement together and apart, and the case with the largest constraint gets the table. The case chosen in the last table of the same kind and data edge is searched first, after a run at the failing bound that finds a case with no constraint. Every other case is first run at the largest value found so far, and at the middle of the bounds where that is higher, and a case that works there cannot be larger, so it is not searched. Near a shallow edge a case can work at its own value and be disturbed a picosecond above it, so every case that was searched is run again at the chosen value, and one that is disturbed there is searched upward from it and can become the chosen case (on setup of C falling of dv_dfcml_maj3_1 at typ_1p20V_25C one case worked at 129.8 ps and was disturbed at the other's 130.5 ps, which the constraint bench found in a work-tree run).
+
+A single-ended pin of the DFCML voter has no complement, so each of its vectors is run once, with the pin moving alone. A falling data pin only opens a path of the MAJ network. Where no vector of a data edge is disturbed at the failing bound, that edge has no constraint, and the Liberty group has no table for it (the hold_falling group of A, B and C of dv_dfcml_maj3_1 holds only rise_constraint, for data that rises after CLK falls). The constraint bench runs every case of such an edge at the failing bound and fails if one is disturbed there.
+
+Keep the data of the DFCML voter still while CLK is high, as its setup and hold tables say. Its MAJ network has inner nodes that no device precharges, and a data pin that rises in evaluate without completing a path shares the charge of Y_N with a node left low by an earlier evaluate. In signoff's logic check with its own input sequence, which moves single-ended inputs during evaluate, this pulled Y_N to 0.869 V at slow_1p08V_125C (a run of the work tree before this cell was committed). The sign-off configuration therefore gives the cell a sequence of its own that moves the data only while CLK is low and holds every pair of consecutive vectors once, as the complementary pairs do for the other precharged cells.
+
+The evaluate delay of the DFCML voter depends on how long CLK was low before it. Every run starts from the DC point with CLK low, the state after a long low phase, which is the slower one: on the extracted cell at slow_1p08V_125C, 0.2 ns and 4 fF, Y_N falls 180.8 ps after CLK from A=0 B=1 C=1 from the DC point and 170.8 ps after an evaluate and a 2.9 ns precharge (plain ngspice decks of the work tree). signoff's arcs check reaches the state the second way and finds the table 5.7% slow there, which is listed in signoff/pending.
+
+The DFCML voter's outputs must carry at least 4 fF each, and about the same load. Below that the output that must stay high droops under 90% of VDD while the feedback device races the MAJ network (see the study document, section DFCML feedback ratio). Its tables start at 4 fF, its constraints are taken there, and Y and Y_N carry ``min_capacitance : 0.004``, so that timing analysis reports a lighter load.
 
 The table gives the smallest and the largest hold_falling entry of each cell in the committed Liberty files, over every data pin, both data edges and every table point. A negative hold lets the data change that long before CLK falls, and a positive one means that the data must be held until after CLK has fallen.
 
@@ -152,6 +162,22 @@ The table gives the smallest and the largest hold_falling entry of each cell in 
      - slow_1p08V_125C
      - -1410.2
      - 72.8
+   * - dv_dcml_maj3_1
+     - typ_1p20V_25C
+     - -274.6
+     - 69.4
+   * - dv_dcml_maj3_1
+     - slow_1p08V_125C
+     - -372.5
+     - 70.7
+   * - dv_dfcml_maj3_1
+     - typ_1p20V_25C
+     - -407.8
+     - -43.3
+   * - dv_dfcml_maj3_1
+     - slow_1p08V_125C
+     - -543.4
+     - -67.7
 
 .. End of block precharge-holds
 
@@ -190,6 +216,22 @@ The table gives the min_pulse_width_high and min_pulse_width_low attributes of C
      - slow_1p08V_125C
      - 6298.9
      - 5008.0
+   * - dv_dcml_maj3_1
+     - typ_1p20V_25C
+     - 4211.9
+     - 3892.0
+   * - dv_dcml_maj3_1
+     - slow_1p08V_125C
+     - 6277.2
+     - 4991.0
+   * - dv_dfcml_maj3_1
+     - typ_1p20V_25C
+     - 14761.3
+     - 3378.0
+   * - dv_dfcml_maj3_1
+     - slow_1p08V_125C
+     - 26603.2
+     - 4207.0
 
 .. End of block precharge-widths
 
@@ -213,6 +255,11 @@ These entries are therefore applied by the project's own bench, diffvoter/charac
 The bench writes build/bench/constraints_CORNER.txt with one line for each constraint and fails when a line fails or a constraint is missing from the Liberty file.
 
 In a run of the work tree with the code of commit b4320df all 44 constraints passed at each corner (40 setup and hold entries and four pulse widths), in 104 s at typ_1p20V_25C and 102 s at slow_1p08V_125C with both corners side by side. The pulse widths were disturbed at the shortened value in every low-phase case and in 3 of 4 (universal gate) and 6 or 8 of 8 (voter) high-pulse cases.
+
+Logic on the layout's own extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff extract`` writes a netlist only for a layout that matches its schematic, so a layout that fails lvs cannot be simulated through it. ``make truth`` (diffvoter/characterise/truth.py) extracts each layout with Magic and the kit's Magic set-up, with no comparison to the schematic, and simulates it at typ_1p20V_25C in one transient that holds every pair of consecutive input vectors once (the legal vectors, for a precharged cell). Each vector lasts a cycle of a 2 ns precharge and an 8 ns evaluate, and the data moves 0.2 ns into the low phase of CLK. A precharged cell is judged at the end of both phases, a static cell at the end of the cycle, and each output must lie within 10% of VDD from the rail that its Liberty function gives. The outputs carry the smallest table load, which for the DFCML voter is its min_capacitance. The command names each output that differs and fails. It covers the combinational and precharged cells (``TRUTH_CELLS`` picks some), and the fault dcml_swapped_input uses it on its copy.
 
 Flip-flop
 ---------

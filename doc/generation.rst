@@ -126,6 +126,89 @@ The pins are on these routing columns. Inputs sit between the NMOS and PMOS cont
 
 dv_ldcml_ug_1 is 8 sites wide (3.84 um by 5.04 um, 19.354 um\ :sup:`2`), the least its NMOS string allows, since the string takes 3.16 um of the 3.17 um between the device edges. dv_ldcml_maj3_1 is 15 sites wide (7.20 um by 5.04 um, 36.288 um\ :sup:`2`). Its string would fit in 14 sites, but there the middle tie pad sits over the footer, and even a narrow CLK pad, kept Gat.b clear of the A gate beside it, comes 0.025 um short of M1.b to the tie pad. The areas are the figures dv_ldcml_ug_1.area_um2 and dv_ldcml_maj3_1.area_um2 of ``signoff run signoff/diffvoter.toml`` at commits 422988e and 450d95d.
 
+The DCML voter
+--------------
+
+dv_dcml_maj3_1 is dv_ldcml_maj3_1 without the keepers, and its NMOS string is the same one, drawn by the same code in ``diffvoter/layout/ddsl.py``. Its PMOS are only the two precharge devices, which share one VDD contact::
+
+   PMOS  Y_N [CLK] VDD [CLK] Y
+
+Without the keepers the string fits in 14 sites. The middle tie pads then move to column 7, beside the footer, so that one CLK pin on column 6 contacts both footer gates through the poly strap under the tie pad. The pins left of the footer are on the columns of the latched voter, and those right of it one column further left.
+
+The DFCML voter
+---------------
+
+dv_dfcml_maj3_1 has the MAJ network of the latched voter's Y_N side, a feedback device MN5 from Y to t with its gate on Y_N, and the footer. Its precharge devices are 1.52 um wide, the height of the PMOS window, because their drains add capacitance to both outputs, which keeps the high output above 90% of VDD at light loads. Its generator is ``diffvoter/layout/dfcml.py``::
+
+   NMOS  n2 [C] Y_N [A] n1 [B] t [B] n2 [A] t [CLK] VSS [CLK] t [Y_N] Y
+   PMOS  Y_N [CLK] VDD [CLK] Y
+
+MN5 takes its width and its gate length from ``diffvoter/sizing.toml`` (the sub-table ``[dv_dfcml_maj3_1.lengths]``), and the cell widens to the right with the length. At the chosen 0.15 um it is narrower than a contact column, so its Activ is 0.15 um under the gate and widens to the contact column 0.07 um (Gat.d) from it, and its contacts stand 0.03 um further from the gate than those of a full-width device. Y_N reaches the MN5 gate pad on a Metal1 wire under the PMOS. The t contact between the footer and MN5 holds one Cont, at the top of the footer's drain, which keeps the cell at 12 sites. Any MN5 length from 0.13 to 1.0 um at 0.15 um, and up to 2.0 um at 0.30 um, draws without a change of code, from 11 to 14 sites.
+
+The pins of both voters are on these routing columns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - dv_dcml_maj3_1
+     - dv_dfcml_maj3_1
+   * - A
+     - 2 and 5
+     - 2 and 5
+   * - A_N
+     - 8 and 11
+     -
+   * - B
+     - 3
+     - 3
+   * - B_N
+     - 10
+     -
+   * - C
+     - 1
+     - 1
+   * - C_N
+     - 12
+     -
+   * - CLK
+     - 6
+     - 6
+   * - Y
+     - 13
+     - 11
+   * - Y_N
+     - 0
+     - 0
+
+The output buffer
+-----------------
+
+dv_buf_2 is an inverter with the sizes of dv_inv_1 driving an internal node X, and an output inverter of two fingers of each kind, which gives twice the drive of dv_inv_1. Each region holds one string, with the input stage on the left::
+
+   NMOS  X [A] VSS [X] Y [X] VSS
+   PMOS  X [A] VDD [X] Y [X] VDD
+
+The two output fingers share the Y drain, and Y runs straight across the contact bands on column 3. A is on column 1. X is a Metal1 strip between them, fed along the top of the NMOS and the bottom of the PMOS, so the rail contact between the two stages is drawn at the rail end only. The cell is 6 sites wide and needs no Metal2.
+
+The areas are the figures CELL.area_um2 of ``signoff run signoff/diffvoter.toml`` in a run of the work tree on top of commit 01691c3 with these cells added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - sites
+     - area (um\ :sup:`2`)
+   * - dv_dcml_maj3_1
+     - 14
+     - 33.869
+   * - dv_dfcml_maj3_1
+     - 12
+     - 29.030
+   * - dv_buf_2
+     - 6
+     - 14.515
+
 The TMR flip-flop
 -----------------
 

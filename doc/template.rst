@@ -114,6 +114,9 @@ Derived numbers
    * - diffusion contact centre to gate centre
      - 0.255
      - Cnt.f
+   * - the same, for a device narrower than a contact column (0.30 um), drawn as a dogbone
+     - 0.22 + L / 2 (0.57 at L = 0.7)
+     - Cnt.c and Gat.d
    * - middle-stripe contacts
      - a pad 0.24 from each edge, at most 3.5 apart
      - LU.c and LU.d

@@ -9,7 +9,7 @@ import pytest
 
 from diffvoter import library, liberty
 from diffvoter.characterise import bench, cell
-from diffvoter.characterise.bench import BenchError, ConstraintBench, Verdict, read_point, shortened
+from diffvoter.characterise.bench import BenchError, ConstraintBench, Unconstrained, Verdict, read_point, shortened
 from diffvoter.characterise.session import Session
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -47,6 +47,19 @@ def test_verdict(failing, disturbed, passed):
     assert verdict.line().startswith("dv_ldcml_ug_1 setup A rise 0.1 ns: " + ("pass" if passed else "FAIL"))
 
 
+@pytest.mark.parametrize("disturbed, cases, passed", [
+    ([], 2, True),
+    (["B alone"], 2, False),                  # the edge needs a constraint after all
+    ([], 0, False),                           # nothing was run
+])
+def test_unconstrained(disturbed, cases, passed):
+    verdict = Unconstrained("dv_dfcml_maj3_1 hold A fall", -0.35, disturbed, cases)
+    print(f"  {verdict.line()}")
+    assert verdict.passed is passed
+    assert verdict.line().startswith("dv_dfcml_maj3_1 hold A fall no constraint, bound -0.35 ns: "
+                                     + ("pass" if passed else "FAIL"))
+
+
 # Reading Liberty
 
 def bench_grids(result):
@@ -82,6 +95,30 @@ def test_read_point(tmp_path):
     assert set(point.constraints) == {(pin, kind, rising) for pin in ("A", "A_N", "B", "B_N")
                                       for kind in ("setup", "hold") for rising in (True, False)}
     assert set(point.delays) == {(0.2, 0.001), (0.2, 0.3), (1.5, 0.001), (1.5, 0.3)}
+
+
+def test_read_point_edge_without_a_table(tmp_path):
+    print("reading a hold of A with no table on its falling data edge")
+    result = json.loads(CASE.read_text())
+    bench_grids(result)
+    [entry for entry in result["constraints"] if entry["pin"] == "A" and entry["kind"] == "hold"][0]["fall"] = None
+    path = tmp_path / "case.lib"
+    path.write_text(liberty.write([result]))
+    point = read_point(path, GATE, 0.2, 1.5, LOADS)
+    assert point.constraints["A", "hold", False] is None
+    assert point.constraints["A", "hold", True] is not None
+    assert ("A", False) not in point.holds_at
+
+
+def test_read_point_group_without_tables(tmp_path):
+    print("reading a hold group of A that has no table at all")
+    path = written(tmp_path)
+    text = path.read_text()
+    start = text.index("timing_type : hold_falling;")
+    end = text.index("\n      }\n", start)
+    path.write_text(text[:start] + "timing_type : hold_falling;" + text[end:])
+    with pytest.raises(BenchError, match="pin A hold_falling has no table"):
+        read_point(path, GATE, 0.2, 1.5, LOADS)
 
 
 def test_read_point_missing_file(tmp_path):

@@ -44,7 +44,7 @@ def test_configuration_states_legal_and_precharge():
         config = tomllib.load(stream)
     entries = {entry["name"]: entry for entry in config.get("cell", [])}
     for name in DYNAMIC:
-        assert entries[name]["legal"] == library.cell(name).legal
+        assert entries[name].get("legal", "") == library.cell(name).legal
         assert entries[name]["precharge"] == "!CLK"
 
 
@@ -93,6 +93,35 @@ def test_clock_arcs(tmp_path):
     arcs = characteriser(tmp_path).clock_arcs()
     assert [(arc.related, arc.output, arc.sense, len(arc.sides)) for arc in arcs] == [
         ("CLK", "Y", "negative_unate", 3), ("CLK", "Y_N", "negative_unate", 1)]
+
+
+def test_single_ended_states_of_the_dfcml_voter(tmp_path):
+    print("listing the vectors and decisive states of dv_dfcml_maj3_1")
+    maker = characteriser(tmp_path, "dv_dfcml_maj3_1")
+    states = maker.legal_states()
+    assert len(states) == 8 and all(set(state) == {"A", "B", "C"} for state in states)
+    assert maker.partner["A"] is None
+    assert [(state["B"], state["C"]) for state in maker.decisive("A")] == [(0, 1), (1, 0)]
+    assert maker.moved({"A": 0, "B": 1, "C": 0}, "A", 1) == {"A": 1, "B": 1, "C": 0}
+    assert maker.others({"A": 0, "B": 1, "C": 0}, "A") == {"B": 1, "C": 0}
+
+
+def test_dfcml_tables_start_at_its_least_load(tmp_path):
+    print("reading the least load of the DFCML voter's tables")
+    maker = characteriser(tmp_path, "dv_dfcml_maj3_1")
+    assert maker.summary()["min_capacitance_pf"] == pytest.approx(min(maker.loads)) == pytest.approx(0.004)
+    assert "min_capacitance_pf" not in characteriser(tmp_path, "dv_ldcml_ug_1").summary()
+
+
+def test_least_load_off_the_table_fails(tmp_path, monkeypatch):
+    print("giving the DFCML voter a least load that its tables do not start at")
+    tables = tmp_path / "tables.toml"
+    tables.write_text(cell.TABLES.read_text().replace("min_capacitance_pf = 0.004", "min_capacitance_pf = 0.005"))
+    assert cell.min_capacitance("dv_dfcml_maj3_1", tables) == pytest.approx(0.005)
+    original = cell.min_capacitance
+    monkeypatch.setattr(cell, "min_capacitance", lambda name, path=tables: original(name, path))
+    with pytest.raises(CharacteriseError, match="min_capacitance_pf 0.005 is not the smallest table load 0.004"):
+        characteriser(tmp_path, "dv_dfcml_maj3_1")
 
 
 # Judge of a constraint trial
@@ -202,7 +231,8 @@ def committed_holds(name):
         for timing in pin.children("timing"):
             if timing.attributes.get("timing_type") == "hold_falling":
                 for group in ("rise_constraint", "fall_constraint"):
-                    found += [value for line in liberty.values(timing.child(group)) for value in line]
+                    for table in timing.children(group):
+                        found += [value for line in liberty.values(table) for value in line]
     return found
 
 
@@ -213,7 +243,7 @@ def test_change_two_ns_into_evaluate_is_a_hold_violation(tmp_path, name):
         pytest.fail(f"{netlist} is missing: run make extract")
     print(f"swapping A of {name} 2 ns into a 4 ns evaluate")
     maker = characteriser(tmp_path, name, netlist)
-    side = {key: value for key, value in maker.decisive("A")[0].items() if key not in ("A", "A_N")}
+    side = maker.others(maker.decisive("A")[0], "A")
     high_ns, change_ns = 4.0, 2.0
     with Session(maker.deck(), tmp_path, maker.pdk_root) as session:
         reference = maker.hold_trial(session, "A", True, side, 0.5, 0.07, 0.07, 1.0, high_ns=high_ns)
@@ -303,7 +333,7 @@ def test_constraint_table_takes_the_largest_case(tmp_path, monkeypatch, slow, wo
 
     def constraint(session, kind, pin, rising, side, data_slew, clock_slew, window_ns, together=False,
                    guess=None, slope=None, screened=False, above=None, spread=None):
-        calls.append((dict(side), together, data_slew, clock_slew))
+        calls.append((dict(side), together, data_slew, clock_slew, above))
         worse = 0.05 if together == worse_together else 0.0
         value = (0.2 if side == sides[slow] else 0.1) + worse + data_slew + 10 * clock_slew
         if above is not None and value <= above:
@@ -317,9 +347,36 @@ def test_constraint_table_takes_the_largest_case(tmp_path, monkeypatch, slow, wo
     assert table["values_ns"][0][0] == pytest.approx(0.25 + 0.02 + 0.2)
     assert table["values_ns"][1][1] == pytest.approx(0.25 + 0.2 + 2.0)
     assert table["values_ns"][2][0] == pytest.approx(0.25 + 1.5 + 0.2)
-    # each vector apart and together at the centre, then the eight other points of the chosen case
-    assert len(calls) == 4 + 8
-    assert all(side == sides[slow] and together is worse_together for side, together, _, _ in calls[4:])
+    # each vector apart and together at the centre, every case searched there run again at the
+    # chosen value, then the eight other points of the chosen case
+    centre = 0.25 + 0.2 + 2.0
+    again = calls[4:-8]
+    assert all(above == pytest.approx(centre) for _, _, _, _, above in again)
+    assert len(again) == sum(1 for _, _, _, _, above in calls[:4] if above is None or above < centre) - 1
+    assert all(side == sides[slow] and together is worse_together for side, together, _, _, _ in calls[-8:])
+
+
+def test_case_disturbed_above_its_own_edge_is_searched_again(tmp_path, monkeypatch):
+    print("building a setup table where one case works at 129.8 ps but not at the other's 130.5 ps")
+    maker = characteriser(tmp_path, "dv_dfcml_maj3_1")
+    calls = []
+
+    def constraint(session, kind, pin, rising, side, data_slew, clock_slew, window_ns, together=False,
+                   guess=None, slope=None, screened=False, above=None, spread=None):
+        calls.append((side["A"], above))
+        if side["A"] == 1:
+            return None if above is not None and above >= 0.1305 else Found(0.1305, 0.1298, 1.0, 1, 0.0007)
+        if above is None:
+            return Found(0.1298, 0.1291, 1.0, 1, 0.0007)
+        if above < 0.1312:
+            return Found(0.1312, 0.1305, 1.0, 1, 0.0007)
+        return None
+
+    monkeypatch.setattr(maker, "constraint", constraint)
+    table = maker.constraint_table(None, "setup", "C", False, {0.02: 1.0, 0.2: 1.0, 1.5: 1.0})
+    print(f"  calls {calls[:4]}, centre {table['values_ns'][1][1]}")
+    assert table["side"]["A"] == 0
+    assert table["values_ns"][1][1] == pytest.approx(0.1312)
 
 
 def test_case_chosen_before_is_searched_first(tmp_path, monkeypatch):
@@ -360,6 +417,49 @@ def test_harmless_case_has_no_constraint(tmp_path, monkeypatch):
     table = maker.constraint_table(None, "hold", "A", False, {0.02: 1.0, 0.2: 1.0, 1.5: 1.0})
     assert table["together"] is True
     assert table["values_ns"][1][1] == pytest.approx(-0.3)
+
+
+def test_single_ended_pin_that_disturbs_nothing_has_no_table(tmp_path, monkeypatch):
+    print("building a hold table of a single-ended pin that no case disturbs")
+    maker = characteriser(tmp_path, "dv_dfcml_maj3_1")
+    calls = []
+
+    def constraint(session, kind, pin, rising, side, data_slew, clock_slew, window_ns, together=False,
+                   guess=None, slope=None, screened=False, above=None, spread=None):
+        calls.append(together)
+        raise SearchError("not disturbed at the failing bound -1 ns")
+
+    monkeypatch.setattr(maker, "constraint", constraint)
+    assert maker.constraint_table(None, "hold", "A", False, {0.02: 1.0, 0.2: 1.0, 1.5: 1.0}) is None
+    assert calls == [False, False]
+
+
+def test_single_ended_search_failure_is_raised(tmp_path, monkeypatch):
+    print("building a setup table of a single-ended pin whose search fails otherwise")
+    maker = characteriser(tmp_path, "dv_dfcml_maj3_1")
+
+    def constraint(session, kind, pin, rising, side, data_slew, clock_slew, window_ns, together=False,
+                   guess=None, slope=None, screened=False, above=None, spread=None):
+        raise SearchError("no bracket after 44 steps")
+
+    monkeypatch.setattr(maker, "constraint", constraint)
+    with pytest.raises(SearchError, match="no bracket"):
+        maker.constraint_table(None, "setup", "A", True, {0.02: 1.0, 0.2: 1.0, 1.5: 1.0})
+
+
+def test_single_ended_table_names_its_cases_alone(tmp_path, monkeypatch):
+    print("building a setup table of a single-ended pin")
+    maker = characteriser(tmp_path, "dv_dfcml_maj3_1")
+
+    def constraint(session, kind, pin, rising, side, data_slew, clock_slew, window_ns, together=False,
+                   guess=None, slope=None, screened=False, above=None, spread=None):
+        assert not together
+        return Found(0.05 if side["B"] else 0.04, 0.049, 1.0, 1, 0.001)
+
+    monkeypatch.setattr(maker, "constraint", constraint)
+    table = maker.constraint_table(None, "setup", "A", True, {0.02: 1.0, 0.2: 1.0, 1.5: 1.0})
+    assert len(table["centre_ns"]) == 2 and all(key.endswith(" alone") for key in table["centre_ns"])
+    assert table["side"]["B"] == 1 and table["values_ns"][1][1] == pytest.approx(0.05)
 
 
 def test_search_failure_together_is_raised(tmp_path, monkeypatch):

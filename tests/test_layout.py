@@ -152,3 +152,27 @@ def test_narrow_gate_contact(tmp_path):
     # the pad's Metal1 is as wide as the Cont and reaches 0.05 um above and below it
     assert (640, 1400, 800, 1660) in _boxes(layout, (8, 0))
     assert (640, 1450, 800, 1610) in _boxes(layout, (6, 0))
+
+
+def test_feedback_length_follows_the_table(tmp_path):
+    drawn = {}
+    for width, length in ((0.30, 0.6), (0.30, 2.0), (0.15, 0.13), (0.15, 0.7), (0.15, 1.0)):
+        print(f"drawing dv_dfcml_maj3_1 with MN5 {width} um wide and {length} um long")
+        table = export.sizes()
+        table["dv_dfcml_maj3_1"]["MN5"] = width
+        table["dv_dfcml_maj3_1"]["lengths"]["MN5"] = length
+        layout = db.Layout()
+        folder = tmp_path / f"{width}_{length}"
+        layout.read(str(export.write_gds("dv_dfcml_maj3_1", folder, table)))
+        top = layout.top_cell()
+
+        # find the NMOS gates as GatPoly over Activ, the feedback gate rightmost
+        gates = (db.Region(top.begin_shapes_rec(layout.layer(5, 0)))
+                 & db.Region(top.begin_shapes_rec(layout.layer(1, 0))))
+        nmos = [polygon.bbox() for polygon in gates.each() if polygon.bbox().top <= 1270]
+        feedback = max(nmos, key=lambda box: box.right)
+        assert (feedback.width(), feedback.height()) == (round(length * 1000), round(width * 1000))
+        assert {box.width() for box in nmos if box != feedback} == {130}
+        drawn[width, length] = next(iter(top.shapes(layout.layer(189, 4)).each())).bbox().width()
+    assert drawn[0.30, 2.0] > drawn[0.30, 0.6]
+    assert drawn[0.15, 1.0] > drawn[0.15, 0.7] >= drawn[0.15, 0.13]

@@ -127,6 +127,12 @@ def test_committed_library(corner):
                          ("cell_rise", "cell_fall", "rise_transition", "fall_transition"))
                 if timing_type.startswith(("recovery", "removal")):
                     kinds = ("rise_constraint",)
+
+                # a single-ended precharged input has no hold on the data edge that only opens a path
+                single = not library.cell(cell.names[0]).pairs and library.cell(cell.names[0]).dynamic
+                if timing_type == "hold_falling" and single:
+                    assert not timing.children("fall_constraint")
+                    kinds = ("rise_constraint",)
                 for kind in kinds:
                     table = timing.child(kind)
                     rows = liberty.values(table)
@@ -207,6 +213,41 @@ def test_incomplete_precharged_result_fails(change, message):
     print(f"writing a precharged result that should fail with {message!r}")
     with pytest.raises((LibertyError, KeyError), match=message):
         liberty.write([data])
+
+
+def test_edge_without_a_constraint_has_no_table():
+    print("writing a hold of A that has no table on its falling data edge")
+    data = dynamic_result()
+    hold = [entry for entry in data["constraints"] if entry["pin"] == "A" and entry["kind"] == "hold"][0]
+    hold["fall"] = None
+    cell = liberty.parse(liberty.write([data])).child("cell", "dv_ldcml_ug_1")
+    timing = [timing for timing in cell.child("pin", "A").children("timing")
+              if timing.attributes["timing_type"] == "hold_falling"][0]
+    assert timing.children("rise_constraint") and not timing.children("fall_constraint")
+
+
+def test_hold_without_any_table_fails():
+    print("writing a hold of A with no table on either data edge")
+    data = dynamic_result()
+    hold = [entry for entry in data["constraints"] if entry["pin"] == "A" and entry["kind"] == "hold"][0]
+    hold["rise"] = hold["fall"] = None
+    with pytest.raises(LibertyError, match="A has no hold table on either data edge"):
+        liberty.write([data])
+
+
+@pytest.mark.parametrize("least", [None, 0.004])
+def test_min_capacitance_only_where_given(least):
+    print(f"writing the outputs with a least load of {least}")
+    data = dynamic_result()
+    if least is not None:
+        data["min_capacitance_pf"] = least
+    cell = liberty.parse(liberty.write([data])).child("cell", "dv_ldcml_ug_1")
+    for output in ("Y", "Y_N"):
+        attributes = cell.child("pin", output).attributes
+        if least is None:
+            assert "min_capacitance" not in attributes
+        else:
+            assert float(attributes["min_capacitance"]) == pytest.approx(least)
 
 
 # Flip-flop

@@ -41,7 +41,7 @@ def recorded_tables():
                         table = timing.child(edge)
                         data, clock = liberty.index(table, "index_1"), liberty.index(table, "index_2")
 
-                        def bounds(row, column, name=name, data=data, clock=clock):
+                        def bounds(row, column, name=name, data=data, clock=clock, delays=delays):
                             if name == "dv_tmrdff_1":
                                 return SequentialCharacteriser.bounds(data[row], clock[column])
                             window = WINDOW_DELAYS * delays[clock[column]] + WINDOW_NS

@@ -18,7 +18,7 @@ module dv_ldcml_ug_1 (A, A_N, B, B_N, CLK, Y, Y_N);
     // cell_rise[2][4] cell_fall[2][4]
     if (~(A & B)) (CLK => Y) = (0.225598, 0.215131);
     // cell_rise[2][4] cell_fall[2][3]
-    if (A & B) (CLK => Y_N) = (0.221708, 0.287949);
+    if (A & B) (CLK => Y_N) = (0.221708, 0.287923);
   endspecify
 endmodule
 `endcelldefine

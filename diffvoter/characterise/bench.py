@@ -53,6 +53,29 @@ class Verdict:
         return f"{self.name} {self.value_ns:.4g} ns: {state}"
 
 
+@dataclass
+class Unconstrained:
+    """A data edge that Liberty gives no constraint: no case may be
+    disturbed at the failing bound of the characteriser's search"""
+    name: str
+    bound_ns: float
+    disturbed: list[str]
+    cases: int
+
+    @property
+    def passed(self) -> bool:
+        return self.cases > 0 and not self.disturbed
+
+    def line(self) -> str:
+        if not self.cases:
+            state = "FAIL: no case was run"
+        elif self.disturbed:
+            state = f"FAIL: disturbed at the failing bound in {', '.join(self.disturbed)}"
+        else:
+            state = f"pass: none of {self.cases} cases disturbed at the failing bound"
+        return f"{self.name} no constraint, bound {self.bound_ns:.4g} ns: {state}"
+
+
 @dataclass(frozen=True)
 class Point:
     """What Liberty gives for one precharged cell"""
@@ -80,14 +103,20 @@ def read_point(path: Path, cell: library.Cell, centre: float, largest: float, lo
                 raise BenchError(f"{path}: {cell.name} pin {cell.clock} has no {kind}")
             widths[kind] = float(clock.attributes[kind])
         constraints, holds_at = {}, {}
-        for pin in [name for pair in cell.pairs for name in pair]:
+        for pin in cell.data:
             for kind, timing_type in (("setup", "setup_rising"), ("hold", "hold_falling")):
                 found = [timing for timing in group.child("pin", pin).children("timing")
                          if timing.attributes.get("timing_type") == timing_type
                          and timing.attributes.get("related_pin") == cell.clock]
                 if len(found) != 1:
                     raise BenchError(f"{path}: {cell.name} pin {pin} has {len(found)} {timing_type} groups")
-                for rising, table in ((True, "rise_constraint"), (False, "fall_constraint")):
+                tables = [(rising, table) for rising, table in ((True, "rise_constraint"), (False, "fall_constraint"))
+                          if found[0].children(table)]
+                if not tables:
+                    raise BenchError(f"{path}: {cell.name} pin {pin} {timing_type} has no table")
+                for rising in (True, False):
+                    constraints[pin, kind, rising] = None
+                for rising, table in tables:
                     constraints[pin, kind, rising] = table_value(found[0].child(table), centre, centre)
                     if kind == "hold":
                         holds_at[pin, rising] = table_value(found[0].child(table), centre, largest)
@@ -117,18 +146,20 @@ class ConstraintBench(DynamicCharacteriser):
         self.centre = self.constraint_slews[len(self.constraint_slews) // 2]
         self.largest = max(self.constraint_slews)
 
-    def setup_hold(self, session: Session, point: Point, pin: str, kind: str, rising: bool) -> Verdict:
+    def setup_hold(self, session: Session, point: Point, pin: str, kind: str,
+                   rising: bool) -> Verdict | Unconstrained:
         value = point.constraints[pin, kind, rising]
         delay = point.delays[self.centre, self.constraint_load]
         window = WINDOW_DELAYS * delay + WINDOW_NS
-        short = shortened(value, delay)
         trial_of = self.setup_trial if kind == "setup" else self.hold_trial
-        passing = self.bounds(self.centre, self.centre, window)[0]
+        passing, bound = self.bounds(self.centre, self.centre, window)
+        short = bound if value is None else shortened(value, delay)
         failing, disturbed, cases = [], [], 0
+        moves = (False, True) if self.partner[pin] is not None else (False,)
         for side in self.decisive(pin):
-            side = {name: level for name, level in side.items() if name not in (pin, self.partner[pin])}
-            for together in (False, True):
-                case = f"{logic.when(side) or 'alone'} {'together' if together else 'apart'}"
+            side = self.others(side, pin)
+            for together in moves:
+                case = f"{logic.when(side) or 'alone'} {self.move_name(pin, together)}"
 
                 def run(offset):
                     return trial_of(session, pin, rising, side, offset, self.centre, self.centre, window,
@@ -138,11 +169,13 @@ class ConstraintBench(DynamicCharacteriser):
                 if reference.delay_ns is None:
                     raise BenchError(f"{self.cell.name} {kind} {pin} {case}: no edge at the settled data")
                 cases += 1
-                if run(value).disturbed(self.vdd, reference.delay_ns):
+                if value is not None and run(value).disturbed(self.vdd, reference.delay_ns):
                     failing.append(case)
                 if run(short).disturbed(self.vdd, reference.delay_ns):
                     disturbed.append(case)
         name = f"{self.cell.name} {self.corner.name} {kind} {pin} {'rise' if rising else 'fall'}"
+        if value is None:
+            return Unconstrained(name, bound, disturbed, cases)
         return Verdict(name, value, short, failing, disturbed, cases)
 
     def high_width(self, session: Session, point: Point, times: list[dict]) -> Verdict:
@@ -185,11 +218,11 @@ class ConstraintBench(DynamicCharacteriser):
         name = f"{self.cell.name} {self.corner.name} min_pulse_width_low at CLK slew {self.largest:g} ns"
         return Verdict(name, value, short, failing, disturbed, cases)
 
-    def run(self, path: Path) -> list[Verdict]:
+    def run(self, path: Path) -> list[Verdict | Unconstrained]:
         point = read_point(path, self.cell, self.centre, self.largest, self.loads)
         verdicts = []
         with Session(self.deck(), self.folder, self.pdk_root) as session:
-            for pin in [name for pair in self.cell.pairs for name in pair]:
+            for pin in self.cell.data:
                 for kind in ("setup", "hold"):
                     for rising in (True, False):
                         verdicts.append(self.setup_hold(session, point, pin, kind, rising))

@@ -63,6 +63,14 @@ def index_points(cell: str, path: Path = TABLES) -> tuple[list[float], list[floa
     return [float(value) for value in entry["slews_ns"]], [float(value) for value in entry["loads_pf"]]
 
 
+def min_capacitance(cell: str, path: Path = TABLES) -> float | None:
+    """The least load a cell's outputs must carry, where its tables give one"""
+    with open(path, "rb") as stream:
+        table = tomllib.load(stream)
+    value = table.get(cell, {}).get("min_capacitance_pf")
+    return None if value is None else float(value)
+
+
 def refine(points: list[float]) -> list[float]:
     """Each index point and the midpoint after it"""
     fine = []
@@ -97,6 +105,10 @@ class Characteriser:
             raise CharacteriseError(f"{cell.name}: netlist ports {self.ports}, expected {sorted(expected)}")
         self.functions = self.evaluators()
         self.slews, self.loads = index_points(cell.name)
+        self.min_load = min_capacitance(cell.name)
+        if self.min_load is not None and self.min_load != min(self.loads):
+            raise CharacteriseError(f"{cell.name}: min_capacitance_pf {self.min_load:g} is not the "
+                                    f"smallest table load {min(self.loads):g}")
         self.runs = 0
         self.profile = Profile()
 
@@ -182,13 +194,19 @@ class Characteriser:
             step = min(stop / 400, slew_ns / 0.6 / 4)
             columns = [f"v({related.lower()})", f"v({arc.output.lower()})",
                        f"i(v{related.lower()})", "i(vvdd)"]
+            # In the evaluate edge of a precharged cell every output carries the
+            # load, because the outputs race each other. Elsewhere only the arc's
+            # output does: the other output of a cell without keepers starts from a
+            # DC point at which it has leaked low, and a heavy load there would add
+            # its recharge to the energy.
+            loaded = self.cell.outputs if self.cell.dynamic and not output_rising else (arc.output,)
             commands = [self.hold(pin, level) for pin, level in side.items()]
             commands += [self.ramp(related, source_rising, slew_ns),
-                         f"alter cload_{arc.output.lower()} = {load_pf:g}p",
+                         *[f"alter cload_{pin.lower()} = {load_pf:g}p" for pin in loaded],
                          f"tran {step:.6g}n {stop:.6g}n 0 {step:.6g}n",
                          f"wrdata {data.name} {' '.join(columns)}",
                          "destroy all",
-                         f"alter cload_{arc.output.lower()} = {self.loads[0]:g}p"]
+                         *[f"alter cload_{pin.lower()} = {self.loads[0]:g}p" for pin in loaded]]
             try:
                 session.run(commands)
                 table = read_table(data, columns)
@@ -319,7 +337,8 @@ class Characteriser:
                 "netlist": str(self.netlist),
                 "netlist_sha256": hashlib.sha256(self.netlist.read_bytes()).hexdigest(),
                 "slews_ns": self.slews,
-                "loads_pf": self.loads}
+                "loads_pf": self.loads,
+                **({} if self.min_load is None else {"min_capacitance_pf": self.min_load})}
 
 
 def slowest_point(points: list[dict]) -> dict:

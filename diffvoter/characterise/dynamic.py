@@ -95,7 +95,11 @@ class DynamicCharacteriser(Characteriser):
             raise CharacteriseError(f"{cell.name} is not a precharged cell")
         super().__init__(cell, *arguments)
         self.clock = cell.clock
+        # each data pin's complement, or None for a single-ended pin
         self.partner = {**dict(cell.pairs), **{complement: true for true, complement in cell.pairs}}
+        paired = set(self.partner)
+        self.singles = tuple(pin for pin in cell.data if pin not in paired)
+        self.partner.update({pin: None for pin in self.singles})
         self.constraint_slews = constraint_slews(cell.name)
         # a light output is disturbed soonest, so constraints are taken at the smallest load
         self.constraint_load = self.loads[0]
@@ -110,23 +114,34 @@ class DynamicCharacteriser(Characteriser):
     def legal_states(self) -> list[dict[str, int]]:
         """Every data vector with each complement opposite its true input"""
         found = []
-        for state in logic.states(tuple(true for true, _ in self.cell.pairs)):
+        for state in logic.states(tuple(true for true, _ in self.cell.pairs) + self.singles):
             full = {}
             for true, complement in self.cell.pairs:
                 full[true], full[complement] = state[true], 1 - state[true]
+            for pin in self.singles:
+                full[pin] = state[pin]
             found.append(full)
         return found
+
+    def moved(self, state: dict[str, int], pin: str, level: int) -> dict[str, int]:
+        """The state with pin at level and its complement, where it has one, opposite"""
+        complement = self.partner[pin]
+        if complement is None:
+            return {**state, pin: level}
+        return {**state, pin: level, complement: 1 - level}
+
+    def others(self, state: dict[str, int], pin: str) -> dict[str, int]:
+        """The state without pin and its complement"""
+        return {name: level for name, level in state.items() if name not in (pin, self.partner[pin])}
 
     def falls(self, output: str, state: dict[str, int]) -> bool:
         return self.functions[output]({**state, self.clock: 1}) == 0
 
     def decisive(self, pin: str) -> list[dict[str, int]]:
         """Vectors with pin low, in which pin decides the outputs"""
-        complement = self.partner[pin]
         output = self.cell.outputs[0]
         return [state for state in self.legal_states()
-                if state[pin] == 0
-                and self.falls(output, state) != self.falls(output, {**state, pin: 1, complement: 0})]
+                if state[pin] == 0 and self.falls(output, state) != self.falls(output, self.moved(state, pin, 1))]
 
     # --- waveforms ---
 
@@ -180,22 +195,21 @@ class DynamicCharacteriser(Characteriser):
     def data_capacitance(self, session: Session, pin: str, rising: bool) -> float:
         """Charge over swing of a data pin whose pair switches while CLK is low, in pF;
         the largest over the other pairs' vectors"""
-        complement = self.partner[pin]
         slew_ns = self.slews[len(self.slews) // 2]
         middle = START_NS + slew_ns / 0.6
         stop = 2 * middle + SETTLE_NS
         found = []
         for state in self.decisive(pin):
-            state = {**state, pin: 0 if rising else 1, complement: 1 if rising else 0}
+            state = self.moved(state, pin, 0 if rising else 1)
             where = (f"{self.cell.name} {self.corner.name} capacitance {pin} "
                      f"{'rise' if rising else 'fall'} from {logic.when(state)}")
             data = self.folder / "charge.txt"
             data.unlink(missing_ok=True)
-            commands = [self.hold(name, value) for name, value in state.items() if name not in (pin, complement)]
-            commands += [self.hold(self.clock, 0),
-                         self.edge(pin, rising, middle, slew_ns),
-                         self.edge(complement, not rising, middle, slew_ns),
-                         f"tran {stop / 400:.6g}n {stop:.6g}n 0 {stop / 400:.6g}n",
+            commands = [self.hold(name, value) for name, value in self.others(state, pin).items()]
+            commands += [self.hold(self.clock, 0), self.edge(pin, rising, middle, slew_ns)]
+            if self.partner[pin] is not None:
+                commands.append(self.edge(self.partner[pin], not rising, middle, slew_ns))
+            commands += [f"tran {stop / 400:.6g}n {stop:.6g}n 0 {stop / 400:.6g}n",
                          f"wrdata {data.name} i(v{pin.lower()})", "destroy all"]
             self.counted()
             try:
@@ -222,11 +236,12 @@ class DynamicCharacteriser(Characteriser):
     def pair_edge(self, pin: str, rising: bool, side: dict, middle_ns: float, slew_ns: float,
                   complement_ns: float) -> list[str]:
         """Commands that hold the other pairs and move pin and its complement,
-        each at its own time"""
-        complement = self.partner[pin]
-        commands = [self.hold(name, value) for name, value in side.items() if name not in (pin, complement)]
-        return commands + [self.edge(pin, rising, middle_ns, slew_ns),
-                           self.edge(complement, not rising, complement_ns, slew_ns)]
+        where it has one, each at its own time"""
+        commands = [self.hold(name, value) for name, value in self.others(side, pin).items()]
+        commands.append(self.edge(pin, rising, middle_ns, slew_ns))
+        if self.partner[pin] is not None:
+            commands.append(self.edge(self.partner[pin], not rising, complement_ns, slew_ns))
+        return commands
 
     def judged(self, table: dict, observed: str, rising: bool, observe_ns: float, edge_ns: float,
                guarded: str, guard_ns: float) -> Trial:
@@ -246,7 +261,7 @@ class DynamicCharacteriser(Characteriser):
         """The pin reaches 50% lead_ns before CLK rises, with its complement
         settled at the passing bound, or with the pin where together is set;
         judged on the evaluate edge"""
-        falling, high = self.split({**side, pin: int(rising), self.partner[pin]: int(not rising)})
+        falling, high = self.split(self.moved(side, pin, int(rising)))
         data_length, clock_length = data_slew / 0.6, clock_slew / 0.6
         passing = self.bounds(data_slew, clock_slew, window_ns)[0]
         clock = START_NS + max(clock_length / 2, passing + data_length / 2)
@@ -265,7 +280,7 @@ class DynamicCharacteriser(Characteriser):
         """The pin reaches 50% lag_ns after CLK falls, with its complement moving
         at the passing bound, or with the pin where together is set; judged on
         the output that evaluated high and on the precharge of the other"""
-        old = {**side, pin: int(not rising), self.partner[pin]: int(rising)}
+        old = self.moved(side, pin, int(not rising))
         low, high = self.split(old)
         data_length, clock_length = data_slew / 0.6, clock_slew / 0.6
         if high_ns is None:
@@ -328,8 +343,9 @@ class DynamicCharacteriser(Characteriser):
         searched and gives None."""
         trial_of = self.setup_trial if kind == "setup" else self.hold_trial
         passing, failing = self.bounds(data_slew, clock_slew, window_ns)
-        where = (f"{self.cell.name} {self.corner.name} {kind} {pin} {'rise' if rising else 'fall'} "
-                 f"{'with' if together else 'apart from'} {self.partner[pin]} "
+        alone = "alone" if self.partner[pin] is None else \
+            f"{'with' if together else 'apart from'} {self.partner[pin]}"
+        where = (f"{self.cell.name} {self.corner.name} {kind} {pin} {'rise' if rising else 'fall'} {alone} "
                  f"side {logic.when(side)} data slew {data_slew:g} ns clock slew {clock_slew:g} ns")
         try:
             reference = trial_of(session, pin, rising, side, passing, data_slew, clock_slew, window_ns,
@@ -357,11 +373,12 @@ class DynamicCharacteriser(Characteriser):
             raise CharacteriseError(f"{where}: {error}") from None
 
     def constraint_table(self, session: Session, kind: str, pin: str, rising: bool,
-                         windows: dict[float, float]) -> dict:
+                         windows: dict[float, float]) -> dict | None:
         """Each vector at the centre, with the complement apart from the pin and
         with it; the largest gets the table. A pin whose move apart from its
-        complement cannot disturb the cell (a falling input only opens a path)
-        has no constraint in that case. The case chosen in the last table of
+        complement, or a single-ended pin whose move, cannot disturb the cell (a
+        falling input only opens a path) has no constraint in that case, and
+        where no case has one the table is None. The case chosen in the last table of
         this kind and data edge is searched first, from that table's centre,
         and every other case is first run at the largest value found so far,
         where one that works cannot be larger. The other points start from the
@@ -369,9 +386,9 @@ class DynamicCharacteriser(Characteriser):
         slews = self.constraint_slews
         middle = len(slews) // 2
         prior = self.priors.get((kind, rising))
-        others = [{name: value for name, value in state.items() if name not in (pin, self.partner[pin])}
-                  for state in self.decisive(pin)]
-        cases = [(side, together) for side in others for together in (False, True)]
+        others = [self.others(state, pin) for state in self.decisive(pin)]
+        moves = (False, True) if self.partner[pin] is not None else (False,)
+        cases = [(side, together) for side in others for together in moves]
         order = sorted(range(len(cases)), key=lambda index: cases[index] != self.chosen.get((kind, rising)))
         values: dict[int, Found] = {}
         outcome: dict[int, str | float] = {}
@@ -394,7 +411,31 @@ class DynamicCharacteriser(Characteriser):
             values[index] = outcome[index] = found
             if best is None or found.value > best.value:
                 best = found
+        if not values and self.partner[pin] is None:
+            return None
         chosen = largest({index: found.value for index, found in values.items()})
+
+        # Every case must work at the chosen value. Near a shallow edge a case can
+        # work at its own value and be disturbed a picosecond above it, so each
+        # other case is run there again and searched upward where it is disturbed.
+        for _ in range(len(cases)):
+            best = values[chosen]
+            again = {}
+            for index, (side, together) in enumerate(cases):
+                if index == chosen or outcome[index] in ("no constraint", f"works at {best.value:.6g}"):
+                    continue
+                found = self.constraint(session, kind, pin, rising, side, slews[middle], slews[middle],
+                                        windows[slews[middle]], together, above=best.value)
+                if found is not None and found.value > best.value:
+                    again[index] = found
+            if not again:
+                break
+            values.update(again)
+            outcome.update(again)
+            chosen = largest({index: found.value for index, found in values.items()})
+        else:
+            raise CharacteriseError(f"{self.cell.name} {self.corner.name} {kind} {pin}: no case works at "
+                                    f"the largest value after {len(cases)} rounds")
         side, together = cases[chosen]
         self.chosen[kind, rising] = cases[chosen]
 
@@ -408,13 +449,18 @@ class DynamicCharacteriser(Characteriser):
         self.priors[kind, rising] = grid
         return {"side": side,
                 "together": together,
-                "centre_ns": {f"{logic.when(case)} {'together' if both else 'apart'}":
+                "centre_ns": {f"{logic.when(case)} {self.move_name(pin, both)}":
                               outcome[index].value if isinstance(outcome[index], Found) else outcome[index]
                               for index, (case, both) in enumerate(cases)},
                 "data_slews_ns": slews,
                 "clock_slews_ns": slews,
                 "values_ns": grid,
                 "disturbed_ns": [[found.below for found in line] for line in searched]}
+
+    def move_name(self, pin: str, together: bool) -> str:
+        if self.partner[pin] is None:
+            return "alone"
+        return "together" if together else "apart"
 
     # --- pulse width ---
 
@@ -506,7 +552,8 @@ class DynamicCharacteriser(Characteriser):
         fall itself"""
         centre = self.constraint_slews[len(self.constraint_slews) // 2]
         holds = [table["values_ns"][table["data_slews_ns"].index(centre)][table["clock_slews_ns"].index(clock_slew)]
-                 for entry in constraints if entry["kind"] == "hold" for table in (entry["rise"], entry["fall"])]
+                 for entry in constraints if entry["kind"] == "hold" for table in (entry["rise"], entry["fall"])
+                 if table is not None]
         if not holds:
             raise CharacteriseError(f"{self.cell.name}: no hold was measured")
         return max(0.0, *holds)

@@ -1,4 +1,4 @@
-"""Latched DCML cells"""
+"""DCML cells, latched and plain"""
 
 from dataclasses import dataclass
 
@@ -252,15 +252,11 @@ def dv_ldcml_ug_1(sizes: dict) -> RowCell:
     return cell
 
 
-def dv_ldcml_maj3_1(sizes: dict) -> RowCell:
-    # One NMOS string, mirrored about the footer's VSS contact:
-    #   n2 [C] Y_N [A] n1 [B] t [B] n2 [A] t [CLK] VSS
-    #   [CLK] t [A_N] m2 [B_N] t [B_N] m1 [A_N] Y [C_N] m2
-    # The middle tie pads sit over VSS, so the CLK pads go on columns 6 and 8
-    # and a poly strap under the tie pad joins the two CLK gates. Y_N and Y
-    # cross on Metal2 jumpers at the cell edges, and each pair of A and A_N
-    # pads is joined over the B or B_N pin.
-    sites = 15
+def _voter_string(sizes: dict, sites: int) -> tuple[list[float], list[float], list[Device]]:
+    """Contacts, gates and NMOS of the voters' string, mirrored about the
+    footer's VSS contact at the centre of the cell:
+      n2 [C] Y_N [A] n1 [B] t [B] n2 [A] t [CLK] VSS
+      [CLK] t [A_N] m2 [B_N] t [B_N] m1 [A_N] Y [C_N] m2"""
     width = T.width(sites)
     centre = snap(width / 2)
     left, left_gates = _string(T.device_edge + ACTIV_HALF, "cscc")
@@ -279,9 +275,19 @@ def dv_ldcml_maj3_1(sizes: dict) -> RowCell:
     for name, (gate, west, east), x in zip(right_names, reversed(left_nets), g[6:]):
         nmos.append(Device(name, "n", gate=mirror.get(gate, gate), left=mirror.get(east, east),
                            right=mirror.get(west, west), width=sizes[name], x=x))
-    at = Cluster(snap(centre - Cluster(0.0).mp2))
-    cell = RowCell("dv_ldcml_maj3_1", sites=sites, devices=nmos + at.devices(sizes),
-                   ports=["A", "A_N", "B", "B_N", "C", "C_N", "CLK", "Y", "Y_N"])
+    return c, g, nmos
+
+
+def _voter_nmos(cell: RowCell, c: list[float], g: list[float],
+                pins: dict[str, tuple[int, ...]]) -> float:
+    """The voters' NMOS string with its gate pads and the input pins on the
+    columns given for each net. Y_N and Y are taken to the edge columns for
+    Metal2 jumpers, and a net with two pins other than CLK is joined over the
+    pins between them. A poly strap under the middle tie pad joins the two CLK
+    gates to the CLK pads. Returns the y of the jumpers' lower Via1."""
+    sites = cell.sites
+    last = sites - 1
+    nmos = [device for device in cell.devices if device.kind == "n"]
     n_low, n_high = cell.window(nmos[0])
     nt = (snap(n_high - R["Cnt.c"] + ENDCAP - WIRE), snap(n_high - R["Cnt.c"] + ENDCAP))
     band = (T.ngate_contact, snap(T.ngate_contact + T.contact))
@@ -309,13 +315,12 @@ def dv_ldcml_maj3_1(sizes: dict) -> RowCell:
 
     # Fill Activ out to the footer gates. The outer parts of the string start
     # at the cell edges and the footer sits at the centre, so the t contacts
-    # beside it are further from its gates than the transistors' Activ reaches.
+    # beside it can be further from its gates than the transistors' Activ reaches.
     cell.diffusion_fill("n", "t", c[4], n_low, g[5] - GATE_HALF, n_high)
     cell.diffusion_fill("n", "t", g[6] + GATE_HALF, n_low, c[6], n_high)
 
     # take the outputs over n2 and m2 to the edges
-    out_via = snap(singles[0][1] + M1B + VIA_END)
-    for index, net, column in ((1, "Y_N", 0), (9, "Y", sites - 1)):
+    for index, net, column in ((1, "Y_N", 0), (9, "Y", last)):
         top = cell.diffusion("n", net, c[index], n_high - ONE, n_high)
         x = T.pin_x(column)
         cell.metal(net, min(x, c[index]) - VIA_SIDE, snap(top[0] + ENDCAP),
@@ -326,8 +331,9 @@ def dv_ldcml_maj3_1(sizes: dict) -> RowCell:
     edge_pad = snap(tie_pad_right + M1B + HALF)
     inner_pad = snap(g[2] - GATE_HALF - R["Gat.b"] - PAD)
     pads = [(0, edge_pad, True), (1, inner_pad, False), (2, T.pin_x(3), False),
-            (4, T.pin_x(5), False), (7, T.pin_x(9), False), (8, T.pin_x(11), False),
-            (10, snap(width - inner_pad), False), (11, snap(width - edge_pad), True)]
+            (4, T.pin_x(5), False), (7, T.pin_x(last - 5), False),
+            (8, T.pin_x(last - 3), False), (10, snap(cell.width - inner_pad), False),
+            (11, snap(cell.width - edge_pad), True)]
     for index, x, narrow in pads:
         cell.gate_contact(nmos[index], x, narrow=narrow)
 
@@ -342,24 +348,35 @@ def dv_ldcml_maj3_1(sizes: dict) -> RowCell:
     # Join the CLK gates under the tie pad with a strap as low as the pads'
     # poly, which keeps it Gat.d clear of both the NMOS and the tie pad.
     strap = (pad_rows[0], snap(pad_rows[0] + T.gate_length))
+    clk_pads = [T.pin_x(column) for column in pins["CLK"]]
     for index in (5, 6):
         cell.rect("CLK", POLY, g[index] - GATE_HALF, n_high, g[index] + GATE_HALF, strap[1])
-    cell.rect("CLK", POLY, T.pin_x(6), strap[0], T.pin_x(8), strap[1])
-    for column in (6, 8):
-        cell.poly_contact("CLK", T.pin_x(column), snap(band[0] + HALF))
+    cell.rect("CLK", POLY, min(clk_pads + [g[5] - GATE_HALF]), strap[0],
+              max(clk_pads + [g[6] + GATE_HALF]), strap[1])
+    for x in clk_pads:
+        cell.poly_contact("CLK", x, snap(band[0] + HALF))
 
     # draw the input pins
-    cell.pin_strip("C", 1, band[0], mid_top)
-    cell.pin_strip("C_N", sites - 2, band[0], mid_top)
-    cell.pin_strip("B", 3, band[0], mid_top)
-    cell.pin_strip("B_N", 11, band[0], mid_top)
-    for net, columns in (("A", (2, 5)), ("A_N", (9, 12))):
+    for net, columns in pins.items():
+        top = p_band_top if net == "CLK" else mid_top if len(columns) == 1 else join[1]
         for column in columns:
-            cell.pin_strip(net, column, band[0], join[1])
-        cell.metal(net, T.pin_x(columns[0]) - PIN_HALF, join[0], T.pin_x(columns[1]) + PIN_HALF,
-                   join[1])
-    for column in (6, 8):
-        cell.pin_strip("CLK", column, band[0], p_band_top)
+            cell.pin_strip(net, column, band[0], top)
+        if net != "CLK" and len(columns) == 2:
+            cell.metal(net, T.pin_x(columns[0]) - PIN_HALF, join[0],
+                       T.pin_x(columns[1]) + PIN_HALF, join[1])
+    return snap(singles[0][1] + M1B + VIA_END)
+
+
+def dv_ldcml_maj3_1(sizes: dict) -> RowCell:
+    # The middle tie pads sit over VSS, so the CLK pads go on columns 6 and 8.
+    sites = 15
+    c, g, nmos = _voter_string(sizes, sites)
+    at = Cluster(snap(snap(T.width(sites) / 2) - Cluster(0.0).mp2))
+    cell = RowCell("dv_ldcml_maj3_1", sites=sites, devices=nmos + at.devices(sizes),
+                   ports=["A", "A_N", "B", "B_N", "C", "C_N", "CLK", "Y", "Y_N"])
+    pins = {"C": (1,), "A": (2, 5), "B": (3,), "CLK": (6, 8), "A_N": (9, 12), "B_N": (11,),
+            "C_N": (13,)}
+    out_via = _voter_nmos(cell, c, g, pins)
 
     # draw the PMOS
     _, mp3_pad = _pmos(cell, at, (T.pin_x(6), T.pin_x(8)), snap(T.pin_x(0) - PIN_HALF),
@@ -370,5 +387,52 @@ def dv_ldcml_maj3_1(sizes: dict) -> RowCell:
 
     # jump the outputs up the edge columns
     for net, column in (("Y_N", 0), ("Y", sites - 1)):
+        _jumper(cell, net, column, out_via, _output_pin(cell, net, column))
+    return cell
+
+
+def dv_dcml_maj3_1(sizes: dict) -> RowCell:
+    # The latched voter's NMOS string fits 14 sites, with the footer's VSS
+    # contact between columns 6 and 7. The middle tie pads are moved onto
+    # column 7 to keep them clear of the CLK pin on column 6, and the strap
+    # reaches the other CLK gate under the ptap pad. The right-hand pins sit
+    # one column left of the latched voter's.
+    sites = 14
+    last = sites - 1
+    c, g, nmos = _voter_string(sizes, sites)
+    vdd = snap(T.pin_x(6) - TO_GATE)
+    pmos = [
+        Device("MP1", "p", gate="CLK", left="Y_N", right="VDD", width=sizes["MP1"],
+               x=snap(vdd - TO_GATE)),
+        Device("MP0", "p", gate="CLK", left="VDD", right="Y", width=sizes["MP0"], x=T.pin_x(6)),
+    ]
+    ends = T.tie_pad_centres(sites)
+    cell = RowCell("dv_dcml_maj3_1", sites=sites, devices=nmos + pmos,
+                   ports=["A", "A_N", "B", "B_N", "C", "C_N", "CLK", "Y", "Y_N"],
+                   ties=[ends[0], T.pin_x(7), ends[-1]])
+    pins = {"C": (1,), "A": (2, 5), "B": (3,), "CLK": (6,), "A_N": (8, 11), "B_N": (10,),
+            "C_N": (12,)}
+    out_via = _voter_nmos(cell, c, g, pins)
+    p_low, p_high = cell.window(pmos[0])
+
+    # draw the drains and the shared source
+    y_n = snap(pmos[0].x - TO_GATE)
+    y = snap(pmos[1].x + TO_GATE)
+    cell.diffusion("p", "Y_N", y_n, p_low, p_high)
+    cell.diffusion("p", "VDD", vdd, p_low, p_high, metal_top=T.row_height)
+    cell.diffusion("p", "Y", y, p_low, p_high)
+
+    # run the drains out to the edge columns
+    cell.metal("Y_N", T.pin_x(0) - PIN_HALF, p_low, y_n + HALF, p_low + WIRE)
+    cell.metal("Y", y - HALF, p_low, T.pin_x(last) + PIN_HALF, p_low + WIRE)
+
+    # Contact both precharge gates on column 6. MP0 stands over the pad, so
+    # no gate poly comes down beside the ntap tie pad on column 7.
+    low, high = cell.gate_contact(pmos[1], T.pin_x(6))
+    cell.rect("CLK", POLY, pmos[0].x - GATE_HALF, low - R["Cnt.d"], pmos[1].x, high + R["Cnt.d"])
+    cell.rect("CLK", POLY, pmos[0].x - GATE_HALF, low, pmos[0].x + GATE_HALF, p_low)
+
+    # jump the outputs up the edge columns
+    for net, column in (("Y_N", 0), ("Y", last)):
         _jumper(cell, net, column, out_via, _output_pin(cell, net, column))
     return cell

@@ -9,7 +9,7 @@ import klayout.db as db
 from c4m.pdk.ihpsg13g2 import gds_layers, textgds_layers
 from pdkmaster.io.klayout import export2db
 
-from diffvoter.layout import ddsl, physical, static
+from diffvoter.layout import ddsl, dfcml, physical, static
 from diffvoter.template import TemplateError
 
 PR_BOUNDARY = (189, 4)
@@ -18,11 +18,14 @@ SIZING = Path(__file__).resolve().parents[1] / "sizing.toml"
 GENERATORS = {
     "dv_inv_1": static.dv_inv_1,
     "dv_maj3_1": static.dv_maj3_1,
+    "dv_buf_2": static.dv_buf_2,
     "dv_tie_1": physical.dv_tie_1,
     "dv_fill_1": physical.dv_fill_1,
     "dv_ldcml_ug_1": ddsl.dv_ldcml_ug_1,
     "dv_ldcml_maj3_1": ddsl.dv_ldcml_maj3_1,
     "dv_tmrdff_1": static.dv_tmrdff_1,
+    "dv_dcml_maj3_1": ddsl.dv_dcml_maj3_1,
+    "dv_dfcml_maj3_1": dfcml.dv_dfcml_maj3_1,
 }
 
 

@@ -31,6 +31,23 @@ def snap(value: float) -> float:
     return round(round(value / _tpl.GRID) * _tpl.GRID, 4)
 
 
+def column_height(template: _tpl.Template = _tpl.TEMPLATE) -> float:
+    """Activ height of a diffusion contact column that holds one Cont"""
+    return template.contact + 2 * _tpl.RULES["Cnt.c"]
+
+
+def contact_to_gate(width: float, length: float,
+                    template: _tpl.Template = _tpl.TEMPLATE) -> float:
+    """Centre of a diffusion contact to the centre of a gate of this size"""
+    reach = length / 2 + template.contact / 2
+    if width < column_height(template) - 1e-9:
+        # A device narrower than a contact column is drawn as a dogbone, as in
+        # the kit's PCell. Its Activ widens to the column only Gat.d clear of
+        # the gate, because the poly end cap runs down beside the column.
+        return reach + _tpl.RULES["Cnt.c"] + _tpl.RULES["Gat.d"]
+    return reach + _tpl.RULES["Cnt.f"]
+
+
 @dataclass(frozen=True)
 class Device:
     """One transistor finger, named as in the schematic"""
@@ -41,6 +58,7 @@ class Device:
     right: str
     width: float
     x: float           # gate centre
+    length: float | None = None    # the template's gate length unless given
 
 
 class RowCell:
@@ -65,7 +83,7 @@ class RowCell:
         for device in devices:
             prim = NMOS if device.kind == "n" else PMOS
             self.instances[device.name] = circuit.instantiate(
-                prim, name=device.name, l=template.gate_length, w=device.width)
+                prim, name=device.name, l=self.gate_length(device), w=device.width)
 
         # nets from the device terminals
         connections: dict[str, list] = {}
@@ -89,6 +107,13 @@ class RowCell:
             self._draw_device(device)
         self.layouter.layout.boundary = _geo.Rect(
             left=0.0, bottom=0.0, right=self.width, top=template.row_height)
+
+    def gate_length(self, device: Device) -> float:
+        return self.template.gate_length if device.length is None else device.length
+
+    def contact_to_gate(self, device: Device) -> float:
+        """Centre of a diffusion contact to the centre of the device's gate"""
+        return contact_to_gate(device.width, self.gate_length(device), self.template)
 
     # --- checks before drawing ---
 
@@ -119,12 +144,24 @@ class RowCell:
                 raise _tpl.TemplateError(
                     f"{self.name}: {device.name} is {device.width} um wide, the "
                     f"{'NMOS' if device.kind == 'n' else 'PMOS'} window holds {high - low:.2f} um")
-            half = t.gate_length / 2
+            if device.width < _tpl.RULES["Act.a"] - 1e-9:
+                raise _tpl.TemplateError(
+                    f"{self.name}: {device.name} is {device.width} um wide, less than Act.a allows "
+                    f"({_tpl.RULES['Act.a']} um)")
+            length = self.gate_length(device)
+            if length < _tpl.RULES["Gat.a"] - 1e-9:
+                raise _tpl.TemplateError(
+                    f"{self.name}: {device.name} is {length} um long, less than Gat.a allows "
+                    f"({_tpl.RULES['Gat.a']} um)")
+            if abs(round(length / _tpl.GRID) * _tpl.GRID - length) > 1e-9:
+                raise _tpl.TemplateError(
+                    f"{self.name}: {device.name} is {length} um long, off the 5 nm grid")
+            half = length / 2
             if device.x - half < t.gate_edge - 1e-9 or device.x + half > self.width - t.gate_edge + 1e-9:
                 raise _tpl.TemplateError(
                     f"{self.name}: gate of {device.name} at x = {device.x} is nearer a cell edge "
                     f"than pSD.j allows ({t.gate_edge:.3f} um)")
-            reach = t.contact_to_gate + t.contact / 2 + _tpl.RULES["Cnt.c"]
+            reach = self.contact_to_gate(device) + t.contact / 2 + _tpl.RULES["Cnt.c"]
             if device.x - reach < t.device_edge - 1e-9 or device.x + reach > self.width - t.device_edge + 1e-9:
                 raise _tpl.TemplateError(
                     f"{self.name}: diffusion of {device.name} is nearer a cell edge than "
@@ -237,7 +274,11 @@ class RowCell:
     def _draw_device(self, device: Device):
         bottom, top = self.window(device)
         inst = self.instances[device.name]
-        self.layouter.place(inst, x=snap(device.x), y=snap((bottom + top) / 2))
+
+        # Snap the gate's edge, not its centre, so a length of an odd number of
+        # grid steps still puts both edges on the grid.
+        half = self.gate_length(device) / 2
+        self.layouter.place(inst, x=round(snap(device.x - half) + half, 6), y=snap((bottom + top) / 2))
 
     def diffusion(self, kind: str, net: str, x: float, bottom: float, top: float,
                   metal_bottom: float | None = None, metal_top: float | None = None):
@@ -264,7 +305,7 @@ class RowCell:
         wide as the Cont, for a pad that a strip of its own net covers"""
         t = self.template
         bottom, top = self.window(device)
-        half_gate = t.gate_length / 2
+        half_gate = self.gate_length(device) / 2
         half = t.contact / 2
         poly = _tpl.RULES["Cnt.d"]
         endcap = (0.0, _tpl.RULES["M1.c1"]) if narrow else (_tpl.RULES["M1.c1"], 0.0)

@@ -310,3 +310,71 @@ def dv_tmrdff_1(sizes: dict) -> RowCell:
     matrix.route("vn2", tracks=m.LOW)
     matrix.route("vp2", tracks=m.HIGH)
     return cell
+
+
+def dv_buf_2(sizes: dict) -> RowCell:
+    # One string in each region, the input stage on the left:
+    #   NMOS  X [A] VSS [X] Y [X] VSS
+    #   PMOS  X [A] VDD [X] Y [X] VDD
+    # The shared rail columns carry contacts only at the rail end, so the X
+    # drain reaches the X strip along the inner edge of each region.
+    t = _tpl.TEMPLATE
+    step = 2 * t.contact_to_gate
+    y_column = 3
+    c_y = t.pin_x(y_column)
+    c_x, c_rail, c_rail2 = snap(c_y - 2 * step), snap(c_y - step), snap(c_y + step)
+    gx = [snap(c_x + step / 2), snap(c_rail + step / 2), snap(c_y + step / 2)]
+
+    names = {"n": ["MN0", "MN1", "MN2"], "p": ["MP0", "MP1", "MP2"]}
+    order = [("A", "X", "{rail}"), ("X", "{rail}", "Y"), ("X", "Y", "{rail}")]
+    devices = []
+    for kind, rail in (("n", "VSS"), ("p", "VDD")):
+        for name, (gate, left, right), x in zip(names[kind], order, gx):
+            devices.append(Device(name, kind, gate=gate, left=left.format(rail=rail),
+                                  right=right.format(rail=rail), width=sizes[name], x=x))
+    cell = RowCell("dv_buf_2", sites=6, devices=devices, ports=["A", "Y"])
+    nmos, pmos = devices[:3], devices[3:]
+
+    half = t.contact / 2
+    m1b = _tpl.RULES["M1.b"]
+    wire = _tpl.RULES["M1.a"]
+    enclosure = _tpl.RULES["Cnt.c"]
+    endcap = _tpl.RULES["M1.c1"]
+    one = t.contact + 2 * enclosure
+
+    # place the X gate pads as near Y as poly spacing from the A pads allows
+    pad_half = half + _tpl.RULES["Cnt.d"]
+    x_pad = snap(gx[0] + t.gate_length / 2 + _tpl.RULES["Gat.b"] + pad_half)
+
+    # draw the NMOS, with the inner rail column contacted only at the bottom
+    n_low, n_high = cell.window(nmos[0])
+    x_high = cell.diffusion("n", "X", c_x, n_low, n_high)[1]
+    n_y = cell.diffusion("n", "Y", c_y, n_low, n_high)
+    cell.diffusion("n", "VSS", c_rail, n_low, n_low + one, metal_bottom=0.0)
+    cell.diffusion("n", "VSS", c_rail2, n_low, n_high, metal_bottom=0.0)
+    n_wire = (snap(x_high - wire), x_high)
+    cell.metal("X", c_x - half, n_wire[0], x_pad + half, n_wire[1])
+
+    # draw the PMOS as its mirror
+    p_low, p_high = cell.window(pmos[0])
+    x_low = cell.diffusion("p", "X", c_x, p_low, p_high)[0]
+    p_y = cell.diffusion("p", "Y", c_y, p_low, p_high)
+    p_wire = (x_low, snap(x_low + wire))
+    rail_bottom = snap(p_wire[1] + m1b + endcap - enclosure)
+    cell.diffusion("p", "VDD", c_rail, rail_bottom, p_high, metal_top=t.row_height)
+    cell.diffusion("p", "VDD", c_rail2, p_low, p_high, metal_top=t.row_height)
+    cell.metal("X", c_x - half, p_wire[0], x_pad + half, p_wire[1])
+
+    # join the X gate pads to both drains
+    for device in nmos[1:] + pmos[1:]:
+        cell.gate_contact(device, x_pad, narrow=True)
+    cell.metal("X", x_pad - half, n_wire[0], x_pad + half, p_wire[1])
+
+    # add the input pin
+    n_gate = cell.gate_contact(nmos[0], x=t.pin_x(1))
+    p_gate = cell.gate_contact(pmos[0], x=t.pin_x(1))
+    cell.pin_strip("A", 1, n_gate[0], p_gate[1])
+
+    # add the output pin across the bands
+    cell.pin_strip("Y", y_column, n_y[0], p_y[1])
+    return cell

@@ -2,13 +2,13 @@
 module = "tmr_slice"
 
 [ports]
-inputs = ["a", "a_n", "b", "b_n", "c", "c_n", "clk"]
-outputs = ["y", "y_n"]
+inputs = ["a"]
+outputs = ["y"]
 
 [filler]
 cells = ["dv_fill_1"]
 
 [[instance]]
-name = "u_vote"
-cell = "dv_dcml_maj3_1"
-pins = { A = "a", A_N = "a_n", B = "b", B_N = "b_n", C = "c", C_N = "c_n", CLK = "clk", Y = "y", Y_N = "y_n" }
+name = "u_filter"
+cell = "dv_setfilter_1"
+pins = { A = "a", Y = "y" }

@@ -1,0 +1,178 @@
+"""DFCML voter against plain decks"""
+
+import itertools
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from diffvoter import liberty
+
+ROOT = Path(__file__).resolve().parents[1]
+TYPICAL = ROOT / "lib/diffvoter_typ_1p20V_25C.lib"
+SCHEMATIC = ROOT / "cells/dv_dfcml_maj3_1.cdl"
+SWEEP = ROOT / "study/dfcml_ratio.csv"
+NETLIST = ROOT / "build/extracted/dv_dfcml_maj3_1.spice"
+VDD = 1.2
+SLEW_NS = 0.2
+LOAD_PF = 0.04
+TOLERANCE = 0.05
+
+# CLK low long enough to precharge, then a straight ramp whose 20 to 80% time is the slew
+RISE_NS = 3.0
+RAMP_NS = SLEW_NS / 0.6
+
+DECK = """* dv_dfcml_maj3_1 evaluate from A={a} B={b} C={c}
+.lib {models}/cornerMOSlv.lib mos_tt
+.temp 25
+.include {netlist}
+xdut a b c clk y y_n vdd vss dv_dfcml_maj3_1
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+va a 0 {va}
+vb b 0 {vb}
+vc c 0 {vc}
+vclk clk 0 pwl(0 0 {start:.6f}n 0 {end:.6f}n {vdd} 1 {vdd})
+cy y 0 {load_y}p
+cy_n y_n 0 {load_y_n}p
+.option reltol=1e-4
+.tran 1p {stop:.4f}n
+.control
+run
+meas tran clk_at when v(clk)={half} rise=1
+meas tran out_at when v({output})={half} fall=1
+meas tran high_least min v({high}) from={rise}n to={stop:.4f}n
+.endc
+.end
+"""
+
+
+def majority(a: int, b: int, c: int) -> int:
+    return int(a + b + c >= 2)
+
+
+def evaluate(folder: Path, vector: tuple[int, int, int], output: str, loads_pf=(LOAD_PF, LOAD_PF)) -> dict:
+    """The plain deck's delay from CLK at 50% to the output at 50% in ns, and
+    the least level of the other output after CLK rises in V"""
+    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(pdk_root / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    with open(folder / ".spiceinit", "a") as stream:
+        stream.write("\nset num_threads=1\n")
+    a, b, c = vector
+    start = RISE_NS - RAMP_NS / 2
+    deck = DECK.format(a=a, b=b, c=c, models=pdk_root / "ihp-sg13g2/libs.tech/ngspice/models", netlist=NETLIST,
+                       vdd=VDD, va=a * VDD, vb=b * VDD, vc=c * VDD, start=start, end=start + RAMP_NS,
+                       load_y=loads_pf[0], load_y_n=loads_pf[1], stop=RISE_NS + 2.0 + 40 * max(loads_pf), output=output,
+                       high="y_n" if output == "Y" else "y", rise=RISE_NS, half=VDD / 2)
+    (folder / "deck.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
+                         env=dict(os.environ, PDK_ROOT=str(pdk_root), PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+    text = run.stdout + run.stderr
+    found = dict(re.findall(r"^(\w+)\s*=\s*([-+\d.eE]+)", text, re.MULTILINE))
+    assert {"clk_at", "out_at", "high_least"} <= set(found), f"ngspice measured no crossing:\n{text[-3000:]}"
+    return {"delay_ns": (float(found["out_at"]) - float(found["clk_at"])) * 1e9,
+            "high_least_v": float(found["high_least"])}
+
+
+def table_delay(output: str) -> float:
+    voter = liberty.read(TYPICAL).child("cell", "dv_dfcml_maj3_1")
+    timing = [timing for timing in voter.child("pin", output).children("timing")
+              if timing.attributes.get("related_pin") == "CLK"]
+    assert len(timing) == 1, f"{output} has {len(timing)} CLK arcs"
+    return liberty.entry(timing[0].child("cell_fall"), SLEW_NS, LOAD_PF)[2]
+
+
+@pytest.mark.parametrize("output", ["Y", "Y_N"])
+def test_evaluate_delay_at_the_centre(tmp_path, output):
+    assert NETLIST.is_file(), f"{NETLIST} is missing: run make extract"
+    table = table_delay(output)
+
+    # the slowest vector that pulls this output down
+    falls = [vector for vector in itertools.product((0, 1), repeat=3)
+             if majority(*vector) == (1 if output == "Y_N" else 0)]
+    delays = {}
+    for vector in falls:
+        delays[vector] = evaluate(tmp_path / "".join(map(str, vector)), vector, output)["delay_ns"]
+        print(f"  {output} falls from A B C = {vector} in {delays[vector] * 1000:.1f} ps")
+    slowest = max(delays.values())
+    print(f"{output}: plain deck {slowest * 1000:.1f} ps, Liberty {table * 1000:.1f} ps")
+    assert slowest == pytest.approx(table, rel=TOLERANCE)
+
+
+@pytest.mark.xfail(reason="listed miss: with 4 fF on Y and 0.3 pF on Y_N the feedback device wins the race "
+                          "and Y falls; the cell needs alike loads (signoff/pending brief:case:dfcml_unequal_loads)",
+                   strict=True)
+def test_light_y_beside_a_heavy_y_n(tmp_path):
+    assert NETLIST.is_file(), f"{NETLIST} is missing: run make extract"
+    print("evaluating A B C = 110 with 4 fF on Y and 0.3 pF on Y_N")
+    found = evaluate(tmp_path, (1, 1, 0), "Y_N", loads_pf=(0.004, 0.3))
+    print(f"  Y stays above {found['high_least_v']:.3f} V")
+    assert found["high_least_v"] >= 0.9 * VDD
+
+
+SWEEP_DECK = """* dv_dfcml_maj3_1 schematic, {corner}, A B C = {vector}
+.lib {models}/cornerMOSlv.lib mos_{process}
+.temp {temp}
+{subckt}
+xdut a b c clk y y_n vdd vss dv_dfcml_maj3_1
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+va a 0 {va}
+vb b 0 {vb}
+vc c 0 {vc}
+vclk clk 0 pwl(0 0 5n 0 {end:.6f}n {vdd} 1 {vdd})
+cy y 0 {load}p
+cy_n y_n 0 {load}p
+.tran 5p 105n 0 20p
+.control
+run
+meas tran high_least min v({high}) from={middle:.6f}n to=105n
+.endc
+.end
+"""
+
+
+def worst_sweep_run() -> dict:
+    """The chosen point's row of the committed sweep"""
+    lines = [line for line in SWEEP.read_text().splitlines() if line and not line.startswith("#")]
+    header = lines[0].split(",")
+    chosen = [line for line in SWEEP.read_text().splitlines() if line.startswith("# chosen: ratio")]
+    assert chosen, f"{SWEEP} names no chosen point"
+    width, length = re.search(r"W ([\d.]+) um L ([\d.]+) um", chosen[0]).groups()
+    for line in lines[1:]:
+        row = dict(zip(header, line.split(",")))
+        if float(row["mn5_w_um"]) == float(width) and float(row["mn5_l_um"]) == float(length):
+            return row
+    raise AssertionError(f"{SWEEP} has no row for the chosen point")
+
+
+def test_sweep_level_against_a_plain_deck(tmp_path):
+    row = worst_sweep_run()
+    print(f"rerunning the chosen point's worst run: {row['high_corner']}, {row['high_vector']}, "
+          f"{row['high_load_pf']} pF, {row['high_clk_slew_ns']} ns")
+    corners = {"typ_1p20V_25C": ("tt", 25, 1.2), "slow_1p08V_125C": ("ss", 125, 1.08)}
+    process, temp, vdd = corners[row["high_corner"]]
+    bits = [int(bit) for bit in row["high_vector"].removeprefix("ABC=")]
+    subckt = "\n".join("X" + line if line.startswith("M") else line
+                        for line in SCHEMATIC.read_text().splitlines())
+    ramp = float(row["high_clk_slew_ns"]) / 0.6
+    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    deck = SWEEP_DECK.format(corner=row["high_corner"], vector=row["high_vector"], process=process, temp=temp,
+                             models=pdk_root / "ihp-sg13g2/libs.tech/ngspice/models", subckt=subckt, vdd=vdd,
+                             va=bits[0] * vdd, vb=bits[1] * vdd, vc=bits[2] * vdd, end=5 + ramp,
+                             middle=5 + ramp / 2, load=row["high_load_pf"],
+                             high="y" if majority(*bits) else "y_n")
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    shutil.copy(pdk_root / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", tmp_path / ".spiceinit")
+    (tmp_path / "deck.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300,
+                         env=dict(os.environ, PDK_ROOT=str(pdk_root), PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+    found = re.search(r"^high_least\s*=\s*([-+\d.eE]+)", run.stdout + run.stderr, re.MULTILINE)
+    assert found, f"ngspice measured no level:\n{(run.stdout + run.stderr)[-3000:]}"
+    share = float(found.group(1)) / vdd
+    print(f"  plain deck {share:.4f} of VDD, sweep {float(row['lowest_high_share']):.4f}")
+    assert share == pytest.approx(float(row["lowest_high_share"]), abs=0.005)

@@ -15,12 +15,15 @@ Every cell has the prefix `dv_` and sits on the library's own row template: rows
 | dv_ldcml_ug_1 | Y = !CLK \| (A & B), Y_N = !CLK \| !(A & B), latched DCML | drawn, DRC and LVS clean, characterised at both corners, in the routed block |
 | dv_ldcml_maj3_1 | Y = !CLK \| MAJ, Y_N = !CLK \| !MAJ, with MAJ the majority of A, B and C, latched DCML | drawn, DRC and LVS clean, characterised at both corners, in the routed block |
 | dv_tmrdff_1 | three D flip-flops on the rising CLK edge with asynchronous clear RESET_B, Q = majority of the three | drawn, DRC and LVS clean, storage-node spacing checked, characterised at both corners, in the routed block |
+| dv_dcml_maj3_1 | as dv_ldcml_maj3_1, DCML, without keepers | drawn, DRC and LVS clean, characterised at both corners, in the routed block |
+| dv_dfcml_maj3_1 | Y = !CLK \| MAJ, Y_N = !CLK \| !MAJ from single-ended A, B and C, DFCML | drawn, DRC and LVS clean, characterised at both corners, in the routed block |
+| dv_buf_2 | Y = A, twice the drive of dv_inv_1 | drawn, DRC and LVS clean, characterised at both corners, in the routed block |
 
-The two latched DCML cells precharge Y and Y_N high while CLK is low and evaluate while CLK is high. Each data input has a complement pin (A and A_N), which must always be driven to the opposite level, and the data may change only while CLK is low: setup is taken against the rising edge of CLK and hold against the falling edge. CLK must stay high for at least min_pulse_width_high and low for at least min_pulse_width_low, and no output may carry more than max_capacitance, all given in the Liberty files. signoff does not simulate the setup, hold and pulse widths of these cells, so `make constraints` applies each of them to the extracted cell in ngspice.
+The four precharged cells (the latched DCML cells, the DCML voter and the DFCML voter) precharge Y and Y_N high while CLK is low and evaluate while CLK is high. Each data input of a DCML or latched DCML cell has a complement pin (A and A_N), which must always be driven to the opposite level. The data may change only while CLK is low: setup is taken against the rising edge of CLK and hold against the falling edge. CLK must stay high for at least min_pulse_width_high and low for at least min_pulse_width_low, and no output may carry more than max_capacitance, all given in the Liberty files. The DFCML voter also needs at least min_capacitance (4 fF) on Y and Y_N, and about the same load on both. signoff does not simulate the setup, hold and pulse widths of these cells, so `make constraints` applies each of them to the extracted cell in ngspice.
 
 dv_tmrdff_1 keeps one CLK and one RESET_B pin and has a Liberty `ff` group, so timing analysis and clock-tree synthesis treat it as an ordinary flip-flop. Each of its three copies has its own clock and reset buffers inside the cell, and the storage nodes of different copies are at least 2.0 um apart (`make spacing`). A strike on the CLK or RESET_B net outside the cell can still reach all three copies.
 
-The DCML and DFCML voters, the buffer and the SET filter of the plan are listed as open items in signoff/pending until they are drawn.
+The SET filter of the plan is listed as an open item in signoff/pending until it is drawn.
 
 ## Building
 
@@ -34,7 +37,9 @@ You need the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3.11, OpenROAD,
 | `make extract` | writes the extracted netlists that signoff simulates (build/extracted) |
 | `make -j2 liberty` | characterises every cell with logic at both corners and writes Liberty and Verilog |
 | `make profile` | prints the transients and CPU seconds of each part of the last `make liberty`, by cell and corner |
-| `make constraints` | applies the setup, hold and CLK pulse widths of the latched DCML cells from the Liberty files to the extracted cells (build/bench) |
+| `make constraints` | applies the setup, hold and CLK pulse widths of the precharged cells from the Liberty files to the extracted cells (build/bench) |
+| `make truth` | simulates every input vector of the combinational and precharged cells on Magic's own extraction of their layouts, with no comparison to the schematic (build/truth) |
+| `make dfcml-ratio` | sweeps the DFCML voter's input-to-feedback ratio on its schematic and writes study/dfcml_ratio.csv and its table in doc/study.rst |
 | `make kit-compare` | characterises the kit's sg13g2_inv_1 the same way and writes study/kit/dv_inv_1.rst |
 | `make figures` | rewrites the Liberty figure tables of doc/characterisation.rst from the committed Liberty files in lib/ |
 | `make test` | runs the tests |
@@ -55,5 +60,6 @@ The committed views are lef/ (site and cell abstracts), lib/ (Liberty at typ_1p2
 | doc/spacing.rst | the storage-node spacing rule and its check |
 | doc/block.rst | the routed test block |
 | doc/design_review.rst | review findings of the plan and what covers each |
+| doc/study.rst | the study's definitions and the DFCML feedback ratio sweep |
 | study/review | the ngspice runs behind the review findings |
 | study/kit | the library's cells against the kit's, extracted and characterised alike |
