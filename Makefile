@@ -128,7 +128,7 @@ figures: build/venv/.done
 # schematic, so that a layout that fails lvs can still be simulated
 TRUTH_CELLS ?= $(filter-out dv_fill_1 dv_tmrdff_1,$(CELLS))
 
-truth: cells
+truth: $(TRUTH_CELLS:%=build/gds/%.gds)
 	$(PYTHON) -m diffvoter.characterise.truth $(TRUTH_CELLS) --gds build/gds --out build/truth
 
 # input-to-feedback ratio of the DFCML voter, swept on its schematic; a
