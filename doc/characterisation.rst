@@ -129,7 +129,7 @@ Setup is taken against the rising edge of CLK and hold against the falling edge,
 
 A single-ended pin of the DFCML voter has no complement, so each of its vectors is run once, with the pin moving alone. A falling data pin only opens a path of the MAJ network. Where no vector of a data edge is disturbed at the failing bound, that edge has no constraint, and the Liberty group has no table for it (the hold_falling group of A, B and C of dv_dfcml_maj3_1 holds only rise_constraint, for data that rises after CLK falls). The constraint bench runs every case of such an edge at the failing bound and fails if one is disturbed there.
 
-Keep the data of the DFCML voter still while CLK is high, as its setup and hold tables say. Its MAJ network has inner nodes that no device precharges, and a data pin that rises in evaluate without completing a path shares the charge of Y_N with a node left low by an earlier evaluate. In signoff's logic check with its own input sequence, which moves single-ended inputs during evaluate, this pulled Y_N to 0.869 V at slow_1p08V_125C (a run of the work tree before this cell was committed). The sign-off configuration therefore gives the cell a sequence of its own that moves the data only while CLK is low and holds every pair of consecutive vectors once, as the complementary pairs do for the other precharged cells.
+Keep the data of the DFCML voter still while CLK is high, as its setup and hold tables say. Its MAJ network has inner nodes that no device precharges, and a data pin that rises in evaluate without completing a path shares the charge of Y_N with a node left low by an earlier evaluate. In signoff's logic check with its own input sequence, which moves single-ended inputs during evaluate, this pulled Y_N to 0.869 V at slow_1p08V_125C (a run of the work tree before this cell was committed, with MN5 0.7 um long). The sign-off configuration therefore gives the cell a sequence of its own that moves the data only while CLK is low and holds every pair of consecutive vectors once, as the complementary pairs do for the other precharged cells.
 
 The evaluate delay of the DFCML voter depends on how long CLK was low before it. Every run starts from the DC point with CLK low, the state after a long low phase, which is the slower one: on the extracted cell at slow_1p08V_125C, 0.2 ns and 4 fF, Y_N falls 180.8 ps after CLK from A=0 B=1 C=1 from the DC point and 170.8 ps after an evaluate and a 2.9 ns precharge (plain ngspice decks of the work tree). signoff's arcs check reaches the state the second way and finds the table 5.7% slow there, which is listed in signoff/pending.
 

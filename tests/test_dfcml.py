@@ -54,28 +54,33 @@ def majority(a: int, b: int, c: int) -> int:
     return int(a + b + c >= 2)
 
 
-def evaluate(folder: Path, vector: tuple[int, int, int], output: str, loads_pf=(LOAD_PF, LOAD_PF)) -> dict:
-    """The plain deck's delay from CLK at 50% to the output at 50% in ns, and
-    the least level of the other output after CLK rises in V"""
+def measured(folder: Path, deck: str, names: set[str]) -> dict[str, float]:
+    """The named measurements of a plain ngspice deck, one thread"""
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(pdk_root / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
     with open(folder / ".spiceinit", "a") as stream:
         stream.write("\nset num_threads=1\n")
-    a, b, c = vector
-    start = RISE_NS - RAMP_NS / 2
-    deck = DECK.format(a=a, b=b, c=c, models=pdk_root / "ihp-sg13g2/libs.tech/ngspice/models", netlist=NETLIST,
-                       vdd=VDD, va=a * VDD, vb=b * VDD, vc=c * VDD, start=start, end=start + RAMP_NS,
-                       load_y=loads_pf[0], load_y_n=loads_pf[1], stop=RISE_NS + 2.0 + 40 * max(loads_pf), output=output,
-                       high="y_n" if output == "Y" else "y", rise=RISE_NS, half=VDD / 2)
-    (folder / "deck.sp").write_text(deck)
+    (folder / "deck.sp").write_text(deck.replace("{models}", str(pdk_root / "ihp-sg13g2/libs.tech/ngspice/models")))
     run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
                          env=dict(os.environ, PDK_ROOT=str(pdk_root), PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
     text = run.stdout + run.stderr
     found = dict(re.findall(r"^(\w+)\s*=\s*([-+\d.eE]+)", text, re.MULTILINE))
-    assert {"clk_at", "out_at", "high_least"} <= set(found), f"ngspice measured no crossing:\n{text[-3000:]}"
-    return {"delay_ns": (float(found["out_at"]) - float(found["clk_at"])) * 1e9,
-            "high_least_v": float(found["high_least"])}
+    assert names <= set(found), f"ngspice measured no {sorted(names - set(found))}:\n{text[-3000:]}"
+    return {name: float(found[name]) for name in names}
+
+
+def evaluate(folder: Path, vector: tuple[int, int, int], output: str, loads_pf=(LOAD_PF, LOAD_PF)) -> dict:
+    """The plain deck's delay from CLK at 50% to the output at 50% in ns, and
+    the least level of the other output after CLK rises in V"""
+    a, b, c = vector
+    start = RISE_NS - RAMP_NS / 2
+    deck = DECK.format(a=a, b=b, c=c, models="{models}", netlist=NETLIST,
+                       vdd=VDD, va=a * VDD, vb=b * VDD, vc=c * VDD, start=start, end=start + RAMP_NS,
+                       load_y=loads_pf[0], load_y_n=loads_pf[1], stop=RISE_NS + 2.0 + 40 * max(loads_pf), output=output,
+                       high="y_n" if output == "Y" else "y", rise=RISE_NS, half=VDD / 2)
+    found = measured(folder, deck, {"clk_at", "out_at", "high_least"})
+    return {"delay_ns": (found["out_at"] - found["clk_at"]) * 1e9, "high_least_v": found["high_least"]}
 
 
 def table_delay(output: str) -> float:
@@ -160,19 +165,11 @@ def test_sweep_level_against_a_plain_deck(tmp_path):
     subckt = "\n".join("X" + line if line.startswith("M") else line
                         for line in SCHEMATIC.read_text().splitlines())
     ramp = float(row["high_clk_slew_ns"]) / 0.6
-    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     deck = SWEEP_DECK.format(corner=row["high_corner"], vector=row["high_vector"], process=process, temp=temp,
-                             models=pdk_root / "ihp-sg13g2/libs.tech/ngspice/models", subckt=subckt, vdd=vdd,
+                             models="{models}", subckt=subckt, vdd=vdd,
                              va=bits[0] * vdd, vb=bits[1] * vdd, vc=bits[2] * vdd, end=5 + ramp,
                              middle=5 + ramp / 2, load=row["high_load_pf"],
                              high="y" if majority(*bits) else "y_n")
-    tmp_path.mkdir(parents=True, exist_ok=True)
-    shutil.copy(pdk_root / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", tmp_path / ".spiceinit")
-    (tmp_path / "deck.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300,
-                         env=dict(os.environ, PDK_ROOT=str(pdk_root), PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
-    found = re.search(r"^high_least\s*=\s*([-+\d.eE]+)", run.stdout + run.stderr, re.MULTILINE)
-    assert found, f"ngspice measured no level:\n{(run.stdout + run.stderr)[-3000:]}"
-    share = float(found.group(1)) / vdd
+    share = measured(tmp_path, deck, {"high_least"})["high_least"] / vdd
     print(f"  plain deck {share:.4f} of VDD, sweep {float(row['lowest_high_share']):.4f}")
     assert share == pytest.approx(float(row["lowest_high_share"]), abs=0.005)

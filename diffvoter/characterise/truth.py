@@ -143,7 +143,8 @@ def waveforms(maker: Characteriser, states: list[dict[str, int]]) -> tuple[list[
 
 def run(maker: Characteriser, session, folder: Path) -> list[str]:
     """The sequence in one transient; returns each output that differs from its function"""
-    order = [vectors(maker)[index] for index in pairs_sequence(len(vectors(maker)))]
+    states = vectors(maker)
+    order = [states[index] for index in pairs_sequence(len(states))]
     commands, points = waveforms(maker, order)
     stop = points[-1][0] + EDGE_NS
     data = folder / "sequence.txt"
