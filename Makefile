@@ -139,8 +139,20 @@ dfcml-ratio: build/venv/.done
 
 include block/flow.mk
 
+# The tests that run long plain ngspice decks are one group and the rest
+# another; the two groups run side by side, one core each, and the first
+# group's report follows the second's.
+PLAIN_DECK_TESTS := tests/test_figures.py tests/test_sequential.py tests/test_precharge_figures.py \
+	tests/test_dfcml.py
 test: build/venv/.done
-	$(PYTHON) -m pytest -q tests
+	@mkdir -p build/test
+	@$(PYTHON) -m pytest -q -p no:cacheprovider $(PLAIN_DECK_TESTS) > build/test/plain_decks.out 2>&1 & \
+	plain=$$!; \
+	$(PYTHON) -m pytest -q -p no:cacheprovider $(foreach file,$(PLAIN_DECK_TESTS),--ignore=$(file)) tests; \
+	rest=$$?; \
+	wait $$plain; decks=$$?; \
+	echo "--- $(PLAIN_DECK_TESTS)"; cat build/test/plain_decks.out; \
+	test $$rest -eq 0 && test $$decks -eq 0
 
 signoff:
 	signoff run signoff/diffvoter.toml

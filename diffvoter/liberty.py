@@ -232,8 +232,6 @@ def cell_group(result: dict) -> list[str]:
         arcs = [arc for arc in result["timing"] if arc["output"] == pin]
         if arcs:
             lines.append(f"      max_capacitance : {number(max(result['loads_pf']))};")
-            if "min_capacitance_pf" in result:
-                lines.append(f"      min_capacitance : {number(result['min_capacitance_pf'])};")
         for arc in arcs:
             rise, fall = arc["rise"], arc["fall"]
             when = [f'        when : "{arc["when"]}";'] if arc.get("when") else []

@@ -117,23 +117,21 @@ dv_ldcml_ug_1, dv_ldcml_maj3_1, dv_dcml_maj3_1 and dv_dfcml_maj3_1 precharge Y a
      - see below
    * - max_capacitance of Y and Y_N
      - the largest table load, 0.3 pF, beyond which the precharge is not measured
-   * - min_capacitance of Y and Y_N (dv_dfcml_maj3_1 only)
-     - the smallest table load, 4 fF
 
 Setup is taken against the rising edge of CLK and hold against the falling edge, because the data must be still for the whole evaluate phase. A search moves the 50% point of one data pin against the CLK edge and judges each run:
 
 - The cell is disturbed when the output that must stay high dips below half the swing, or when the observed edge comes more than 1% later than in a reference run with the data settled. The observed edge is the evaluate edge for setup and the precharge edge of the output that evaluated low for hold.
 - The complement of the pin is moved in two ways: together with the pin, and apart from it, settled before the passing bound for setup and moving after it for hold. A and A_N are driven by different cells in a design (the block takes A_N from a dv_inv_1), so either can arrive last. A pin that falls apart from its complement only opens a path and cannot disturb a hold, so that case gives no constraint.
 - The search starts from a passing bound, where the data ramp and the CLK ramp are 0.3 ns apart on the safe side, and a failing bound on the other side of the CLK edge, where the data changes half a window plus both half ramps after the rising edge (setup) or before the falling edge (hold). The window is three times the slowest CLK-to-output evaluate delay at the constraint load and CLK slew, plus 0.1 ns. The reference run is the one at the passing bound. The search, described under Searches, fails if the passing bound is disturbed or the failing bound is not.
-- Each table is 3 by 3, over the data slew and the CLK slew at 0.02, 0.2 and 1.5 ns, at the smallest table load (1 fF, and 4 fF for the DFCML voter), where a disturbed output moves fastest. Every data pin, true or complement, has its own tables. Each vector in which the pin decides the outputs (the other inputs unequal, for the voter) is run at the centre point with the complement together and apart, and the case with the largest constraint gets the table. The case chosen in the last table of the same kind and data edge is searched first, after a run at the failing bound that finds a case with no constraint. Every other case is first run at the largest value found so far, and at the middle of the bounds where that is higher, and a case that works there cannot be larger, so it is not searched. Near a shallow edge a case can work at its own value and be disturbed a picosecond above it, so every case that was searched is run again at the chosen value, and one that is disturbed there is searched upward from it and can become the chosen case (on setup of C falling of dv_dfcml_maj3_1 at typ_1p20V_25C one case worked at 129.8 ps and was disturbed at the other's 130.5 ps, which the constraint bench found in a work-tree run).
+- Each table is 3 by 3, over the data slew and the CLK slew at 0.02, 0.2 and 1.5 ns, at the smallest table load (1 fF), where a disturbed output moves fastest. Every data pin, true or complement, has its own tables. Each vector in which the pin decides the outputs (the other inputs unequal, for the voter) is run at the centre point with the complement together and apart, and the case with the largest constraint gets the table. The case chosen in the last table of the same kind and data edge is searched first, after a run at the failing bound that finds a case with no constraint. Every other case is first run at the largest value found so far, and at the middle of the bounds where that is higher, and a case that works there cannot be larger, so it is not searched. Near a shallow edge a case can work at its own value and be disturbed a picosecond above it, so every case that was searched is run again at the chosen value, and one that is disturbed there is searched upward from it and can become the chosen case (on setup of C falling of dv_dfcml_maj3_1 at typ_1p20V_25C one case worked at 129.8 ps and was disturbed at the other's 130.5 ps, which the constraint bench found in a work-tree run).
 
 A single-ended pin of the DFCML voter has no complement, so each of its vectors is run once, with the pin moving alone. A falling data pin only opens a path of the MAJ network. Where no vector of a data edge is disturbed at the failing bound, that edge has no constraint, and the Liberty group has no table for it (the hold_falling group of A, B and C of dv_dfcml_maj3_1 holds only rise_constraint, for data that rises after CLK falls). The constraint bench runs every case of such an edge at the failing bound and fails if one is disturbed there.
 
 Keep the data of the DFCML voter still while CLK is high, as its setup and hold tables say. Its MAJ network has inner nodes that no device precharges, and a data pin that rises in evaluate without completing a path shares the charge of Y_N with a node left low by an earlier evaluate. In signoff's logic check with its own input sequence, which moves single-ended inputs during evaluate, this pulled Y_N to 0.869 V at slow_1p08V_125C (a run of the work tree before this cell was committed, with MN5 0.7 um long). The sign-off configuration therefore gives the cell a sequence of its own that moves the data only while CLK is low and holds every pair of consecutive vectors once, as the complementary pairs do for the other precharged cells.
 
-The evaluate delay of the DFCML voter depends on how long CLK was low before it. Every run starts from the DC point with CLK low, the state after a long low phase, which is the slower one: on the extracted cell at slow_1p08V_125C, 0.2 ns and 4 fF, Y_N falls 180.8 ps after CLK from A=0 B=1 C=1 from the DC point and 170.8 ps after an evaluate and a 2.9 ns precharge (plain ngspice decks of the work tree). signoff's arcs check reaches the state the second way and finds the table 5.7% slow there, which is listed in signoff/pending.
+The evaluate delay of the DFCML voter depends on how long CLK was low before it, because the inner nodes of the MAJ network and the node t above the footer charge slowly through the devices that connect them to the outputs. Every run starts from the DC point with CLK low, the state after a long low phase, which is the slower one. Plain ngspice decks of the extracted cell at slow_1p08V_125C, 0.2 ns CLK slew and 1 fF on both outputs, from A=0 B=1 C=1, put Y_N's fall 154.6 ps after CLK from the DC point, as the Liberty table does, and 143.8, 146.6, 148.2 and 153.0 ps after an evaluate and a precharge of 2.85, 10, 25 and 1000 ns (work-tree runs of the committed layout). signoff's arcs check reaches the state through its own sequence: with its own 2.85 ns step it measured 143.4 ps and failed the table by 7.8%, and with each vector as long as the cell's pulse widths allow (the step_ns that the sign-off configuration gives each precharged cell) it measured 125.3 to 148.3 ps over the sequence, within 5% of the table.
 
-The DFCML voter's outputs must carry at least 4 fF each, and about the same load. Below that the output that must stay high droops under 90% of VDD while the feedback device races the MAJ network (see the study document, section DFCML feedback ratio). Its tables start at 4 fF, its constraints are taken there, and Y and Y_N carry ``min_capacitance : 0.004``, so that timing analysis reports a lighter load. signoff's logic check loads every output with 2 fF, and there Y is 3 mV under 90% of VDD 1.8 ns into the evaluate of A B C = 011 at typ_1p20V_25C, so that check stays open in signoff/pending, and ``make truth`` runs the voter at 4 fF in CI instead.
+The DFCML voter's outputs need about the same load. Its tables start at 1 fF, as those of the other cells do: at the smallest and the largest table load the feedback ratio sweep found the output that must stay high above 90% of VDD through the race between the feedback device and the MAJ network (see the study document, section DFCML feedback ratio). A light Y beside a heavy Y_N is not covered, which Liberty cannot state (signoff/pending, brief:case:dfcml_unequal_loads).
 
 The table gives the smallest and the largest hold_falling entry of each cell in the committed Liberty files, over every data pin, both data edges and every table point. A negative hold lets the data change that long before CLK falls, and a positive one means that the data must be held until after CLK has fallen.
 
@@ -172,12 +170,12 @@ The table gives the smallest and the largest hold_falling entry of each cell in 
      - 70.7
    * - dv_dfcml_maj3_1
      - typ_1p20V_25C
-     - -407.8
-     - -43.3
+     - -353.4
+     - -28.0
    * - dv_dfcml_maj3_1
      - slow_1p08V_125C
-     - -543.4
-     - -67.7
+     - -460.7
+     - -42.4
 
 .. End of block precharge-holds
 
@@ -187,7 +185,7 @@ min_pulse_width_high is the shortest CLK pulse, from 50% to 50%, after which the
 
 min_pulse_width_low is the shortest CLK low phase, from 50% to 50%, after which both outputs are within 10% of VDD when CLK starts to rise, at the largest table load. The outputs are judged at the start of the rising ramp, not at its 50% point, because the footer starts to conduct during the ramp and the next evaluate has begun by then. Each run evaluates one vector until its output is near ground (twice its time to 10% of VDD under a long pulse), lets CLK fall, and moves the data to the next vector at the earliest point that every hold of the cell allows at that CLK slew, and never before CLK has crossed 50%, so the next vector is held through the low phase. The precharge time is the last time either output is below 90% of VDD. Every output with every vector that pulls it low is run against every next vector at each of the three CLK slews. The slowest pair at each slew is searched from both bounds with real pulses and rounded up to a whole picosecond, and the longest of the three is the Liberty figure.
 
-The long-pulse runs that give the time to 10% of VDD and the precharge time stop twice the CLK table's delay plus transition (at the CLK slew and 0.3 pF) after the CLK ramp, and after the latest data change. They keep the time step of a run of the full length, 1 ns plus 25 ns per pF after the ramp, so they measure what the full run measures, and a run whose output has not finished by then is repeated at twice the length.
+The long-pulse runs that give the time to 10% of VDD and the precharge time stop twice the CLK table's delay plus transition (at the CLK slew and 0.3 pF) after the CLK ramp, and after the latest data change. They keep the time step of a run of the full length, 1 ns plus 25 ns per pF after the ramp, so they measure what the full run measures, and a run whose output has not finished by then is repeated at twice the length. Every pulse-width run takes a 400th of its length as its longest time step. The delay tables also hold the step to a quarter of the input ramp, and dropping that quarter ramp here moved no width of the Liberty files of dv_dcml_maj3_1, moved its widths at 0.02 ns CLK slew by at most 0.1 ps, and cut the CPU time of its pulse widths by a quarter at typ_1p20V_25C and by a third at slow_1p08V_125C (work-tree runs on 4ab9437).
 
 The table gives the min_pulse_width_high and min_pulse_width_low attributes of CLK in the committed Liberty files. Each is the largest of the widths found at the CLK slews 0.02, 0.2 and 1.5 ns, at 0.3 pF.
 
@@ -226,12 +224,12 @@ The table gives the min_pulse_width_high and min_pulse_width_low attributes of C
      - 4991.0
    * - dv_dfcml_maj3_1
      - typ_1p20V_25C
-     - 14761.3
+     - 12961.5
      - 3378.0
    * - dv_dfcml_maj3_1
      - slow_1p08V_125C
-     - 26603.2
-     - 4207.0
+     - 23101.0
+     - 4209.0
 
 .. End of block precharge-widths
 
@@ -259,7 +257,7 @@ In a run of the work tree with the code of commit b4320df all 44 constraints pas
 Logic on the layout's own extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff extract`` writes a netlist only for a layout that matches its schematic, so a layout that fails lvs cannot be simulated through it. ``make truth`` (diffvoter/characterise/truth.py) extracts each layout with Magic and the kit's Magic set-up, with no comparison to the schematic, and simulates it at typ_1p20V_25C in one transient that holds every pair of consecutive input vectors once (the legal vectors, for a precharged cell). Each vector lasts a cycle of a 2 ns precharge and an 8 ns evaluate, and the data moves 0.2 ns into the low phase of CLK. A precharged cell is judged at the end of both phases, a static cell at the end of the cycle, and each output must lie within 10% of VDD from the rail that its Liberty function gives. The outputs carry the smallest table load, which for the DFCML voter is its min_capacitance. The command names each output that differs and fails. It covers the combinational and precharged cells (``TRUTH_CELLS`` picks some), and the fault dcml_swapped_input uses it on its copy.
+``signoff extract`` writes a netlist only for a layout that matches its schematic, so a layout that fails lvs cannot be simulated through it. ``make truth`` (diffvoter/characterise/truth.py) extracts each layout with Magic and the kit's Magic set-up, with no comparison to the schematic, and simulates it at typ_1p20V_25C in one transient that holds every pair of consecutive input vectors once (the legal vectors, for a precharged cell). Each vector lasts a cycle of a 4 ns precharge and a 13 ns evaluate, at least the longest CLK pulse widths of the precharged cells at that corner, and the data moves 0.2 ns into the low phase of CLK. A precharged cell is judged at the end of both phases, a static cell at the end of the cycle, and each output must lie within 10% of VDD from the rail that its Liberty function gives. The outputs carry the smallest table load. The command names each output that differs and fails. It covers the combinational and precharged cells (``TRUTH_CELLS`` picks some), and the fault dcml_swapped_input uses it on its copy.
 
 Flip-flop
 ---------

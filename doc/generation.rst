@@ -138,12 +138,14 @@ Without the keepers the string fits in 14 sites. The middle tie pads then move t
 The DFCML voter
 ---------------
 
-dv_dfcml_maj3_1 has the MAJ network of the latched voter's Y_N side, a feedback device MN5 from Y to t with its gate on Y_N, and the footer. Its precharge devices are 1.52 um wide, the height of the PMOS window, because their drains add capacitance to both outputs, which keeps the high output above 90% of VDD at light loads. Its generator is ``diffvoter/layout/dfcml.py``::
+dv_dfcml_maj3_1 has the MAJ network of the latched voter's Y_N side, a feedback device MN5 from Y to t with its gate on Y_N, and the footer. Its precharge devices are 1.52 um wide, the height of the PMOS window, because their drains add capacitance to both outputs, which keeps the high output above 90% of VDD at light loads, and Y's has a second finger, MP2. Its generator is ``diffvoter/layout/dfcml.py``::
 
    NMOS  n2 [C] Y_N [A] n1 [B] t [B] n2 [A] t [CLK] VSS [CLK] t [Y_N] Y
-   PMOS  Y_N [CLK] VDD [CLK] Y
+   PMOS  Y_N [CLK] VDD [CLK] Y          Y [CLK] VDD
 
-MN5 takes its width and its gate length from ``diffvoter/sizing.toml`` (the sub-table ``[dv_dfcml_maj3_1.lengths]``), and the cell widens to the right with the length. At the chosen 0.15 um it is narrower than a contact column, so its Activ is 0.15 um under the gate and widens to the contact column 0.07 um (Gat.d) from it, and its contacts stand 0.03 um further from the gate than those of a full-width device. Y_N reaches the MN5 gate pad on a Metal1 wire under the PMOS. The t contact between the footer and MN5 holds one Cont, at the top of the footer's drain, which keeps the cell at 12 sites. Any MN5 length from 0.13 to 1.0 um at 0.15 um, and up to 2.0 um at 0.30 um, draws without a change of code, from 11 to 14 sites.
+MP2 stands right of the feedback pad, on an Activ of its own. Its gate joins the other CLK gates in a poly strap that runs 0.07 um (Gat.d) above the middle tie pad and below the PMOS Activ. Y runs over the PMOS from MP0's drain to MP2's, and from there along the bottom of the PMOS window, under MP2's raised VDD contact, to its edge column, so that no wire of Y runs beside the wire of Y_N, which ends at the feedback pad. With Y's wire drawn beside Y_N's under the PMOS, Magic put 0.33 fF between the two outputs, against 0.12 fF as drawn, and the coupling pulled Y_N below 90% of VDD while Y fell (see the study document, section DFCML feedback ratio).
+
+MN5 takes its width and its gate length from ``diffvoter/sizing.toml`` (the sub-table ``[dv_dfcml_maj3_1.lengths]``), and the cell widens to the right with the length. At the chosen 0.15 um it is narrower than a contact column, so its Activ is 0.15 um under the gate and widens to the contact column 0.07 um (Gat.d) from it, and its contacts stand 0.03 um further from the gate than those of a full-width device. Y_N reaches the MN5 gate pad on a Metal1 wire under the PMOS. The t contact between the footer and MN5 holds one Cont, at the top of the footer's drain, which keeps the cell at 12 sites. Any MN5 length from 0.13 to 1.0 um at 0.15 um, and up to 2.0 um at 0.30 um, draws without a change of code, from 12 to 14 sites; at the chosen 0.5 um MP2's outer VDD contact, not the NMOS string, sets the width of 12 sites.
 
 The pins of both voters are on these routing columns.
 

@@ -115,7 +115,7 @@ Derived numbers
      - 0.255
      - Cnt.f
    * - the same, for a device narrower than a contact column (0.30 um), drawn as a dogbone
-     - 0.22 + L / 2 (0.52 at L = 0.6)
+     - 0.22 + L / 2 (0.47 at L = 0.5)
      - Cnt.c and Gat.d
    * - middle-stripe contacts
      - a pad 0.24 from each edge, at most 3.5 apart

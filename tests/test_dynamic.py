@@ -106,24 +106,6 @@ def test_single_ended_states_of_the_dfcml_voter(tmp_path):
     assert maker.others({"A": 0, "B": 1, "C": 0}, "A") == {"B": 1, "C": 0}
 
 
-def test_dfcml_tables_start_at_its_least_load(tmp_path):
-    print("reading the least load of the DFCML voter's tables")
-    maker = characteriser(tmp_path, "dv_dfcml_maj3_1")
-    assert maker.summary()["min_capacitance_pf"] == pytest.approx(min(maker.loads)) == pytest.approx(0.004)
-    assert "min_capacitance_pf" not in characteriser(tmp_path, "dv_ldcml_ug_1").summary()
-
-
-def test_least_load_off_the_table_fails(tmp_path, monkeypatch):
-    print("giving the DFCML voter a least load that its tables do not start at")
-    tables = tmp_path / "tables.toml"
-    tables.write_text(cell.TABLES.read_text().replace("min_capacitance_pf = 0.004", "min_capacitance_pf = 0.005"))
-    assert cell.min_capacitance("dv_dfcml_maj3_1", tables) == pytest.approx(0.005)
-    original = cell.min_capacitance
-    monkeypatch.setattr(cell, "min_capacitance", lambda name, path=tables: original(name, path))
-    with pytest.raises(CharacteriseError, match="min_capacitance_pf 0.005 is not the smallest table load 0.004"):
-        characteriser(tmp_path, "dv_dfcml_maj3_1")
-
-
 # Judge of a constraint trial
 
 @pytest.mark.parametrize("trial, disturbed", [

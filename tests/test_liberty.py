@@ -235,21 +235,6 @@ def test_hold_without_any_table_fails():
         liberty.write([data])
 
 
-@pytest.mark.parametrize("least", [None, 0.004])
-def test_min_capacitance_only_where_given(least):
-    print(f"writing the outputs with a least load of {least}")
-    data = dynamic_result()
-    if least is not None:
-        data["min_capacitance_pf"] = least
-    cell = liberty.parse(liberty.write([data])).child("cell", "dv_ldcml_ug_1")
-    for output in ("Y", "Y_N"):
-        attributes = cell.child("pin", output).attributes
-        if least is None:
-            assert "min_capacitance" not in attributes
-        else:
-            assert float(attributes["min_capacitance"]) == pytest.approx(least)
-
-
 # Flip-flop
 
 def flip_flop_result():

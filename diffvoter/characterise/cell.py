@@ -63,14 +63,6 @@ def index_points(cell: str, path: Path = TABLES) -> tuple[list[float], list[floa
     return [float(value) for value in entry["slews_ns"]], [float(value) for value in entry["loads_pf"]]
 
 
-def min_capacitance(cell: str, path: Path = TABLES) -> float | None:
-    """The least load a cell's outputs must carry, where its tables give one"""
-    with open(path, "rb") as stream:
-        table = tomllib.load(stream)
-    value = table.get(cell, {}).get("min_capacitance_pf")
-    return None if value is None else float(value)
-
-
 def refine(points: list[float]) -> list[float]:
     """Each index point and the midpoint after it"""
     fine = []
@@ -105,10 +97,6 @@ class Characteriser:
             raise CharacteriseError(f"{cell.name}: netlist ports {self.ports}, expected {sorted(expected)}")
         self.functions = self.evaluators()
         self.slews, self.loads = index_points(cell.name)
-        self.min_load = min_capacitance(cell.name)
-        if self.min_load is not None and self.min_load != min(self.loads):
-            raise CharacteriseError(f"{cell.name}: min_capacitance_pf {self.min_load:g} is not the "
-                                    f"smallest table load {min(self.loads):g}")
         self.runs = 0
         self.profile = Profile()
 
@@ -337,8 +325,7 @@ class Characteriser:
                 "netlist": str(self.netlist),
                 "netlist_sha256": hashlib.sha256(self.netlist.read_bytes()).hexdigest(),
                 "slews_ns": self.slews,
-                "loads_pf": self.loads,
-                **({} if self.min_load is None else {"min_capacitance_pf": self.min_load})}
+                "loads_pf": self.loads}
 
 
 def slowest_point(points: list[dict]) -> dict:

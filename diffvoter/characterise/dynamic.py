@@ -29,6 +29,13 @@ EVALUATED = 0.1
 PRECHARGED = 0.9
 # lead of the passing bound of the low-pulse search beyond the measured precharge
 PRECHARGE_LEAD_NS = 0.05
+# The pulse-width runs take a 400th of the run as their longest time step,
+# and not also a quarter of the CLK ramp, as the delay tables do. Dropping
+# the quarter ramp on dv_dcml_maj3_1 moved no width of its Liberty files,
+# moved its widths at 0.02 ns CLK slew by at most 0.1 ps, and cut the CPU
+# time of its pulse widths by a quarter at typ_1p20V_25C and by a third at
+# slow_1p08V_125C (work-tree runs on 4ab9437).
+RUN_STEPS = 400
 
 
 @dataclass(frozen=True)
@@ -479,7 +486,7 @@ class DynamicCharacteriser(Characteriser):
                 for clock_slew in slews or self.constraint_slews:
                     clock = START_NS + clock_slew / 0.6 / 2
                     stop = clock + clock_slew / 0.6 + SETTLE_NS + SETTLE_NS_PER_PF * load
-                    step = min(stop / 400, clock_slew / 0.6 / 4)
+                    step = stop / RUN_STEPS
                     if edges:
                         stop = min(stop, clock + clock_slew / 0.6 + 2 * edges[clock_slew] + WINDOW_NS)
                     where = (f"{self.cell.name} {self.corner.name} CLK high pulse width {output} from "
@@ -513,7 +520,7 @@ class DynamicCharacteriser(Characteriser):
         stop = clock + max(width_ns + clock_length / 2, long_ns) * (1 + 2 * PUSH_OUT) + WINDOW_NS
         commands = [self.hold(name, value) for name, value in state.items()]
         commands.append(self.pulse(clock, clock + width_ns, clock_slew))
-        table = self.transient(session, commands, [output], stop, min(stop / 400, clock_length / 4), load)
+        table = self.transient(session, commands, [output], stop, stop / RUN_STEPS, load)
         try:
             time = crossing(table["time"], table[f"v({output.lower()})"], EVALUATED * self.vdd, False) * 1e9
         except MeasurementError:
@@ -585,7 +592,7 @@ class DynamicCharacteriser(Characteriser):
             commands.append(f"alter @v{self.clock.lower()}[pwl] = [ 0 0 {text} 1 {self.vdd:g} ]")
         stop = fall + stop_ns
         table = self.transient(session, commands, list(self.cell.outputs), stop,
-                               step_ns or min(stop / 400, clock_length / 4), load)
+                               step_ns or stop / RUN_STEPS, load)
 
         # the vector before must have evaluated, so that the output starts low
         time = table["time"] * 1e9
@@ -619,7 +626,7 @@ class DynamicCharacteriser(Characteriser):
                              f"{logic.when(before)}, next vector {logic.when(after)}, clock slew {clock_slew:g} ns")
 
                     full = clock_slew / 0.6 + SETTLE_NS + SETTLE_NS_PER_PF * load
-                    step = min((START_NS + clock_slew / 0.6 / 2 + high + full) / 400, clock_slew / 0.6 / 4)
+                    step = (START_NS + clock_slew / 0.6 / 2 + high + full) / RUN_STEPS
                     stop = full
                     if edges:
                         stop = min(full, clock_slew / 0.6 + max(change, 0.0) + 2 * edges[clock_slew] + WINDOW_NS)

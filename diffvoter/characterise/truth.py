@@ -20,11 +20,14 @@ from diffvoter.characterise.session import SpiceError
 # an output matches its function within this share of VDD from the rail
 RAIL_SHARE = 0.1
 
-# one cycle: data moves early in the low phase of CLK, then a precharge and
-# an evaluate; a static cell holds each vector for a whole cycle, in ns
-PRECHARGE_NS = 2.0
+# One cycle: data moves early in the low phase of CLK, then a precharge and
+# an evaluate; a static cell holds each vector for a whole cycle, in ns. Each
+# phase is at least the longest min_pulse_width_low and min_pulse_width_high
+# of the precharged cells at typ_1p20V_25C (3.902 and 12.961 ns in the
+# committed Liberty files).
+PRECHARGE_NS = 4.0
 EDGE_NS = 0.1
-EVALUATE_NS = 8.0
+EVALUATE_NS = 13.0
 DATA_NS = 0.2
 STEP_NS = 0.01
 

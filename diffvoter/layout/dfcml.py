@@ -17,7 +17,7 @@ TIE_COLUMN = 7
 
 def dv_dfcml_maj3_1(sizes: dict) -> RowCell:
     # NMOS  n2 [C] Y_N [A] n1 [B] t [B] n2 [A] t [CLK] VSS [CLK] t [Y_N] Y
-    # PMOS  Y_N [CLK] VDD [CLK] Y
+    # PMOS  Y_N [CLK] VDD [CLK] Y, and Y [CLK] VDD right of the feedback pad
     # The feedback gate's size comes from the table, and the cell widens to
     # the right with its length. Below a contact column's height it is drawn
     # as a dogbone, with its contacts further from the gate.
@@ -27,7 +27,11 @@ def dv_dfcml_maj3_1(sizes: dict) -> RowCell:
     c, g = _string(T.device_edge + ACTIV_HALF, "cscccc")
     g.append(round(c[-1] + to_feedback, 6))
     c.append(snap(c[-1] + 2 * to_feedback))
-    sites = math.ceil((c[-1] + ACTIV_HALF + T.device_edge) / T.site_width - 1e-6)
+    # The cell is as wide as the NMOS string or MP2's outer VDD contact needs.
+    feedback = T.pin_x(TIE_COLUMN + 1)
+    y_outer = snap(feedback + PIN_HALF + M1B + HALF + ENDCAP)
+    outer_vdd = snap(y_outer + 2 * TO_GATE)
+    sites = max(math.ceil((x + ACTIV_HALF + T.device_edge) / T.site_width - 1e-6) for x in (c[-1], outer_vdd))
     last = sites - 1
 
     names = ["MN2", "MN0", "MN1", "MN4", "MN3", "MN6", "MN7", "MN5"]
@@ -37,7 +41,10 @@ def dv_dfcml_maj3_1(sizes: dict) -> RowCell:
                    length=lengths.get(name))
             for name, (gate, west, east), x in zip(names, nets, g)]
 
-    # stand the PMOS string left of the middle tie pad, Gat.d clear of its ntap
+    # Stand the PMOS string left of the middle tie pad, Gat.d clear of its
+    # ntap. Y's second precharge finger, MP2, stands right of the feedback
+    # pad, so that no wire of Y runs beside Y_N's: Y falls while Y_N must
+    # hold, and the coupling of such a pair pulls Y_N down.
     tie = T.pin_x(TIE_COLUMN)
     vdd = snap(tie - T.tie_pad / 2 - R["Gat.d"] - GATE_HALF - TO_GATE)
     pmos = [
@@ -45,6 +52,8 @@ def dv_dfcml_maj3_1(sizes: dict) -> RowCell:
                x=snap(vdd - TO_GATE)),
         Device("MP0", "p", gate="CLK", left="VDD", right="Y", width=sizes["MP0"],
                x=snap(vdd + TO_GATE)),
+        Device("MP2", "p", gate="CLK", left="Y", right="VDD", width=sizes["MP2"],
+               x=snap(y_outer + TO_GATE)),
     ]
     cell = RowCell("dv_dfcml_maj3_1", sites=sites, devices=nmos + pmos,
                    ports=["A", "B", "C", "CLK", "Y", "Y_N"],
@@ -105,7 +114,6 @@ def dv_dfcml_maj3_1(sizes: dict) -> RowCell:
     cell.poly_contact("CLK", clk, snap(band[0] + HALF))
 
     # contact the feedback gate beyond the tie pad
-    feedback = T.pin_x(TIE_COLUMN + 1)
     cell.gate_contact(nmos[-1], feedback)
 
     # draw the input pins
@@ -117,19 +125,24 @@ def dv_dfcml_maj3_1(sizes: dict) -> RowCell:
     cell.pin_strip("CLK", 6, band[0], p_band[1])
 
     # draw the PMOS drains and raise the contacts that Y_N passes under
-    mp1, mp0 = pmos
+    mp1, mp0, mp2 = pmos
     p_low, p_high = cell.window(mp1)
     under = (p_low, snap(p_low + WIRE))
     raised = snap(under[1] + M1B + ENDCAP - R["Cnt.c"])
     y_drain = snap(vdd + 2 * TO_GATE)
     cell.diffusion("p", "Y_N", snap(vdd - 2 * TO_GATE), p_low, p_high)
-    for net, x in (("VDD", vdd), ("Y", y_drain)):
+    for net, x in (("VDD", vdd), ("Y", y_drain), ("VDD", outer_vdd)):
         cell.diffusion_fill("p", net, x - ACTIV_HALF, p_low, x + ACTIV_HALF, p_high)
     cell.diffusion("p", "VDD", vdd, raised, p_high, metal_top=T.row_height)
+    cell.diffusion("p", "VDD", outer_vdd, raised, p_high, metal_top=T.row_height)
     y_metal = cell.diffusion("p", "Y", y_drain, raised, p_high)
+    cell.diffusion("p", "Y", y_outer, p_low, p_high)
 
-    # contact the precharge gates under the CLK pin
+    # Contact the precharge gates under the CLK pin. MP2's gate joins them
+    # in poly, Gat.d above the middle tie pad and below the PMOS Activ.
     cell.rect("CLK", POLY, mp1.x - GATE_HALF, p_band[0] - R["Cnt.d"], mp0.x + GATE_HALF,
+              p_band[1] + R["Cnt.d"])
+    cell.rect("CLK", POLY, mp0.x - GATE_HALF, snap(T.ntap_pad_top + R["Gat.d"]), mp2.x + GATE_HALF,
               p_band[1] + R["Cnt.d"])
     cell.poly_contact("CLK", clk, snap(p_band[0] + HALF))
 
@@ -137,9 +150,10 @@ def dv_dfcml_maj3_1(sizes: dict) -> RowCell:
     cell.metal("Y_N", T.pin_x(0) - PIN_HALF, under[0], feedback + PIN_HALF, under[1])
     cell.metal("Y_N", feedback - PIN_HALF, band[0], feedback + PIN_HALF, under[1])
 
-    # run Y over the PMOS drain to its edge column
-    cell.metal("Y", y_drain - HALF, snap(y_metal[1] - WIRE), T.pin_x(last) + PIN_HALF,
-               y_metal[1])
+    # Run Y over the PMOS drain to MP2's drain, and from there under the
+    # outer VDD contact to its edge column.
+    cell.metal("Y", y_drain - HALF, snap(y_metal[1] - WIRE), y_outer + HALF, y_metal[1])
+    cell.metal("Y", y_outer - HALF, under[0], T.pin_x(last) + PIN_HALF, under[1])
 
     # jump the outputs up the edge columns
     for net, column in (("Y_N", 0), ("Y", last)):

@@ -205,9 +205,9 @@ def conditions() -> tuple[list[float], list[float]]:
     with open(TABLES, "rb") as stream:
         table = tomllib.load(stream)
     try:
-        slews = [float(value) for value in table[CELL]["constraint_slews_ns"]]
+        slews = [float(value) for value in table.get(CELL, table["default"])["constraint_slews_ns"]]
     except (KeyError, TypeError, ValueError):
-        raise StudyError(f"{TABLES}: no constraint_slews_ns for {CELL}") from None
+        raise StudyError(f"{TABLES}: no constraint_slews_ns for {CELL} or the default") from None
     loads = index_points(CELL)[1]
     return [min(loads), max(loads)], slews
 
