@@ -2,7 +2,7 @@
 
 PYTHON ?= build/venv/bin/python
 CELLS := dv_inv_1 dv_tie_1 dv_maj3_1 dv_fill_1 dv_ldcml_ug_1 dv_ldcml_maj3_1 dv_tmrdff_1 \
-	dv_dcml_maj3_1 dv_dfcml_maj3_1 dv_buf_2
+	dv_dcml_maj3_1 dv_dfcml_maj3_1 dv_buf_2 dv_setfilter_1
 GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := build/lef/dv_site.lef $(CELLS:%=build/lef/%.lef)
 LAYOUT_SOURCES := diffvoter/template.py diffvoter/sizing.toml $(wildcard diffvoter/layout/*.py)
@@ -17,7 +17,7 @@ LIBS := $(CORNERS:%=build/lib/diffvoter_%.lib)
 # Cells with logic, longest characterisation first, so that make -j2 starts
 # the two corners of the slowest cell together and keeps both cores busy
 LIBERTY_ORDER := dv_tmrdff_1 dv_dcml_maj3_1 dv_ldcml_maj3_1 dv_dfcml_maj3_1 dv_ldcml_ug_1 dv_maj3_1 \
-	dv_buf_2 dv_inv_1 dv_tie_1
+	dv_setfilter_1 dv_buf_2 dv_inv_1 dv_tie_1
 ifneq ($(sort $(LIBERTY_ORDER)),$(sort $(LOGIC_CELLS)))
 $(error LIBERTY_ORDER must list exactly the cells with logic: $(LOGIC_CELLS))
 endif

@@ -111,7 +111,7 @@ pdngen
 # place the cells
 step "placing"
 global_placement -density [expr {$utilization / 100.0 + 0.1}]
-detailed_placement
+detailed_placement -disallow_one_site_gaps
 check_placement -verbose
 step "filling with $fillers"
 filler_placement $fillers

@@ -60,6 +60,7 @@ module tmr_slice (
   wire c_d;
   wire tie_hi;
   wire tie_lo;
+  wire maj3;
   wire clk_n;
   wire dcml_maj3;
   wire dcml_maj3_n;
@@ -166,6 +167,11 @@ module tmr_slice (
     .A(a),
     .B(b),
     .C(c),
+    .Y(maj3)
+  );
+
+  dv_setfilter_1 u_setfilter (
+    .A(maj3),
     .Y(y_maj3)
   );
 

@@ -38,8 +38,6 @@ def drawn_cell(name):
     try:
         return library.cell(name)
     except KeyError:
-        if name in library.PLANNED:
-            raise BlockError(f"{name} is planned but not drawn yet") from None
         known = ", ".join(cell.name for cell in library.CELLS)
         raise BlockError(f"unknown cell {name} (the library has {known})") from None
 

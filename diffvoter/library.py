@@ -87,11 +87,7 @@ CELLS = (
     precharged("dv_dcml_maj3_1", (("A", "A_N"), ("B", "B_N"), ("C", "C_N")), MAJ, sites=14),
     precharged("dv_dfcml_maj3_1", (), MAJ, sites=12, singles=("A", "B", "C")),
     Cell("dv_buf_2", inputs=("A",), outputs=("Y",), sites=6, functions=("A",)),
-)
-
-# planned, not drawn yet
-PLANNED = (
-    "dv_setfilter_1",
+    Cell("dv_setfilter_1", inputs=("A",), outputs=("Y",), sites=26, functions=("A",)),
 )
 
 

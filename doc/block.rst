@@ -16,7 +16,8 @@ dv_inv_1, one dv_tie_1 whose HI and LO each drive a dv_inv_1, one dv_maj3_1 that
 votes the three inputs, the latched DCML universal gate dv_ldcml_ug_1 on a and
 b, the latched DCML voter dv_ldcml_maj3_1 and the DCML voter dv_dcml_maj3_1 on
 a, b and c, the DFCML voter dv_dfcml_maj3_1 on the same bits, and dv_fill_1 in
-every gap of the rows. The DCML and latched DCML cells take their complement
+every gap of the rows. The output of dv_maj3_1 reaches y_maj3 through the SET
+filter dv_setfilter_1. The DCML and latched DCML cells take their complement
 inputs from the dv_inv_1 complements, and the DFCML voter takes a, b and c
 directly. All four precharged cells take their clock through one more dv_inv_1,
 so they precharge while clk is high, when the data that feeds them may change,
@@ -47,7 +48,7 @@ load, as the DFCML voter needs. The block is not timed, and no clock tree is bui
      - dv_tie_1 HI and LO, each through one inverter
    * - y_maj3
      - output
-     - the majority of a, b and c, from dv_maj3_1
+     - the majority of a, b and c, from dv_maj3_1 through dv_setfilter_1
    * - clk
      - input
      - clock of the three dv_tmrdff_1, and of the precharged cells through dv_inv_1 u_clk_n
@@ -88,7 +89,10 @@ The build has three steps.
    connects VDD and VSS by global connections.
 2. ``block/tmr_slice.tcl`` runs in OpenROAD. It builds the floorplan, places
    and routes, and stops with an error if the router leaves a DRC violation,
-   a signal net has no wire or a filler cell is placed nowhere.
+   a signal net has no wire or a filler cell is placed nowhere. Detailed
+   placement runs with ``-disallow_one_site_gaps``. Without it OpenROAD left a
+   gap of one site between dv_setfilter_1 and a dv_tmrdff_1 that its filler
+   placement did not fill, and signoff's routed check found a pSD notch there.
 3. ``block/stream_gds.py`` reads the DEF with the kit's LEF/DEF layer map in
    KLayout, puts each cell's own GDS in place of its LEF abstract, and labels
    every top-level pin on its own metal.
@@ -145,20 +149,19 @@ Results
 -------
 
 The numbers below come from ``make block`` in a run of the work tree on top of
-commit 01691c3 with the DCML and DFCML voters and dv_buf_2 added, on eight
-cores. .. list-table:: Block results
+commit 0bd1df0 with dv_setfilter_1 added, on six cores. .. list-table:: Block results
    :header-rows: 1
 
    * - figure
      - value
    * - die
-     - 67.20 um by 50.40 um
+     - 67.20 um by 55.44 um
    * - core
-     - 8 rows of 132 sites, 63.36 um by 40.32 um
+     - 9 rows of 132 sites, 63.36 um by 45.36 um
    * - instances
-     - 28 logic and tie cells, 596 dv_fill_1
+     - 29 logic and tie cells, 702 dv_fill_1
    * - cell area
-     - 1112.8 um\ :sup:`2` (44% of the core)
+     - 1178.2 um\ :sup:`2` (41% of the core)
    * - router DRC violations
      - 0
    * - place and route

@@ -229,6 +229,15 @@ The strings are routed as a gate matrix. A contact stands 0.37 um from its gates
 
 Between two copies the rail contacts at their ends are 1.20 um apart, so the nearest storage diffusions of different copies are 2.070 um apart, between ps_1 and r_2 (``make spacing`` in ``.ci/run`` at commit d263fcc). The voter stands between copies 2 and 3. The cell is 105 sites wide (50.40 um by 5.04 um, 254.02 um\ :sup:`2`, the figure dv_tmrdff_1.area_um2 of ``signoff run`` in ``.ci/run`` at commit d263fcc). Three sg13g2_dfrbp_1 (13.92 um by 3.78 um each) and a voter of three sg13g2_nand2_1 and one sg13g2_nand3_1 take 188.70 um\ :sup:`2` by the sizes in the kit's LEF, so dv_tmrdff_1 is 1.35 times their area. The ring template, the copies' spacing and the wide contact pitch of the gate matrix account for the difference. D, CLK and RESET_B are on routing columns 1 to 3 at the left edge, and Q on column 64, the voter's output contact. The LEF writes every Metal2, Via1, Metal3 and Via2 shape inside the cell as an obstruction.
 
+The SET filter
+--------------
+
+dv_setfilter_1 passes A to Y through a guard gate, a C-element on A and a copy D of A that a delay element of four inverters makes about half a nanosecond later. Y changes only when A and D agree, so a pulse on A narrower than the delay is never seen at Y. The C-element drives the node X, a weak inverter from Y holds X while A and D differ, and an output inverter of dv_inv_1's size drives Y. The cell is drawn as a gate matrix with ``diffvoter/layout/matrix.py``, in four strings::
+
+   D1 [A] rail [D1] D2    D3 [D2] rail [D3] D    X [D] . [A] rail [X] Y    X [Y] rail
+
+The delay element's inverters are 0.30 um wide with 0.30 um gates, and the keeper's are 0.30 um wide with 1.0 um gates, both from ``[dv_setfilter_1.lengths]`` in ``diffvoter/sizing.toml``. A long gate stands with its edges where a gate of the template's length has them, so the contacts keep their distance to it. The guard gate's stacks have D at X and A at the rail, as the schematic lists them. The C-element is symmetric, so a layout with the two exchanged still filters, and only LVS finds it (the fault setfilter_swapped). A is on routing column 1 and Y on column 19, the output drain. The cell is 26 sites wide (12.48 um by 5.04 um, 62.899 um\ :sup:`2`, the figure dv_setfilter_1.area_um2 of ``signoff run`` in the work tree on top of commit 0bd1df0).
+
 What c4m-flexcell does not serve
 --------------------------------
 

@@ -54,7 +54,6 @@ def test_generated_header(tmp_path):
 
 @pytest.mark.parametrize("case, message", [
     ("unknown_cell", "unknown cell dv_nosuch_1"),
-    ("planned_cell", "dv_setfilter_1 is planned but not drawn yet"),
     ("unknown_pin", "dv_inv_1 has no pin B"),
     ("empty", "the block has no instance"),
     ("unused_cells", "no instance and no filler step uses the row cell dv_tie_1"),

@@ -635,6 +635,9 @@ def test_edge_table_takes_the_slowest_side_at_each_point(tmp_path, monkeypatch, 
     (["Warning: singular matrix:  check node a", "Warning: singular matrix:  check node b",
       "Note: Dynamic gmin stepping completed"], ["Warning: singular matrix:  check node a"]),
     (["ngspice 3 -> tran 1p 1n", "Error: timestep too small"], ["Error: timestep too small"]),
+    (["Too few parameters for subcircuit type \"sg13_lv_nmos\" (instance: xxm1)"],
+     ["Too few parameters for subcircuit type \"sg13_lv_nmos\" (instance: xxm1)"]),
+    (["    Simulation interrupted due to error!"], ["Simulation interrupted due to error!"]),
 ])
 def test_problems_of_a_batch(lines, expected):
     print(f"reading a batch of {len(lines)} lines")

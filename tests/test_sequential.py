@@ -39,7 +39,6 @@ def test_flip_flop_entry():
     assert entry.sequential and not entry.dynamic
     assert (entry.next_state, entry.clocked_on, entry.clear) == ("D", "CLK", "!RESET_B")
     assert entry.function("Q") == "IQ"
-    assert NAME not in library.PLANNED
 
 
 def test_other_cells_refused(tmp_path):

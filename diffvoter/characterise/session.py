@@ -12,6 +12,7 @@ from pathlib import Path
 BATCH_TIMEOUT_S = 600
 
 ERROR = re.compile(r"^(?:error\b|.*\berror:|.*no such command|.*timestep too small|.*simulation\(s\) aborted"
+                   r"|.*simulation interrupted due to error|.*too few parameters for subcircuit"
                    r"|.*singular matrix|.*could not find a valid modelname|.*unknown (?:subckt|model))",
                    re.IGNORECASE)
 VALUE = re.compile(r"^\s*([\w().#@\[\]:]+)\s*=\s*(\S+)\s*$")

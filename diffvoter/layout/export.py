@@ -26,6 +26,7 @@ GENERATORS = {
     "dv_tmrdff_1": static.dv_tmrdff_1,
     "dv_dcml_maj3_1": ddsl.dv_dcml_maj3_1,
     "dv_dfcml_maj3_1": dfcml.dv_dfcml_maj3_1,
+    "dv_setfilter_1": static.dv_setfilter_1,
 }
 
 

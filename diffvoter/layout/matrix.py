@@ -66,11 +66,17 @@ class Node:
 
 @dataclass(frozen=True)
 class Gate:
-    """One NMOS over one PMOS: gate nets and schematic names"""
+    """One NMOS over one PMOS: gate nets, schematic names and, where it is
+    not the template's, the gate length of both"""
     n: str
     p: str
     n_name: str
     p_name: str
+    length: float | None = None
+
+    @property
+    def half(self) -> float:
+        return (T.gate_length if self.length is None else self.length) / 2
 
 
 def shared(n: str, p: str) -> Node:
@@ -113,16 +119,17 @@ def place(tokens: list, first: float) -> Placed:
     for index in range(1, len(tokens)):
         token = tokens[index]
         if isinstance(token, Gate):
-            node = tokens[index - 1]
+            node, gate = tokens[index - 1], token
         else:
-            node = token
+            node, gate = token, tokens[index - 1]
         if not node.contacted:
             step = SHARED / 2
         elif node.tie or node.wide:
             step = TO_GATE_TIE
         else:
             step = TO_GATE
-        x = snap(x + step)
+        # a long gate keeps its edge where a gate of the template's length has it
+        x = snap(x + step + gate.half - GATE_HALF)
         columns.append(Column(x, token))
     return Placed(columns)
 
@@ -134,9 +141,9 @@ def devices(placed: Placed, sizes: dict) -> list[Device]:
         gate = columns[index].token
         left, right = columns[index - 1].token, columns[index + 1].token
         found.append(Device(gate.n_name, "n", gate=gate.n, left=left.n, right=right.n,
-                            width=sizes[gate.n_name], x=columns[index].x))
+                            width=sizes[gate.n_name], x=columns[index].x, length=gate.length))
         found.append(Device(gate.p_name, "p", gate=gate.p, left=left.p, right=right.p,
-                            width=sizes[gate.p_name], x=columns[index].x))
+                            width=sizes[gate.p_name], x=columns[index].x, length=gate.length))
     return found
 
 
@@ -209,8 +216,10 @@ class Matrix:
             if isinstance(column.token, Gate):
                 continue
             node = column.token
-            left = columns[index - 1].x + GATE_HALF if index > 0 else column.x - ACTIV_HALF
-            right = columns[index + 1].x - GATE_HALF if index + 1 < len(columns) else column.x + ACTIV_HALF
+            left = (columns[index - 1].x + columns[index - 1].token.half if index > 0
+                    else column.x - ACTIV_HALF)
+            right = (columns[index + 1].x - columns[index + 1].token.half if index + 1 < len(columns)
+                     else column.x + ACTIV_HALF)
             cell.diffusion_fill("n", node.n, left, n_window[0], right, n_window[1])
             cell.diffusion_fill("p", node.p, left, p_window[0], right, p_window[1])
             self._node(column.x, node, n_window, p_window)

@@ -378,3 +378,68 @@ def dv_buf_2(sizes: dict) -> RowCell:
     # add the output pin across the bands
     cell.pin_strip("Y", y_column, n_y[0], p_y[1])
     return cell
+
+
+def _filter_strings(lengths: dict) -> list[list]:
+    """Strings of the SET filter, left to right: the delay element in two
+    strings, the guard gate with the output inverter, and the keeper"""
+    def gate(net, index):
+        name = f"MN{index}"
+        return m.Gate(net, net, name, f"MP{index}", lengths.get(name))
+
+    rail = m.Node("VSS", "VDD")
+    first = [m.Node("D1", "D1"), gate("A", 0), rail, gate("D1", 1), m.Node("D2", "D2")]
+    second = [m.Node("D3", "D3"), gate("D2", 2), rail, gate("D3", 3), m.Node("D", "D")]
+    guard = [m.Node("X", "X"), gate("D", 4), m.shared("NC", "PC"), gate("A", 5), rail, gate("X", 7),
+             m.Node("Y", "Y", wide=True)]
+    keeper = [m.Node("X", "X"), gate("Y", 6), rail]
+    return [first, second, guard, keeper]
+
+
+def dv_setfilter_1(sizes: dict) -> RowCell:
+    # Four strings in one row, with a tie pad in each break:
+    #   pin A | D1 [A] rail [D1] D2 | D3 [D2] rail [D3] D | X [D] NC [A] rail [X] Y | X [Y] rail
+    # The guard gate's stack has D at X and A at the rail, as the schematic
+    # lists it. Y is the pin, on the routing column of the output drain.
+    t = _tpl.TEMPLATE
+    break_tie = 2 * m.TO_GATE_TIE
+    lengths = sizes.get("lengths", {})
+
+    ties = [snap(t.tie_pad_edge + t.tie_pad / 2), snap(t.pin_x(1) + m.TIE_CLEAR + 0.105)]
+    x = snap(ties[-1] + m.TO_GATE_TIE)
+    placed = []
+    for index, tokens in enumerate(_filter_strings(lengths)):
+        if index:
+            ties.append(snap(x + m.TO_GATE_TIE))
+            x = snap(x + break_tie)
+        if index == 2:
+            # the output drain on a routing column
+            guard = m.place(tokens, 0.0)
+            column = math.ceil((x + guard.columns[-1].x - t.m2_offset) / t.m2_pitch - 1e-9)
+            x = snap(t.pin_x(column) - guard.columns[-1].x)
+            y_column = column
+        string = m.place(tokens, x)
+        placed.append(string)
+        x = string.columns[-1].x
+
+    sites = math.ceil((x + m.ACTIV_HALF + t.device_edge) / t.site_width - 1e-9)
+    ties.append(snap(t.width(sites) - t.tie_pad_edge - t.tie_pad / 2))
+    devices = [device for string in placed for device in m.devices(string, sizes)]
+    cell = RowCell("dv_setfilter_1", sites=sites, devices=devices, ports=["A", "Y"], ties=ties)
+    matrix = m.Matrix(cell)
+    matrix.ring()
+    for string in placed:
+        matrix.draw(string)
+
+    # pins
+    bottom = snap(t.rail_width / 2 + _tpl.RULES["M1.b"])
+    matrix.pin("A", 1, bottom, snap(t.row_height - bottom))
+    y_metal = [shape for shape in matrix.metal1 if shape.net == "Y" and abs(shape.left + shape.right - 2 * t.pin_x(y_column)) < 1e-6]
+    y_range = (min(shape.bottom for shape in y_metal), max(shape.top for shape in y_metal))
+    cell.pin_strip("Y", y_column, *y_range)
+
+    # nets, the longest first
+    for net in ("X", "Y", "D", "D1", "D2", "D3"):
+        matrix.route(net)
+    matrix.route("A", tracks=m.OUTER)
+    return cell
