@@ -366,7 +366,7 @@ The ``signoff run`` of the 2-core ``.ci/run`` of commit fc241a4 passed with thes
 SET filter
 ----------
 
-dv_setfilter_1 is characterised as a static cell with the function Y = A. Its positive_unate arc from A to Y carries the filter's whole delay: at 0.2 ns and 0.04 pF the tables give 721 ps rising and 768 ps falling at typ_1p20V_25C, and 1142 and 1181 ps at slow_1p08V_125C, and the delay element is the larger part of it. The Verilog model is ``assign Y = A`` with those delays, so a simulation of the model passes short pulses that the cell removes. Note that the filter's pulse rejection is not in the Liberty files, and timing analysis sees it only as that delay.
+dv_setfilter_1 is characterised as a static cell with the function Y = A. Its positive_unate arc from A to Y carries the filter's whole delay: at 0.2 ns and 0.04 pF the Liberty files of commit 29a79cb give 721 ps rising and 768 ps falling at typ_1p20V_25C, and 1142 and 1181 ps at slow_1p08V_125C, and the delay element is the larger part of it. The Verilog model is ``assign Y = A`` with those delays, so a simulation of the model passes short pulses that the cell removes. Note that the filter's pulse rejection is not in the Liberty files, and timing analysis sees it only as that delay.
 
 The filter's own figures come from the project's pulse-rejection bench, ``python -m diffvoter.characterise.rejection dv_setfilter_1``, which signoff runs as the bench ``setfilter`` on the extracted cell at each corner. It drives A with a pulse between straight 20 ps ramps, measured from 50% to 50%, with 10 fF on Y, and calls the pulse rejected when Y stays within 10% of VDD of its resting rail for the rest of a run that goes on 3 ns past the pulse. It searches the widest rejected pulse by ten bisections between 25 ps and 1.5 ns (a resolution of 1.44 ps), for a high pulse on a low A and a low pulse on a high A, after simulating both bounds. A search whose lower bound is not rejected or whose upper bound is, an ngspice error, and a missing or garbled waveform all end the bench with an error and no figure. It then runs a 1 ns pulse of each kind and reports how far Y swung, as a share of VDD, which counts the overshoot past the far rail. Two rows of the specification bind the results at both corners:
 
@@ -383,7 +383,7 @@ The filter's own figures come from the project's pulse-rejection bench, ``python
      - the smaller swing of Y after a 1 ns high or low pulse
      - at least 0.9 of VDD
 
-Between the widest rejected pulse and one about 30 ps wider, Y makes a partial glitch (on the schematic at typ_1p20V_25C, 0.22 of VDD at 380 ps and 0.57 at 390 ps for a high pulse, in a work-tree run), so the rows leave room on both sides. tests/test_rejection.py holds a pulse one resolution under the found width to its rejection and one 3 ps over it to its passing, and compares the width with a second simulation: a ring of five of the delay element's inverters gives one stage delay, and four of them come to 0.76 of the widest rejected high pulse and 0.74 of the low one on the schematic at typ_1p20V_25C (282.8 ps against 371.4 and 381.4 ps). The test bounds this ratio between 0.6 and 1.2, which a factor of 2 either way fails. The inverter in the ring has no C-element after it and no wiring, which is why four stages come short of the width.
+Between the widest rejected pulse and one about 30 ps wider, Y makes a partial glitch (on the schematic at typ_1p20V_25C, 0.22 of VDD at 380 ps and 0.57 at 390 ps for a high pulse, in a work-tree run), so the rows leave room on both sides. signoff's bench on the extracted cell gave 484.5 ps and 785.55 ps at the two corners, and a swing of at least 1.0331 of VDD, in the 2-core ``.ci/run`` of commit 29a79cb. tests/test_rejection.py holds a pulse one resolution under the found width to its rejection and one 3 ps over it to its passing, and compares the width with a second simulation: a ring of five of the delay element's inverters gives one stage delay, and four of them come to 0.76 of the widest rejected high pulse and 0.74 of the low one on the schematic at typ_1p20V_25C (282.8 ps against 371.4 and 381.4 ps, a work-tree run of the test on top of commit 0bd1df0). The test bounds this ratio between 0.6 and 1.2, which a factor of 2 either way fails. The inverter in the ring has no C-element after it and no wiring, which is why four stages come short of the width.
 
 Liberty and Verilog
 -------------------
