@@ -94,8 +94,9 @@ RUN ?= the last make liberty of this work tree
 profile: $(CHARACTERISED)
 	$(PYTHON) -m diffvoter.characterise.report $(CHARACTERISED) --run "$(RUN)"
 
-# setup, hold and CLK pulse widths of every precharged cell, applied to the
-# cell in ngspice, because signoff does not simulate them
+# setup, hold and CLK pulse widths of every precharged cell, which signoff does
+# not simulate, and setup, hold, recovery and removal of the flip-flop, which
+# signoff applies at one table point, applied to the extracted cells in ngspice
 constraints: $(CORNERS:%=build/bench/constraints_%.txt)
 
 build/bench/constraints_%.txt: build/lib/diffvoter_%.lib $(EXTRACTED) $(CHARACTERISER)

@@ -248,7 +248,9 @@ signoff's arcs check does not simulate the setup, hold and pulse widths of a cel
 
 The 40 entries are the setup and hold tables of the four data pins of dv_ldcml_ug_1 and the six of dv_ldcml_maj3_1 (report.json of ``.ci/run`` at commit ee56d8e).
 
-These entries are therefore applied by the project's own bench, diffvoter/characterise/bench.py, which you run with ``make constraints`` and which CI runs after the Liberty step. It reads each constraint from the Liberty file and applies it at one table point: setup and hold at the centre (0.2 ns data and CLK slew, 1 fF), and the two pulse widths at the largest constraint CLK slew (1.5 ns, 0.3 pF), where they bind. Every vector and complement case of the characteriser must work at the Liberty value, and at least one must be disturbed at the value less the largest of 30% of its magnitude, 10% of the CLK-to-output delay and 2 ps. For a hold at or below zero this moves the data change further before the edge. A shortened low width is never taken below 1.01 times the CLK ramp, because a shorter low phase has no flat part. The bench uses the characteriser's own waveforms and judges, so it checks what the Liberty file holds (its value, sign, edge and table point) against them, not the waveforms themselves. The plain decks in tests/test_figures.py and tests/test_precharge_figures.py check one point of each kind apart from that code.
+These entries are therefore applied by the project's own bench, diffvoter/characterise/bench.py, which you run with ``make constraints`` and which CI runs after the Liberty step. It reads each constraint from the Liberty file and applies it at one table point: setup and hold at the centre (0.2 ns data and CLK slew, 1 fF), and the two pulse widths at the largest constraint CLK slew (1.5 ns, 0.3 pF), where they bind. Every vector and complement case of the characteriser must work at the Liberty value, and at least one must be disturbed at the value less the largest of 30% of its magnitude, 10% of the CLK-to-output delay and 2 ps. For a hold at or below zero this moves the data change further before the edge. A shortened low width is never taken below 1.01 times the CLK ramp, because a shorter low phase has no flat part. For the precharged cells the bench uses the characteriser's own waveforms and judges, so it checks what the Liberty file holds (its value, sign, edge and table point) against them, not the waveforms themselves. The plain decks in tests/test_figures.py and tests/test_precharge_figures.py check one point of each kind apart from that code.
+
+For dv_tmrdff_1, whose setup, hold, recovery and removal signoff's arcs check applies at one grid point each, the bench applies every entry at three slew pairs of its table at 1 fF: the centre (0.2 ns on both pins) and the two far corners (0.02 ns on the constrained pin with 1.5 ns on CLK, and the reverse). Each case is one plain transient with the tables' options and at most 10 ps steps, which starts from the DC point with RESET_B low, writes the race's start state with the characteriser's edges (the clear released, a clock pulse, D moved), and then runs the race with the constrained pin at its Liberty value. A second such run at the passing bound is its reference, and the case is judged by the definition under Flip-flop. Its start state and its step are therefore not the characteriser's. In runs of the work tree on commit 48ce238 on an 8-core machine, the flip-flop cases failed 11 of 18 at each corner on the Liberty files of 48ce238, every one on the optimistic side, and ``make constraints`` then passed all 102 constraints at each corner on the Liberty files written with the guard (the 84 of the precharged cells and the 18 of dv_tmrdff_1), in 161 s at typ_1p20V_25C and 160 s at slow_1p08V_125C side by side.
 
 The bench writes build/bench/constraints_CORNER.txt with one line for each constraint and fails when a line fails or a constraint is missing from the Liberty file.
 
@@ -264,7 +266,9 @@ Flip-flop
 
 dv_tmrdff_1 holds three D flip-flops that take D on the rising edge of CLK and are cleared while RESET_B is low, with a majority gate from their outputs to Q. Liberty describes it with ``ff (IQ, IQN)``, where ``next_state`` is ``D``, ``clocked_on`` is ``CLK`` and ``clear`` is ``!RESET_B``, and Q has the function ``IQ``. diffvoter/characterise/sequential.py characterises it.
 
-Every run starts from a DC operating point that already holds the state it needs, so no edge is spent on writing it. At the start of the session, eight short runs write each combination of stored level, CLK level and D level (the clear released, a clock edge, D moved), and ngspice's ``wrnodev`` records every node of the cell. Each record is loaded as ``.nodeset`` lines into its own copy of the circuit, and each run selects the copy that matches its inputs with ``setcirc``. A run that starts with RESET_B low has a single operating point and uses the netlist without nodesets. Note that a nodeset taken at other input levels is not safe, because the held clock buffers, or the stack under the clocked inverter that takes D, can tip a latch when ngspice releases them. On the schematic netlist a single set of nodesets lost the stored 1 with CLK high in this way. Every run checks that Q starts at the level it should, and fails otherwise.
+Every run starts from an operating point that already holds the state it needs, so no edge is spent on writing it. At the start of the session, short runs write each state (the clear released, a clock pulse, D moved), and ngspice's ``wrnodev`` records every node of the cell. For the delay tables, the energy and the pulse widths, eight records, one for each combination of stored level, CLK level and D level, are loaded as ``.nodeset`` lines into their own copies of the circuit, and each run selects the copy that matches its inputs with ``setcirc``. A run that starts with RESET_B low has a single operating point and uses the netlist without nodesets. Note that a nodeset taken at other input levels is not safe, because the held clock buffers, or the stack under the clocked inverter that takes D, can tip a latch when ngspice releases them. On the schematic netlist a single set of nodesets lost the stored 1 with CLK high in this way. Every run checks that Q starts at the level it should, and fails otherwise.
+
+The setup, hold, recovery and removal runs start with CLK low from five more records, loaded as ``.ic`` lines, which the operating point keeps: each stored level with D at either level, and the clear held through a clock pulse with D high. In these states the node between the two PMOS devices of some stacks of the clocked inverters is cut off from both rails, or joined to a low node only through a PMOS device, so it keeps the level that the clock pulse left, where a nodeset lets it start from its leakage level. A constraint found from nodesets lies a few picoseconds on the optimistic side of one found after a clock pulse: at typ_1p20V_25C, with D falling after CLK and both slews 0.2 ns, Q was late by 10% with D at 45.2 ps from nodesets and at 48.2 ps after a clock pulse 1.5 ns earlier (work-tree runs on commit 48ce238).
 
 .. list-table::
    :header-rows: 1
@@ -321,7 +325,7 @@ A run works when Q ends within 10% of VDD of the level it must take and crosses 
 
 A pulse works when Q takes its new level at most 10% later than after a pulse one window long. The high and the low CLK pulse are timed from the rising edge that captures, and each is run towards both levels (D opposite the stored level). The RESET_B pulse is timed from its falling edge and run with CLK low and high. A width must work in each of these cases. A pulse of 1.01 times its own ramp that works is taken as it is, because a shorter pulse has no flat part, and signoff does not shorten a pulse below its ramp either.
 
-Searches run with ``trtol=3`` and at least 40 time steps instead of the project's ``trtol=0.15`` and 100 steps, which halves their time. At both corners of the extracted cell this moved no constraint or pulse width by more than two resolutions of its search (6 ps at 1.5 ns slews). The tables keep the project's options, because the same change moved a slew by 2%.
+Searches take the tables' options and at least 40 time steps instead of 100. A setup, hold, recovery or removal entry is the edge that its search found plus two resolutions of that search, and one more run at that value must work, or the cell fails. The two resolutions cover what the step count and the recorded start leave: at the three slew pairs that the constraint bench applies, at both corners of the extracted cell, edges searched from the passing and failing bounds lay between 0.74 resolutions above and 1.00 resolution below the edges of plain transients that write the state with a clock pulse and take at most 5 ps steps (work-tree runs on commit 48ce238). The pulse widths are the searched edges as they are.
 
 The table gives the figures of dv_tmrdff_1 in the committed Liberty files, each at the index point named in its row.
 
@@ -340,17 +344,17 @@ The table gives the figures of dv_tmrdff_1 in the committed Liberty files, each 
      - 415.5
      - 630.8
    * - setup, D rising and falling (ps) at D and CLK slew 0.2 ns
-     - 72.1, 48.2
-     - 113.3, 96.4
+     - 74.1, 53.3
+     - 115.2, 104.1
    * - hold, D rising and falling (ps) at D and CLK slew 0.2 ns
-     - -58.0, 44.5
-     - -92.0, 63.0
+     - -52.1, 50.7
+     - -84.9, 71.1
    * - recovery, removal (ps) at RESET_B and CLK slew 0.2 ns
-     - 31.9, -23.7
-     - 50.4, -36.5
+     - 35.8, -22.9
+     - 56.7, -36.8
    * - CLK high, CLK low, RESET_B low pulse width (ps) at a slew of 0.2 ns on the pulsed pin
      - 336.7, 336.7, 336.7
-     - 385.7, 455.6, 362.4
+     - 385.7, 455.9, 363.7
    * - capacitance attribute of D, CLK, RESET_B (fF)
      - 17.1, 23.8, 23.3
      - 16.8, 23.5, 23.1

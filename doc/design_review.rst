@@ -389,3 +389,23 @@ The CLK low pulse width and the project's constraint bench added three rules: th
      - minor
      - Stated in the characterisation document as a derate for hold analysis next to a minimum low phase at heavy load. Not bounded in the rule.
      - study/review/precharge/width.py
+
+Faults found after sign-off (F)
+-------------------------------
+
+These faults lay in views that signoff had passed, and were found by plain ngspice decks of the extracted cells against the committed Liberty files. The runs and attempts behind each fix are in the message of the commit that makes it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - dv_tmrdff_1 setup, hold, recovery and removal lay past their edge; slow hold at 0.02/1.5 ns captured the wrong level.
+     - major
+     - Searches take the tables' options from a clocked start; entries add two resolutions.
+     - make constraints, flip-flop cases

@@ -1,4 +1,4 @@
-"""Constraint bench of the precharged cells"""
+"""Constraint bench of the precharged cells and the flip-flop"""
 
 import dataclasses
 import json
@@ -10,6 +10,7 @@ import pytest
 from diffvoter import library, liberty
 from diffvoter.characterise import bench, cell
 from diffvoter.characterise.bench import BenchError, ConstraintBench, Unconstrained, Verdict, read_point, shortened
+from diffvoter.characterise.sequential import Response
 from diffvoter.characterise.session import Session
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -238,3 +239,124 @@ def test_every_case_works_at_a_corner_of_the_hold_table(tmp_path):
             trial = maker.hold_trial(session, "A", True, side, value, 1.5, 0.02, window)
             print(f"  {side} apart: margin {trial.margin(maker.vdd, reference.delay_ns):.4f}")
             assert not trial.disturbed(maker.vdd, reference.delay_ns)
+
+
+# Flip-flop constraints
+
+FLIP_FLOP = library.cell("dv_tmrdff_1")
+FLIP_FLOP_CASE = ROOT / "tests/cases/liberty/dv_tmrdff_1.json"
+CASE_PAIRS = ((0.2, 0.2), (0.02, 0.2))
+
+
+def flip_flop_liberty(tmp_path, delays=None) -> Path:
+    """The case flip-flop in Liberty; delays sets Q's delay at 0.2 ns and 1 fF for each arc and edge"""
+    result = json.loads(FLIP_FLOP_CASE.read_text())
+    for (related, edge), value in (delays or {}).items():
+        arc = next(arc for arc in result["timing"] if arc["related"] == related)
+        table = arc[edge]
+        table["delay_ns"][table["slews_ns"].index(0.2)][table["loads_pf"].index(0.001)] = value
+    path = tmp_path / "flip_flop.lib"
+    path.write_text(liberty.write([result]))
+    return path
+
+
+def test_flip_flop_cases(tmp_path):
+    print("reading the constraints of the case flip-flop at two slew pairs")
+    result = json.loads(FLIP_FLOP_CASE.read_text())
+    cases = bench.liberty_cases(flip_flop_liberty(tmp_path), FLIP_FLOP, CASE_PAIRS)
+    assert len(cases) == len(bench.CONSTRAINTS) * len(CASE_PAIRS)
+    hold = next(entry for entry in result["constraints"] if entry["kind"] == "hold")["fall"]
+    found = next(case for case in cases if (case.kind, case.rising, case.data_slew_ns) == ("hold", False, 0.02))
+    assert found.value_ns == pytest.approx(hold["values_ns"][0][1], abs=1e-6)
+
+
+def test_flip_flop_cases_without_a_group(tmp_path):
+    path = flip_flop_liberty(tmp_path)
+    path.write_text(path.read_text().replace("timing_type : removal_rising;", "timing_type : removal_falling;"))
+    with pytest.raises(BenchError, match="pin RESET_B has 0 removal_rising groups"):
+        bench.liberty_cases(path, FLIP_FLOP, CASE_PAIRS)
+
+
+def test_flip_flop_cases_without_the_point(tmp_path):
+    with pytest.raises(BenchError, match="no point at slew 1.5 ns"):
+        bench.liberty_cases(flip_flop_liberty(tmp_path), FLIP_FLOP, ((1.5, 0.02),))
+
+
+def test_flip_flop_cases_garbled(tmp_path):
+    path = flip_flop_liberty(tmp_path)
+    path.write_text(path.read_text()[:-300])
+    with pytest.raises(BenchError, match="flip_flop.lib"):
+        bench.liberty_cases(path, FLIP_FLOP, CASE_PAIRS)
+
+
+@pytest.mark.parametrize("delays, slowest", [
+    ({("CLK", "rise"): 0.5, ("CLK", "fall"): 0.3, ("RESET_B", "fall"): 0.2}, 0.5),
+    ({("CLK", "rise"): 0.3, ("CLK", "fall"): 0.5, ("RESET_B", "fall"): 0.2}, 0.5),
+    ({("CLK", "rise"): 0.3, ("CLK", "fall"): 0.2, ("RESET_B", "fall"): 0.6}, 0.6),
+])
+def test_flip_flop_window_from_the_slowest_delay(tmp_path, delays, slowest):
+    print(f"allowing Q the window of the slowest of {delays}")
+    found = bench.windows(flip_flop_liberty(tmp_path, delays), FLIP_FLOP, {0.2}, 0.001)
+    assert found[0.2] == pytest.approx(bench.WINDOW_DELAYS * slowest + bench.WINDOW_NS)
+
+
+@pytest.mark.parametrize("response, reference, passed, words", [
+    (Response(0.22, 1.2, 1.2), 0.2, True, "pass"),                             # 10% late, the limit
+    (Response(0.22 + 1e-6, 1.2, 1.2), 0.2, False, "10.0% late against 10%"),  # just past it
+    (Response(0.2, 1.2, 1.2 * 0.9), 0.2, True, "pass"),                       # ends at the settling bound
+    (Response(0.2, 1.2, 1.2 * 0.9 - 1e-6), 0.2, False, "not within 10% of VDD of 1"),
+    (Response(None, 0.0, 1.2), 0.2, False, "never crosses half swing"),
+    (Response(None, 0.0, 0.0), 0.2, False, "Q ends at 0 V"),                  # the wrong rail
+])
+def test_flip_flop_verdict(response, reference, passed, words):
+    case = bench.Case("setup", True, 0.2, 0.2, 0.07)
+    verdict = bench.Applied("dv_tmrdff_1 setup D rise", case, reference, response, 1, 1.2)
+    print(f"  {verdict.line()}")
+    assert verdict.passed is passed
+    assert words in verdict.line()
+
+
+@pytest.mark.parametrize("excursion, passed", [(0.12, True), (0.12 + 1e-6, False), (1.2, False)])
+def test_flip_flop_standing_verdict(excursion, passed):
+    case = bench.Case("removal", True, 0.2, 0.2, -0.02)
+    verdict = bench.Applied("dv_tmrdff_1 removal RESET_B rise", case, None, Response(None, excursion, 0.0), 0, 1.2)
+    print(f"  {verdict.line()}")
+    assert verdict.passed is passed
+    assert passed or "against 10%" in verdict.line()
+
+
+def test_main_refuses_a_static_cell(tmp_path, capsys):
+    status = bench.main([str(TYPICAL), "--corner", "typ_1p20V_25C", "--cells", "dv_maj3_1",
+                         "--out", str(tmp_path / "report.txt")])
+    assert status == 1
+    assert "neither a precharged cell nor a flip-flop" in capsys.readouterr().err
+
+
+@pytest.fixture(scope="module")
+def flip_flop_bench(tmp_path_factory):
+    netlist = ROOT / "build/extracted/dv_tmrdff_1.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing: run make extract")
+    folder = tmp_path_factory.mktemp("flip_flop")
+    maker = bench.FlipFlopBench(FLIP_FLOP, cell.corners()["typ_1p20V_25C"], netlist, folder,
+                                Path(os.environ.get("PDK_ROOT", "/opt/pdk")))
+    case = next(case for case in bench.liberty_cases(TYPICAL, FLIP_FLOP, ((0.2, 0.2),))
+                if (case.kind, case.rising) == ("hold", False))
+    window = bench.windows(TYPICAL, FLIP_FLOP, {0.2}, maker.constraint_load)[0.2]
+    with Session(maker.deck(), folder, maker.pdk_root) as session:
+        yield maker, case, window, session
+
+
+def test_flip_flop_hold_at_the_liberty_value(flip_flop_bench):
+    maker, case, window, session = flip_flop_bench
+    verdict = maker.apply(session, case, window)
+    print(f"  {verdict.line()}")
+    assert verdict.passed
+
+
+def test_flip_flop_hold_short_of_the_edge_fails(flip_flop_bench):
+    # 5 ps short of the Liberty value, D falls into the capture and pushes Q out
+    maker, case, window, session = flip_flop_bench
+    verdict = maker.apply(session, dataclasses.replace(case, value_ns=case.value_ns - 0.005), window)
+    print(f"  {verdict.line()}")
+    assert not verdict.passed

@@ -22,7 +22,9 @@ VDD = 1.2
 
 
 # ngspice's numbers of the circuits, as store() finds them
-CIRCUITS = {"cleared": 9, **{state: number for number, state in enumerate(sequential.STATES, 1)}}
+CLOCKED = [("clocked", level, data) for level, clock, data in sequential.STATES if not clock] + [("clocked", None, 1)]
+CIRCUITS = {"cleared": 9, **{state: number for number, state in enumerate(sequential.STATES, 1)},
+            **{state: number for number, state in enumerate(CLOCKED, 10)}}
 
 
 def characteriser(tmp_path, netlist=None):
@@ -196,6 +198,25 @@ def test_search_with_push_out(tmp_path, monkeypatch):
     assert 0.1 - 0.3 * PUSH_OUT - 1e-12 <= found <= 0.1 - 0.3 * PUSH_OUT + 0.002
 
 
+@pytest.mark.parametrize("turns_again", [False, True])
+def test_guarded_value(tmp_path, monkeypatch, turns_again):
+    # the edge at 0.04 ns plus two resolutions, confirmed in a run of its
+    # own; a judge that fails again just above the search's last pass must
+    # fail the cell
+    maker = characteriser(tmp_path)
+    monkeypatch.setattr(maker, "constraint_trial", boundary_trials(maker, 0.04))
+    found = maker.constraint(None, "hold", False, 0.2, 0.2)
+    guarded = found.value + sequential.GUARD * found.finest
+    print(f"edge {found.value:.5f} ns, guarded {guarded:.5f} ns")
+    if not turns_again:
+        assert maker.guarded(None, "hold", False, 0.2, 0.2, found) == pytest.approx(guarded)
+        return
+    monkeypatch.setattr(maker, "constraint_trial", boundary_trials(maker, guarded + found.finest / 10))
+    with pytest.raises(CharacteriseError, match="hold D fall data slew 0.2 ns clock slew 0.2 ns: "
+                                                "disturbed at .* plus its guard"):
+        maker.guarded(None, "hold", False, 0.2, 0.2, found)
+
+
 @pytest.mark.parametrize("boundary, message", [
     (2.0, "disturbed at the passing bound"),
     (-2.0, "not disturbed at the failing bound"),
@@ -303,6 +324,37 @@ def test_nodesets_of_the_cell_only():
         nodesets(".ic v(xdut.s2_1) = nan1\n")
 
 
+def test_initial_conditions_of_the_cell_only():
+    text = ".ic v(xdut.sfn_1) = 1.03038\n.ic v(q) = 0\n"
+    assert nodesets(text, ".ic") == [".ic v(xdut.sfn_1)=1.03038"]
+
+
+@pytest.mark.parametrize("level, clock, data, edges", [
+    (1, 0, 0, [("RESET_B", 0.1, True), ("CLK", 0.6, True), ("CLK", 1.1, False), ("D", 1.6, False)]),
+    (0, 1, 0, [("RESET_B", 0.1, True), ("CLK", 0.6, True)]),
+    (0, 0, 1, [("RESET_B", 0.1, True), ("CLK", 0.6, True), ("CLK", 1.1, False), ("D", 1.6, True)]),
+    (None, 0, 1, [("CLK", 0.6, True), ("CLK", 1.1, False)]),         # the clear held through the pulse
+])
+def test_written_states(tmp_path, level, clock, data, edges):
+    print(f"writing {level} with CLK at {clock} and D at {data}")
+    start, written = characteriser(tmp_path).written(level, clock, data)
+    assert start == {"D": data if level is None else level, "CLK": 0, "RESET_B": 0}
+    assert sorted((edge.pin, edge.middle_ns, edge.rising) for edge in written) == sorted(edges)
+    assert all(edge.end_ns < sequential.RECORD_NS for edge in written)
+
+
+def test_clocked_circuits(tmp_path):
+    maker = characteriser(tmp_path)
+    maker.circuits = CIRCUITS
+    assert maker.circuit(1, {"D": 0, "CLK": 0, "RESET_B": 1}, clocked=True) == CIRCUITS["clocked", 1, 0]
+    assert maker.circuit(0, {"D": 1, "CLK": 0, "RESET_B": 0}, clocked=True) == CIRCUITS["clocked", None, 1]
+    assert maker.circuit(1, {"D": 0, "CLK": 0, "RESET_B": 1}) == CIRCUITS[1, 0, 0]
+    with pytest.raises(CharacteriseError, match="no clocked start from !D&CLK&RESET_B storing 1"):
+        maker.circuit(1, {"D": 0, "CLK": 1, "RESET_B": 1}, clocked=True)
+    with pytest.raises(CharacteriseError, match="no clocked start"):
+        maker.circuit(0, {"D": 0, "CLK": 0, "RESET_B": 0}, clocked=True)
+
+
 def test_circuit_numbers():
     lines = ["ngspice 12 -> setcirc", "List of circuits loaded:", "",
              "Current\t1\t* dv_tmrdff_1 at typ_1p20v_25c storing 1", "\t2\t* dv_tmrdff_1 at typ_1p20v_25c storing 0",
@@ -407,7 +459,7 @@ def test_real_clock_to_q(tmp_path):
         held = maker.leakage(session, maker.leakage_states())
     print(f"  delay {point['delay_ns'] * 1e3:.1f} ps, leakage {min(state['power_pw'] for state in held):.0f} to "
           f"{max(state['power_pw'] for state in held):.0f} pW, {maker.runs} runs")
-    assert set(maker.circuits) == set(sequential.STATES) | {"cleared"}
+    assert set(maker.circuits) == set(sequential.STATES) | set(CLOCKED) | {"cleared"}
     assert 0.05 < point["delay_ns"] < 1.0
     assert point["capacitance_pf"] > 0
     assert len(held) == 12

@@ -22,11 +22,11 @@ module dv_tmrdff_1 (D, CLK, RESET_B, Q);
     // cell_fall[2][2]
     (negedge RESET_B => (Q +: 1'b0)) = 0.415516;
     // setup_rising rise_constraint[1][1] hold_rising rise_constraint[1][1]
-    $setuphold(posedge CLK, posedge D, 0.0721126, -0.0579821);
+    $setuphold(posedge CLK, posedge D, 0.0741153, -0.0521149);
     // setup_rising fall_constraint[1][1] hold_rising fall_constraint[1][1]
-    $setuphold(posedge CLK, negedge D, 0.0482266, 0.0445312);
+    $setuphold(posedge CLK, negedge D, 0.053323, 0.0507161);
     // recovery_rising rise_constraint[1][1] removal_rising rise_constraint[1][1]
-    $recrem(posedge RESET_B, posedge CLK, 0.0319289, -0.0237295);
+    $recrem(posedge RESET_B, posedge CLK, 0.0358226, -0.0229466);
     // min_pulse_width rise_constraint[1]
     $width(posedge CLK, 0.336667);
     // min_pulse_width fall_constraint[1]

@@ -22,18 +22,19 @@ SETTLED = 0.10       # Q must end within this share of VDD of the level it shoul
 
 # least number of time steps of a run; ngspice's own error control shortens them during an edge
 STEPS = 100
-
-# Searches run with a looser truncation error and fewer steps than the tables, which
-# halves their time. On the extracted cell this moved no constraint or pulse width
-# by more than two bisection steps (6 ps at a 1.5 ns slew); the tables keep the
-# project's options, because the same change moved a slew by 2%.
-SEARCH_TRTOL = 3.0
 SEARCH_STEPS = 40
 
+# A constraint is its searched edge plus this many resolutions of the search,
+# because the searches start from recorded node voltages and take a 40th of
+# the run as their longest step, and on the extracted cell their edges lay up
+# to one resolution below those of a plain transient with 5 ps steps.
+GUARD = 2
+
 # edges that write a state before its node voltages are taken: the clear's release,
-# the clock's rise and fall, and D's move
+# the clock's rise and fall, and D's move; the voltages are taken at RECORD_NS
 PREPARE_SLEW_NS = 0.05
 PREPARE_NS = (0.1, 0.6, 1.1, 1.6)
+RECORD_NS = PREPARE_NS[3] + SETTLE_NS
 
 # stored level, clock level and D level of each circuit with nodesets
 STATES = tuple(itertools.product((0, 1), repeat=3))
@@ -127,13 +128,13 @@ def memo(judge):
     return judged
 
 
-def nodesets(text: str) -> list[str]:
-    """.nodeset lines for the cell's own nodes from a wrnodev file"""
+def nodesets(text: str, card: str = ".nodeset") -> list[str]:
+    """.nodeset (or .ic) lines for the cell's own nodes from a wrnodev file"""
     found = re.findall(r"^\.ic\s+v\((xdut\.[^)\s]+)\)\s*=\s*(\S+)\s*$", text, re.MULTILINE)
     lines = []
     for node, volts in found:
         try:
-            lines.append(f".nodeset v({node})={float(volts):.6g}")
+            lines.append(f"{card} v({node})={float(volts):.6g}")
         except ValueError:
             raise MeasurementError(f"cannot read the node voltage {volts!r} of {node}") from None
     return lines
@@ -204,14 +205,16 @@ class SequentialCharacteriser(Characteriser):
         return f"alter @v{pin.lower()}[pwl] = [ {' '.join(points)} 1 {self.vdd * level:g} ]"
 
     def transient(self, session: Session, stored: int, start: dict[str, int], edges: list[Edge],
-                  load_pf: float, stop_ns: float, columns: list[str], steps: int = STEPS) -> dict[str, np.ndarray]:
+                  load_pf: float, stop_ns: float, columns: list[str], steps: int = STEPS,
+                  clocked: bool = False) -> dict[str, np.ndarray]:
         """One run from the operating point that stores the level, or is cleared
-        where the clear is asserted at the start"""
+        where the clear is asserted at the start; a clocked run starts from the
+        node voltages that the clock pulse left"""
         names = list(dict.fromkeys(columns + [f"v({self.output.lower()})"]))
         data = self.folder / "run.txt"
         data.unlink(missing_ok=True)
         step = stop_ns / steps
-        commands = [f"setcirc {self.circuit(stored, start)}"]
+        commands = [f"setcirc {self.circuit(stored, start, clocked)}"]
         commands += [self.wave(pin, start[pin], [edge for edge in edges if edge.pin == pin])
                      for pin in self.cell.inputs]
         commands += [f"alter cload_{self.output.lower()} = {load_pf:g}p",
@@ -219,7 +222,7 @@ class SequentialCharacteriser(Characteriser):
                      f"wrdata {data.name} {' '.join(names)}",
                      "destroy all"]
 
-        # a run already made is taken from the cache, which is emptied where the options change
+        # take a run already made from the cache
         key = tuple(commands)
         if key not in self.made:
             self.counted()
@@ -248,34 +251,56 @@ class SequentialCharacteriser(Characteriser):
 
     # --- stored levels ---
 
+    def written(self, level: int | None, clock: int, data: int) -> tuple[dict[str, int], list[Edge]]:
+        """Levels at time zero, with the clear asserted, and the edges that
+        store level and leave the clock and D at clock and data by RECORD_NS;
+        with no level the clear stays asserted through a clock pulse"""
+        start = {self.data: data if level is None else level, self.clock: 0, self.reset: 0}
+        edges = [Edge(self.clock, PREPARE_NS[1], PREPARE_SLEW_NS, True)]
+        if level is not None:
+            edges.append(Edge(self.reset, PREPARE_NS[0], PREPARE_SLEW_NS, True))
+        if not clock:
+            edges.append(Edge(self.clock, PREPARE_NS[2], PREPARE_SLEW_NS, False))
+        if data != start[self.data]:
+            edges.append(Edge(self.data, PREPARE_NS[3], PREPARE_SLEW_NS, bool(data)))
+        return start, edges
+
     def store(self, session: Session) -> dict:
-        """Load the netlist eight times more, each with every node of the cell
-        set as nodesets to where it settles storing 0 or 1 with the clock and D
-        at either level, so that a run with the clear released at its start
-        begins from that state without edges to write it. A nodeset that does
-        not match the inputs of the run (the clock buffers, or the stack under
-        the clocked inverter that takes D) can tip a latch as ngspice releases
-        it, so every start state has its own circuit. A run with the clear
+        """Load the netlist again for each start state, with every node of
+        the cell set to where the edges of written() leave it.
+
+        Storing 0 or 1 with the clock and D at either level, the voltages are
+        nodesets, so that a run with the clear released at its start begins
+        from that state without edges to write it. A nodeset that does not
+        match the inputs of the run (the clock buffers, or the stack under the
+        clocked inverter that takes D) can tip a latch as ngspice releases it,
+        so every start state has its own circuit. A run with the clear
         asserted at its start has one operating point and takes the netlist as
-        it is."""
+        it is.
+
+        The constraint races start with the clock low from the same voltages
+        as initial conditions, which the operating point keeps, and from the
+        clear held through a clock pulse with D high. Nodes that no device
+        drives, in the stacks of the clocked inverters, keep the level that
+        the last edges left, where a nodeset lets them drift to their leakage
+        level: on the extracted cell that moved holds by up to 3 ps."""
         titles = {"cleared": self.deck().splitlines()[0]}
-        for level, clock, data in STATES:
-            edges = [Edge(self.reset, PREPARE_NS[0], PREPARE_SLEW_NS, True),
-                     Edge(self.clock, PREPARE_NS[1], PREPARE_SLEW_NS, True)]
-            if not clock:
-                edges.append(Edge(self.clock, PREPARE_NS[2], PREPARE_SLEW_NS, False))
-            if data != level:
-                edges.append(Edge(self.data, PREPARE_NS[3], PREPARE_SLEW_NS, bool(data)))
-            start = {self.data: level, self.clock: 0, self.reset: 0}
-            where = (f"{self.cell.name} {self.corner.name} storing {level} with {self.clock} at {clock} "
-                     f"and {self.data} at {data}")
-            stop = PREPARE_NS[3] + SETTLE_NS
-            name = f"stored{level}{clock}{data}"
+        records = [(state, ".nodeset") for state in STATES]
+        records += [(("clocked", level, data), ".ic") for level, clock, data in STATES if not clock]
+        records.append((("clocked", None, 1), ".ic"))
+        for key, card in records:
+            level, clock, data = (key[1], 0, key[2]) if key[0] == "clocked" else key
+            start, edges = self.written(level, clock, data)
+            held = 0 if level is None else level
+            where = (f"{self.cell.name} {self.corner.name} {'cleared' if level is None else f'storing {level}'} "
+                     f"with {self.clock} at {clock} and {self.data} at {data}")
+            name = "".join(str(part) for part in key).replace("None", "cleared")
+            name = name if key[0] == "clocked" else f"stored{name}"
             try:
                 commands = [self.wave(pin, start[pin], [edge for edge in edges if edge.pin == pin])
                             for pin in self.cell.inputs]
                 commands += [f"alter cload_{self.output.lower()} = {self.loads[0]:g}p",
-                             f"tran {stop / STEPS:.6g}n {stop:.6g}n 0 {stop / STEPS:.6g}n",
+                             f"tran {RECORD_NS / STEPS:.6g}n {RECORD_NS:.6g}n 0 {RECORD_NS / STEPS:.6g}n",
                              f"wrdata store.txt v({self.output.lower()})",
                              f"wrnodev {name}.ic",
                              "destroy all"]
@@ -283,30 +308,36 @@ class SequentialCharacteriser(Characteriser):
                 session.run(commands)
                 final = read_table(self.folder / "store.txt", [f"v({self.output.lower()})"])[
                     f"v({self.output.lower()})"][-1]
-                if abs(final - level * self.vdd) > SETTLED * self.vdd:
+                if abs(final - held * self.vdd) > SETTLED * self.vdd:
                     raise MeasurementError(f"{self.output} ends at {final:.4g} V")
                 if not (self.folder / f"{name}.ic").is_file():
                     raise MeasurementError("ngspice wrote no node voltages")
-                lines = nodesets((self.folder / f"{name}.ic").read_text())
+                lines = nodesets((self.folder / f"{name}.ic").read_text(), card)
                 if not lines:
                     raise MeasurementError("the node voltages name no node of the cell")
             except (SpiceError, MeasurementError) as error:
                 raise CharacteriseError(f"{where}: {error}") from None
             deck = self.deck().splitlines()
-            titles[level, clock, data] = f"{deck[0]} {name}"
-            deck[0] = titles[level, clock, data]
+            titles[key] = f"{deck[0]} {name}"
+            deck[0] = titles[key]
             end = deck.index(".end")
             (self.folder / f"{name}.sp").write_text("\n".join(deck[:end] + lines + deck[end:]) + "\n")
 
         # Sourcing a deck makes it the current circuit, so every state is written before any is sourced.
         try:
-            session.run([f"source stored{level}{clock}{data}.sp" for level, clock, data in STATES])
+            session.run([f"source {titles[key].split()[-1]}.sp" for key, _ in records])
             return circuit_numbers(session.run(["setcirc"]), titles)
         except SpiceError as error:
             raise CharacteriseError(f"{self.cell.name} {self.corner.name}: {error}") from None
 
-    def circuit(self, stored: int, start: dict[str, int]) -> int:
+    def circuit(self, stored: int, start: dict[str, int], clocked: bool = False) -> int:
         """ngspice's number of the circuit a run starts in"""
+        if clocked:
+            key = ("clocked", stored if start[self.reset] else None, start[self.data])
+            if start[self.clock] or key not in self.circuits:
+                raise CharacteriseError(f"{self.cell.name}: no clocked start from {logic.when(start)} "
+                                        f"storing {stored}")
+            return self.circuits[key]
         if not start[self.reset]:
             return self.circuits["cleared"]
         return self.circuits[stored, start[self.clock], start[self.data]]
@@ -481,20 +512,26 @@ class SequentialCharacteriser(Characteriser):
     def constrained(self, kind: str) -> str:
         return self.data if kind in ("setup", "hold") else self.reset
 
+    def racing(self, kind: str, rising: bool, value_ns: float, data_slew: float, clock_slew: float,
+               origin_ns: float = START_NS) -> list[Edge]:
+        """The constrained pin's edge and the rising clock, both after origin_ns"""
+        reach = self.bounds(data_slew, clock_slew)[0]
+        clock = origin_ns + max(clock_slew / 0.6 / 2, reach + data_slew / 0.6 / 2)
+        moved = clock - value_ns if kind in ("setup", "recovery") else clock + value_ns
+        return [Edge(self.constrained(kind), moved, data_slew, rising), Edge(self.clock, clock, clock_slew, True)]
+
     def constraint_trial(self, session: Session, kind: str, rising: bool, value_ns: float,
                          data_slew: float, clock_slew: float) -> Response:
         """The constrained pin reaches half swing value_ns before the rising
         clock (setup, recovery) or after it (hold, removal)"""
         race = self.race(kind, rising)
-        reach = self.bounds(data_slew, clock_slew)[0]
-        clock = START_NS + max(clock_slew / 0.6 / 2, reach + data_slew / 0.6 / 2)
-        moved = clock - value_ns if kind in ("setup", "recovery") else clock + value_ns
-        edges = [Edge(self.constrained(kind), moved, data_slew, rising), Edge(self.clock, clock, clock_slew, True)]
+        edges = self.racing(kind, rising, value_ns, data_slew, clock_slew)
         stop = max(edge.end_ns for edge in edges) + self.windows[clock_slew]
-        table = self.transient(session, race.stored, race.inputs, edges, self.constraint_load, stop, [], SEARCH_STEPS)
+        table = self.transient(session, race.stored, race.inputs, edges, self.constraint_load, stop, [], SEARCH_STEPS,
+                               clocked=True)
         standing = race.target == (race.stored if race.inputs[self.reset] else 0)
         observe = min(edge.begin_ns for edge in edges) if standing else edges[1].begin_ns
-        return self.response(table, race.target, observe, clock)
+        return self.response(table, race.target, observe, edges[1].middle_ns)
 
     def constraint(self, session: Session, kind: str, rising: bool, data_slew: float, clock_slew: float,
                    guess: float | None = None, slope: float | None = None, spread: float | None = None) -> Found:
@@ -525,6 +562,24 @@ class SequentialCharacteriser(Characteriser):
         self.references[kind, rising, data_slew, clock_slew] = reference.delay_ns
         return found
 
+    def guarded(self, session: Session, kind: str, rising: bool, data_slew: float, clock_slew: float,
+                found: Found) -> float:
+        """The edge plus its guard, where the cell must work in a run of its own"""
+        race = self.race(kind, rising)
+        value = found.value + GUARD * found.finest
+        reference = self.references[kind, rising, data_slew, clock_slew]
+        where = (f"{self.cell.name} {self.corner.name} {kind} {self.constrained(kind)} "
+                 f"{'rise' if rising else 'fall'} data slew {data_slew:g} ns clock slew {clock_slew:g} ns")
+        try:
+            trial = self.constraint_trial(session, kind, rising, value, data_slew, clock_slew)
+        except (SpiceError, MeasurementError) as error:
+            raise CharacteriseError(f"{where}: {error}") from None
+        standing = race.target == (race.stored if race.inputs[self.reset] else 0)
+        if disturbed(trial, self.vdd, race.target, None if standing else reference):
+            raise CharacteriseError(f"{where}: disturbed at {value:.4g} ns, the edge {found.value:.4g} ns "
+                                    f"plus its guard")
+        return value
+
     def constraint_table(self, session: Session, kind: str, rising: bool) -> dict:
         """Every point searched from a guess: the shape of the last table of
         this kind and edge, or of the kind it resembles, or the points around
@@ -536,8 +591,9 @@ class SequentialCharacteriser(Characteriser):
 
         prior = self.priors.get((kind, rising), self.priors.get((LIKE.get(kind), rising)))
         searched = fill(point, len(slews), prior=prior, misses=self.misses)
-        grid = [[found.value for found in line] for line in searched]
-        self.priors[kind, rising] = grid
+        self.priors[kind, rising] = [[found.value for found in line] for line in searched]
+        grid = [[self.guarded(session, kind, rising, slews[row], slews[column], found)
+                 for column, found in enumerate(line)] for row, line in enumerate(searched)]
         return {"race": self.race(kind, rising).text(),
                 "data_slews_ns": slews,
                 "clock_slews_ns": slews,
@@ -657,9 +713,6 @@ class SequentialCharacteriser(Characteriser):
 
             # search constraints and pulse widths
             self.windows = {slew: self.window(timing, slew) for slew in self.constraint_slews}
-            for number in self.circuits.values():
-                session.run([f"setcirc {number}", f"option trtol={SEARCH_TRTOL:g}"])
-            self.made.clear()
             constraints = []
             for kind in KINDS:
                 print(f"  {self.cell.name} {self.corner.name}: {kind} {self.constrained(kind)}", flush=True)

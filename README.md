@@ -38,7 +38,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3.11, OpenROAD,
 | `make extract` | writes the extracted netlists that signoff simulates (build/extracted) |
 | `make -j2 liberty` | characterises every cell with logic at both corners and writes Liberty and Verilog |
 | `make profile` | prints the transients and CPU seconds of each part of the last `make liberty`, by cell and corner |
-| `make constraints` | applies the setup, hold and CLK pulse widths of the precharged cells from the Liberty files to the extracted cells (build/bench) |
+| `make constraints` | applies the setup, hold and CLK pulse widths of the precharged cells, and the setup, hold, recovery and removal of dv_tmrdff_1 at three slew pairs, from the Liberty files to the extracted cells (build/bench) |
 | `make truth` | simulates every input vector of the combinational and precharged cells on Magic's own extraction of their layouts, with no comparison to the schematic (build/truth) |
 | `make dfcml-ratio` | sweeps the DFCML voter's input-to-feedback ratio on its schematic and writes study/dfcml_ratio.csv and its table in doc/study.rst |
 | `make kit-compare` | characterises the kit's sg13g2_inv_1 the same way and writes study/kit/dv_inv_1.rst |
