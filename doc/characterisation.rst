@@ -32,7 +32,7 @@ How a cell is run
 
 ``python -m diffvoter.characterise CELL --corner NAME`` starts one ngspice process in pipe mode for the cell and corner, in its own run folder build/char/CORNER/CELL with a copy of the kit's .spiceinit, set to one thread. The models and the netlist load once, and every table point is a transient run in that session, with the input ramp and the load changed by ``alter``. A make target exists for each cell and corner, so ``make -j`` runs them side by side.
 
-The input is a straight ramp whose 20 to 80% time is the table's input slew, as signoff drives it. Other inputs are held at a side state, and the arc's output carries the table's load as a capacitor. Any other output carries the smallest table load, except in the evaluate edge of a precharged cell, where both outputs carry the table's load, because they race each other (the DFCML voter's feedback device is gated by Y_N). signoff's arcs check loads both outputs alike too. A light second output in the precharge edge keeps a DC artefact small: the output of a cell without keepers that should stay high has leaked low at the DC point with CLK high, and its recharge counts in the energy. A run lasts 1 ns plus 25 ns per pF of load after the ramp. If the output has not settled within 1% of its rail by then, the run is repeated with twice the time, three times at most, and the cell fails after that.
+The input is a straight ramp whose 20 to 80% time is the table's input slew, as signoff drives it. Other inputs are held at a side state, and the arc's output carries the table's load as a capacitor. Any other output carries the smallest table load, except in the evaluate edge of a precharged cell, where both outputs carry the table's load, because they race each other (the DFCML voter's feedback device is gated by Y_N). signoff's arcs check loads both outputs alike too. The precharge edge of a precharged cell starts from an evaluated state, as under Precharged cells. A run lasts 1 ns plus 25 ns per pF of load after the ramp. If the output has not settled within 1% of its rail by then, the run is repeated with twice the time, three times at most, and the cell fails after that.
 
 .. list-table:: Measurements
    :header-rows: 1
@@ -130,6 +130,8 @@ A single-ended pin of the DFCML voter has no complement, so each of its vectors 
 Keep the data of the DFCML voter still while CLK is high, as its setup and hold tables say. Its MAJ network has inner nodes that no device precharges, and a data pin that rises in evaluate without completing a path shares the charge of Y_N with a node left low by an earlier evaluate. In signoff's logic check with its own input sequence, which moves single-ended inputs during evaluate, this pulled Y_N to 0.869 V at slow_1p08V_125C (a run of the work tree before this cell was committed, with MN5 0.7 um long). The sign-off configuration therefore gives the cell a sequence of its own that moves the data only while CLK is low and holds every pair of consecutive vectors once, as the complementary pairs do for the other precharged cells.
 
 The evaluate delay of the DFCML voter depends on how long CLK was low before it, because the inner nodes of the MAJ network and the node t above the footer charge slowly through the devices that connect them to the outputs. Every run starts from the DC point with CLK low, the state after a long low phase, which is the slower one. Plain ngspice decks of the extracted cell at slow_1p08V_125C, 0.2 ns CLK slew and 1 fF on both outputs, from A=0 B=1 C=1, put Y_N's fall 154.6 ps after CLK from the DC point, as the Liberty table does, and 143.8, 146.6, 148.2 and 153.0 ps after an evaluate and a precharge of 2.85, 10, 25 and 1000 ns (work-tree runs of the committed layout). signoff's arcs check reaches the state through its own sequence: with its own 2.85 ns step it measured 143.4 ps and failed the table by 7.8%, and with each vector as long as the cell's pulse widths allow (the step_ns that the sign-off configuration gives each precharged cell) it measured 125.3 to 148.3 ps over the sequence, within 5% of the table.
+
+The precharge edge starts from a state that a clocked cell reaches. Once the evaluate tables and min_pulse_width_high are known, one run for each vector starts from the precharged DC point, raises CLK with the largest table slew (1.5 ns) and holds it high for min_pulse_width_high, with the smallest load on both outputs. ngspice's ``wrnodev`` then records both outputs and every node of the cell, each record is loaded as ``.ic`` lines into its own copy of the circuit, and the precharge runs of that vector start there with CLK high, selected with ``setcirc``. The output that fell must lie within 1% of VDD of ground at the end of that evaluate, and the other above half the swing, or the cell fails. The DC point with CLK high is not such a state: the DCML and DFCML voters have no keepers, so there the output that stays high has leaked (Y_N of dv_dfcml_maj3_1 at 0.634 of VDD with A B C = 010 at typ_1p20V_25C), and on the DFCML voter that output gates the feedback device MN5. The evaluate edge of the records takes the largest slew because it gave the latest precharge edge of the three constraint slews: on dv_dfcml_maj3_1 at typ_1p20V_25C, A B C = 010, a 1.5 ns CLK fall and 1 fF, Y rose 3.8, 4.8 and 5.7 ps after CLK when the evaluate edge of the record had 0.2, 0.02 and 1.5 ns, and 5.9 ps in one run in which both CLK ramps had 1.5 ns with min_pulse_width_high between them; at 0.3 pF the record gave 916.2 ps, and one run with both ramps at 1.5 ns and a 40 ns evaluate, long enough for Y to settle, 913.6 ps (work-tree runs on commit 48ce238). tests/test_dfcml.py holds this entry at both corners to a plain deck with a 1 ps step that runs the evaluate of min_pulse_width_high itself, within the 5% or 2 ps of signoff's arcs check.
 
 The DFCML voter's outputs need about the same load. Its tables start at 1 fF, as those of the other cells do: at the smallest and the largest table load the feedback ratio sweep found the output that must stay high above 90% of VDD through the race between the feedback device and the MAJ network (see the study document, section DFCML feedback ratio). A light Y beside a heavy Y_N is not covered, which Liberty cannot state (signoff/pending, brief:case:dfcml_unequal_loads).
 

@@ -409,3 +409,8 @@ These faults lay in views that signoff had passed, and were found by plain ngspi
      - major
      - Searches take the tables' options from a clocked start; entries add two resolutions.
      - make constraints, flip-flop cases
+   * - F2
+     - dv_dfcml_maj3_1 CLK to Y precharge delay at 1.5 ns, 1 fF was 16.1 ps early: taken from the DC point with CLK high, where Y_N leaks.
+     - major
+     - Precharge edges start from a recorded evaluate of min_pulse_width_high.
+     - tests/test_dfcml.py, both corners

@@ -1,6 +1,7 @@
 """DFCML voter against plain decks"""
 
 import itertools
+import math
 import os
 import re
 import shutil
@@ -173,3 +174,91 @@ def test_sweep_level_against_a_plain_deck(tmp_path):
     share = measured(tmp_path, deck, {"high_least"})["high_least"] / vdd
     print(f"  plain deck {share:.4f} of VDD, sweep {float(row['lowest_high_share']):.4f}")
     assert share == pytest.approx(float(row["lowest_high_share"]), abs=0.005)
+
+
+# The precharge edge of a clocked cell: CLK rises from the precharged DC point,
+# stays high for the Liberty min_pulse_width_high and falls, both ramps with the
+# table's slew, here the slowest at the lightest load, where Y_N's level when CLK
+# falls matters most
+CORNERS = {"typ_1p20V_25C": ("tt", 25, 1.2), "slow_1p08V_125C": ("ss", 125, 1.08)}
+PRECHARGE_SLEW_NS = 1.5
+PRECHARGE_LOAD_PF = 0.001
+# the tolerance of signoff's arcs check: 5% or 2 ps, whichever is larger
+ARC_SHARE = 0.05
+ARC_PS = 2.0
+
+PRECHARGE_DECK = """* dv_dfcml_maj3_1 precharge of Y after an evaluate of A={a} B={b} C={c}
+.lib {models}/cornerMOSlv.lib mos_{process}
+.temp {temp}
+.include {netlist}
+xdut a b c clk y y_n vdd vss dv_dfcml_maj3_1
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+va a 0 {va}
+vb b 0 {vb}
+vc c 0 {vc}
+vclk clk 0 pwl(0 0 {rise:.6f}n 0 {risen:.6f}n {vdd} {fall:.6f}n {vdd} {falln:.6f}n 0)
+cy y 0 {load}p
+cy_n y_n 0 {load}p
+.option reltol=1e-4
+.tran 1p {stop:.4f}n
+.control
+run
+meas tran y_before find v(y) at={fall:.6f}n
+meas tran clk_at when v(clk)={half} fall=1
+meas tran y_at when v(y)={half} rise=1 from={fall:.6f}n
+meas tran y_low when v(y)={low} rise=1 from={fall:.6f}n
+meas tran y_high when v(y)={high} rise=1 from={fall:.6f}n
+.endc
+.end
+"""
+
+
+def precharge(folder: Path, corner: str, vector: tuple[int, int, int], high_ns: float) -> dict:
+    """Delay from CLK falling through 50% to Y rising through 50%, and Y's
+    20 to 80% time, in ns, with Y's level where CLK starts to fall in V"""
+    process, temp, vdd = CORNERS[corner]
+    a, b, c = vector
+    ramp = PRECHARGE_SLEW_NS / 0.6
+    rise = 1.0
+    # CLK starts to fall on a whole picosecond, at least high_ns after it
+    # rose through 50%: a corner between two 1 ps steps stalls ngspice
+    fall = math.ceil((rise + ramp / 2 + high_ns - ramp / 2) * 1000) / 1000
+    deck = PRECHARGE_DECK.format(a=a, b=b, c=c, models="{models}", process=process, temp=temp, netlist=NETLIST,
+                                 vdd=vdd, va=a * vdd, vb=b * vdd, vc=c * vdd, rise=rise, risen=rise + ramp,
+                                 fall=fall, falln=fall + ramp, load=PRECHARGE_LOAD_PF, stop=fall + ramp + 2.0,
+                                 half=vdd / 2, low=0.2 * vdd, high=0.8 * vdd)
+    found = measured(folder, deck, {"y_before", "clk_at", "y_at", "y_low", "y_high"})
+    return {"delay_ns": (found["y_at"] - found["clk_at"]) * 1e9,
+            "transition_ns": (found["y_high"] - found["y_low"]) * 1e9, "before_v": found["y_before"]}
+
+
+def within(measured_ns: float, table_ns: float) -> bool:
+    return abs(measured_ns - table_ns) <= max(ARC_SHARE * abs(table_ns), ARC_PS * 1e-3)
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_precharge_edge_after_an_evaluate(tmp_path, corner):
+    assert NETLIST.is_file(), f"{NETLIST} is missing: run make extract"
+    voter = liberty.read(ROOT / f"lib/diffvoter_{corner}.lib").child("cell", "dv_dfcml_maj3_1")
+    high = float(voter.child("pin", "CLK").attributes["min_pulse_width_high"])
+    timing = [timing for timing in voter.child("pin", "Y").children("timing")
+              if timing.attributes.get("related_pin") == "CLK"]
+    assert len(timing) == 1, f"Y has {len(timing)} CLK arcs"
+    table = {key: liberty.entry(timing[0].child(group), PRECHARGE_SLEW_NS, PRECHARGE_LOAD_PF)[2]
+             for key, group in (("delay_ns", "cell_rise"), ("transition_ns", "rise_transition"))}
+
+    # every vector in which Y falls, and the slowest of each figure
+    runs = {}
+    for vector in itertools.product((0, 1), repeat=3):
+        if majority(*vector):
+            continue
+        runs[vector] = precharge(tmp_path / "".join(map(str, vector)), corner, vector, high)
+        print(f"  {corner} A B C = {vector}: Y at {runs[vector]['before_v'] * 1e3:.1f} mV when CLK falls, "
+              f"delay {runs[vector]['delay_ns'] * 1e3:.1f} ps, transition {runs[vector]['transition_ns'] * 1e3:.1f} ps")
+        assert runs[vector]["before_v"] < 0.01 * CORNERS[corner][2], "Y had not settled low in the evaluate"
+    for key in table:
+        slowest = max(run[key] for run in runs.values())
+        print(f"{corner} {key}: plain deck {slowest * 1e3:.1f} ps after {high:.4g} ns high, "
+              f"Liberty {table[key] * 1e3:.1f} ps")
+        assert within(slowest, table[key]), f"{key}: plain deck {slowest * 1e3:.1f} ps, Liberty {table[key] * 1e3:.1f} ps"

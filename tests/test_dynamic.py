@@ -15,7 +15,7 @@ from diffvoter.characterise.cell import CharacteriseError
 from diffvoter.characterise.dynamic import DynamicCharacteriser, SearchError, Trial, largest
 from diffvoter.characterise.search import Found
 from diffvoter.characterise.measure import MeasurementError
-from diffvoter.characterise.session import Session, SpiceError
+from diffvoter.characterise.session import Session, SpiceError, nodesets
 
 ROOT = Path(__file__).resolve().parents[1]
 DYNAMIC = [entry.name for entry in library.CELLS if entry.dynamic]
@@ -643,3 +643,50 @@ def test_short_evaluate_run_keeps_the_full_step(tmp_path, monkeypatch):
     assert [entry["time_ns"] for entry in cut] == pytest.approx([entry["time_ns"] for entry in full])
     assert runs[0][1] == runs[-1][1]
     assert runs[-1][0] < runs[0][0]
+
+
+# Evaluated states, from which the precharge edges start
+
+EXTRACTED = ROOT / "build/extracted/dv_ldcml_ug_1.spice"
+
+def test_precharge_edge_starts_from_its_evaluated_vector(tmp_path):
+    maker = characteriser(tmp_path)
+    side = {"A": 0, "A_N": 1, "B": 1, "B_N": 0}
+    with pytest.raises(CharacteriseError, match="needs the evaluated states first"):
+        maker.switched("CLK", side, True)
+    maker.circuits = {tuple(sorted(side.items())): 3, "cell": 1}
+    assert maker.switched("CLK", side, True) == (["setcirc 3"], ["setcirc 1"])
+    assert maker.switched("CLK", {**side, "CLK": 1}, True) == (["setcirc 3"], ["setcirc 1"])
+    # the evaluate edge starts from the precharged DC point
+    assert maker.switched("CLK", side, False) == ([], [])
+
+
+def test_initial_conditions_keep_the_outputs():
+    text = ".ic v(xdut.t) = 0.41\n.ic v(y_n) = 1.19\n.ic v(a) = 0\n.ic v(clk) = 1.2\n"
+    assert nodesets(text, ".ic", ("Y", "Y_N")) == [".ic v(xdut.t)=0.41", ".ic v(y_n)=1.19"]
+    assert nodesets(text, ".ic") == [".ic v(xdut.t)=0.41"]
+
+
+def test_evaluated_states_of_the_universal_gate(tmp_path):
+    print("recording the four evaluated vectors of the extracted dv_ldcml_ug_1")
+    maker = characteriser(tmp_path, netlist=EXTRACTED)
+    maker.evaluate_ns = 4.0
+    with Session(maker.deck(), tmp_path, maker.pdk_root) as session:
+        maker.circuits = maker.evaluated(session)
+        assert set(maker.circuits) == {"cell"} | {tuple(sorted(state.items())) for state in maker.legal_states()}
+        arc = next(arc for arc in maker.clock_arcs() if arc.output == "Y")
+        figures = maker.point(session, arc, dict(arc.side_states()[0]), True, 0.2, 0.001)
+        print(f"  precharge of Y {figures['delay_ns'] * 1e3:.1f} ps")
+        assert 0 < figures["delay_ns"] < 0.5
+        # the runs after it are back in the cell's own circuit, whose DC point is precharged
+        level = session.values([maker.hold("CLK", 0), "op", "print v(y) v(y_n)", "destroy all"], ["v(y)", "v(y_n)"])
+        assert min(level.values()) > 0.99 * VDD
+
+
+def test_evaluate_too_short_to_settle_fails(tmp_path):
+    maker = characteriser(tmp_path, netlist=EXTRACTED)
+    maker.evaluate_ns = 0.05
+    with Session(maker.deck(), tmp_path, maker.pdk_root) as session:
+        with pytest.raises(CharacteriseError, match=r"dv_ldcml_ug_1 typ_1p20V_25C evaluate of .*: Y\w* is at .* V, "
+                                                    r"not within 1% of VDD of ground"):
+            maker.evaluated(session, clock_slew=0.02)

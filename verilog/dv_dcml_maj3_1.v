@@ -18,9 +18,9 @@ module dv_dcml_maj3_1 (A, A_N, B, B_N, C, C_N, CLK, Y, Y_N);
   specify
     // typ_1p20V_25C, input slew 0.2 ns, load 0.04 pF
     // cell_rise[2][4] cell_fall[2][3]
-    if (~((A & B) | (B & C) | (A & C))) (CLK => Y) = (0.233244, 0.309793);
+    if (~((A & B) | (B & C) | (A & C))) (CLK => Y) = (0.233525, 0.309793);
     // cell_rise[2][4] cell_fall[2][3]
-    if ((A & B) | (B & C) | (A & C)) (CLK => Y_N) = (0.232889, 0.309203);
+    if ((A & B) | (B & C) | (A & C)) (CLK => Y_N) = (0.233182, 0.309203);
   endspecify
 endmodule
 `endcelldefine

@@ -15,9 +15,9 @@ module dv_dfcml_maj3_1 (A, B, C, CLK, Y, Y_N);
   specify
     // typ_1p20V_25C, input slew 0.2 ns, load 0.04 pF
     // cell_rise[4][4] cell_fall[2][2]
-    if (~((A & B) | (B & C) | (A & C))) (CLK => Y) = (0.130077, 0.890902);
+    if (~((A & B) | (B & C) | (A & C))) (CLK => Y) = (0.131317, 0.890902);
     // cell_rise[2][4] cell_fall[2][2]
-    if ((A & B) | (B & C) | (A & C)) (CLK => Y_N) = (0.193774, 0.313113);
+    if ((A & B) | (B & C) | (A & C)) (CLK => Y_N) = (0.193836, 0.313113);
   endspecify
 endmodule
 `endcelldefine

@@ -18,9 +18,9 @@ module dv_ldcml_maj3_1 (A, A_N, B, B_N, C, C_N, CLK, Y, Y_N);
   specify
     // typ_1p20V_25C, input slew 0.2 ns, load 0.04 pF
     // cell_rise[2][4] cell_fall[2][3]
-    if (~((A & B) | (B & C) | (A & C))) (CLK => Y) = (0.238505, 0.318711);
+    if (~((A & B) | (B & C) | (A & C))) (CLK => Y) = (0.238539, 0.318711);
     // cell_rise[2][4] cell_fall[2][3]
-    if ((A & B) | (B & C) | (A & C)) (CLK => Y_N) = (0.236369, 0.314962);
+    if ((A & B) | (B & C) | (A & C)) (CLK => Y_N) = (0.236399, 0.314962);
   endspecify
 endmodule
 `endcelldefine

@@ -16,9 +16,9 @@ module dv_ldcml_ug_1 (A, A_N, B, B_N, CLK, Y, Y_N);
   specify
     // typ_1p20V_25C, input slew 0.2 ns, load 0.04 pF
     // cell_rise[2][4] cell_fall[2][4]
-    if (~(A & B)) (CLK => Y) = (0.225598, 0.215131);
+    if (~(A & B)) (CLK => Y) = (0.225616, 0.215131);
     // cell_rise[2][4] cell_fall[2][3]
-    if (A & B) (CLK => Y_N) = (0.221708, 0.287923);
+    if (A & B) (CLK => Y_N) = (0.221739, 0.287923);
   endspecify
 endmodule
 `endcelldefine

@@ -137,6 +137,11 @@ class Characteriser:
         volts = self.vdd if level else 0.0
         return f"alter @v{pin.lower()}[pwl] = [ 0 {volts:g} 1 {volts:g} ]"
 
+    def switched(self, related: str, side: dict, output_rising: bool) -> tuple[list[str], list[str]]:
+        """Commands that select the circuit an edge starts in, and that select
+        the cell's own circuit again afterwards; every edge starts in the cell's own"""
+        return [], []
+
     def ramp(self, pin: str, rising: bool, slew_ns: float) -> str:
         """A straight ramp whose 20 to 80% time is the table's slew"""
         low, high = (0.0, self.vdd) if rising else (self.vdd, 0.0)
@@ -184,17 +189,18 @@ class Characteriser:
                        f"i(v{related.lower()})", "i(vvdd)"]
             # In the evaluate edge of a precharged cell every output carries the
             # load, because the outputs race each other. Elsewhere only the arc's
-            # output does: the other output of a cell without keepers starts from a
-            # DC point at which it has leaked low, and a heavy load there would add
-            # its recharge to the energy.
+            # output does, and the other output keeps the smallest load, at which
+            # the evaluated states of a precharged cell are recorded.
             loaded = self.cell.outputs if self.cell.dynamic and not output_rising else (arc.output,)
-            commands = [self.hold(pin, level) for pin, level in side.items()]
+            select, restore = self.switched(related, side, output_rising)
+            commands = select + [self.hold(pin, level) for pin, level in side.items()]
             commands += [self.ramp(related, source_rising, slew_ns),
                          *[f"alter cload_{pin.lower()} = {load_pf:g}p" for pin in loaded],
                          f"tran {step:.6g}n {stop:.6g}n 0 {step:.6g}n",
                          f"wrdata {data.name} {' '.join(columns)}",
                          "destroy all",
-                         *[f"alter cload_{pin.lower()} = {self.loads[0]:g}p" for pin in loaded]]
+                         *[f"alter cload_{pin.lower()} = {self.loads[0]:g}p" for pin in loaded],
+                         *restore]
             try:
                 session.run(commands)
                 table = read_table(data, columns)

@@ -12,7 +12,7 @@ from diffvoter.characterise.cell import (LONGER_RUNS, SETTLE_NS, SETTLE_NS_PER_P
                                          CharacteriseError, Characteriser, pin_capacitance)
 from diffvoter.characterise.measure import MeasurementError, crossing, last_rise, read_table
 from diffvoter.characterise.search import Found, SearchError, fill, search
-from diffvoter.characterise.session import Session, SpiceError
+from diffvoter.characterise.session import Session, SpiceError, circuit_numbers, nodesets
 
 # constraint searches
 GUARD = 0.5          # a high output that dips below this share of VDD is disturbed
@@ -25,6 +25,8 @@ WINDOW_NS = 0.1
 
 # the evaluating output has finished at this share of VDD
 EVALUATED = 0.1
+# and has settled at this share, as every output of a delay table run must by its end
+SETTLED_LOW = 0.01
 # both outputs have precharged at this share of VDD
 PRECHARGED = 0.9
 # lead of the passing bound of the low-pulse search beyond the measured precharge
@@ -115,6 +117,10 @@ class DynamicCharacteriser(Characteriser):
         self.priors: dict[tuple[str, bool], list[list[float]]] = {}
         self.chosen: dict[tuple[str, bool], tuple] = {}
         self.misses: list[float] = []
+        # min_pulse_width_high, and ngspice's number of the circuit that starts
+        # from each evaluated vector, with the cell's own under "cell"
+        self.evaluate_ns: float | None = None
+        self.circuits: dict | None = None
 
     # --- states ---
 
@@ -189,6 +195,68 @@ class DynamicCharacteriser(Characteriser):
         return self.made[key]
 
     # --- clock arcs ---
+
+    def evaluated(self, session: Session, clock_slew: float | None = None) -> dict:
+        """Load the netlist again for each vector, with both outputs and every
+        node of the cell set as initial conditions to where an evaluate of
+        min_pulse_width_high from the precharged DC point leaves them; returns
+        ngspice's circuit numbers.
+
+        The outputs carry the smallest load, as the output that stays high
+        does in the precharge edge, and CLK rises with the largest table slew
+        unless clock_slew is given. The output that stays high has no keeper
+        in the DCML and DFCML voters, so at the DC point with CLK high it has
+        leaked low; the initial conditions keep the level an evaluate leaves,
+        and with it, on the DFCML voter, the gate of the feedback device."""
+        clock_slew = clock_slew or max(self.slews)
+        deck = self.deck().splitlines()
+        titles = {"cell": deck[0]}
+        columns = [f"v({pin.lower()})" for pin in self.cell.outputs]
+        rise = START_NS + clock_slew / 0.6 / 2
+        stop = rise + self.evaluate_ns - clock_slew / 0.6 / 2
+        for index, state in enumerate(self.legal_states()):
+            name = f"evaluated{index}"
+            where = f"{self.cell.name} {self.corner.name} evaluate of {logic.when(state)}"
+            commands = [self.hold(pin, level) for pin, level in state.items()]
+            commands += [self.pulse(rise, stop + 1, clock_slew),
+                         f"tran {stop / RUN_STEPS:.6g}n {stop:.6g}n 0 {stop / RUN_STEPS:.6g}n",
+                         f"wrdata {name}.txt {' '.join(columns)}", f"wrnodev {name}.ic", "destroy all"]
+            try:
+                self.counted()
+                session.run(commands)
+                table = read_table(self.folder / f"{name}.txt", columns)
+                for pin in self.cell.outputs:
+                    final = table[f"v({pin.lower()})"][-1]
+                    if self.falls(pin, state) and final > SETTLED_LOW * self.vdd:
+                        raise MeasurementError(f"{pin} is at {final:.4g} V, not within {SETTLED_LOW:.0%} of VDD of "
+                                               f"ground, at the end of a {self.evaluate_ns:.4g} ns evaluate")
+                    if not self.falls(pin, state) and final < self.vdd / 2:
+                        raise MeasurementError(f"{pin} fell to {final:.4g} V in a {self.evaluate_ns:.4g} ns evaluate")
+                lines = nodesets((self.folder / f"{name}.ic").read_text(), ".ic", self.cell.outputs)
+                if len(lines) <= len(self.cell.outputs):
+                    raise MeasurementError("the node voltages name no node of the cell")
+            except (SpiceError, MeasurementError) as error:
+                raise CharacteriseError(f"{where}: {error}") from None
+            key = tuple(sorted(state.items()))
+            titles[key] = f"{deck[0]} {name}"
+            end = deck.index(".end")
+            (self.folder / f"{name}.sp").write_text("\n".join([titles[key]] + deck[1:end] + lines + deck[end:]) + "\n")
+        try:
+            session.run([f"source {titles[key].split()[-1]}.sp" for key in titles if key != "cell"])
+            numbers = circuit_numbers(session.run(["setcirc"]), titles)
+            session.run([f"setcirc {numbers['cell']}"])
+        except SpiceError as error:
+            raise CharacteriseError(f"{self.cell.name} {self.corner.name}: {error}") from None
+        return numbers
+
+    def switched(self, related: str, side: dict, output_rising: bool) -> tuple[list[str], list[str]]:
+        """The precharge edge (CLK falling) starts from the evaluated vector"""
+        if related != self.clock or not output_rising:
+            return [], []
+        if self.circuits is None:
+            raise CharacteriseError(f"{self.cell.name}: the precharge edge needs the evaluated states first")
+        key = tuple(sorted((pin, level) for pin, level in side.items() if pin != self.clock))
+        return [f"setcirc {self.circuits[key]}"], [f"setcirc {self.circuits['cell']}"]
 
     def clock_arcs(self) -> list[logic.Arc]:
         found = []
@@ -709,13 +777,26 @@ class DynamicCharacteriser(Characteriser):
             states = [{**state, self.clock: level} for level in (0, 1) for state in self.legal_states()]
             with self.profile.part("leakage"):
                 result["leakage"] = self.leakage(session, states)
+            # the evaluate edges, then min_pulse_width_high, which the precharge edges start after
+            arcs = self.clock_arcs()
+            evaluates = []
+            for arc in arcs:
+                print(f"  {self.cell.name} {self.corner.name}: {arc.related} -> {arc.output} evaluate", flush=True)
+                evaluates.append({"fall": self.edge_table(session, arc, False)})
+            with self.profile.part("pulse widths"):
+                print(f"  {self.cell.name} {self.corner.name}: CLK high pulse width", flush=True)
+                times = self.evaluate_times(session, max(self.loads), edges=self.edges(evaluates, "fall"))
+                high = self.evaluate_width(session, times)
+            self.evaluate_ns = high["width_ns"]
+            with self.profile.part("evaluated states"):
+                self.circuits = self.evaluated(session)
             timing = []
-            for arc in self.clock_arcs():
-                print(f"  {self.cell.name} {self.corner.name}: {arc.related} -> {arc.output}", flush=True)
+            for arc, evaluate in zip(arcs, evaluates):
+                print(f"  {self.cell.name} {self.corner.name}: {arc.related} -> {arc.output} precharge", flush=True)
                 timing.append({"related": arc.related, "output": arc.output, "sense": arc.sense,
                                "when": self.cell.falls_when(arc.output),
                                "rise": self.edge_table(session, arc, True),
-                               "fall": self.edge_table(session, arc, False)})
+                               "fall": evaluate["fall"]})
             capacitance = pin_capacitance(timing)
             with self.profile.part("energy and pin capacitance"):
                 for pin in self.partner:
@@ -731,9 +812,6 @@ class DynamicCharacteriser(Characteriser):
                                             "rise": self.constraint_table(session, kind, pin, True, windows),
                                             "fall": self.constraint_table(session, kind, pin, False, windows)})
             with self.profile.part("pulse widths"):
-                print(f"  {self.cell.name} {self.corner.name}: CLK high pulse width", flush=True)
-                times = self.evaluate_times(session, max(self.loads), edges=self.edges(timing, "fall"))
-                high = self.evaluate_width(session, times)
                 print(f"  {self.cell.name} {self.corner.name}: CLK low pulse width", flush=True)
                 low = self.precharge_width(session, times, constraints, self.edges(timing, "rise"))
         return {**self.summary(), **result, "capacitance": capacitance, "timing": timing,

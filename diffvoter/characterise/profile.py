@@ -6,7 +6,7 @@ from contextlib import contextmanager
 from pathlib import Path
 
 # the kinds in the order the report lists them
-KINDS = ("stored states", "leakage", "side-state probes", "grid", "bend points", "other side states",
+KINDS = ("stored states", "evaluated states", "leakage", "side-state probes", "grid", "bend points", "other side states",
          "energy and pin capacitance", "setup", "hold", "recovery", "removal", "pulse widths")
 
 # transients run outside any named part

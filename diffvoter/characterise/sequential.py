@@ -13,7 +13,7 @@ from diffvoter.characterise.cell import (LONGER_RUNS, SETTLE_NS, SETTLE_NS_PER_P
 from diffvoter.characterise.dynamic import SETTLED_NS, WINDOW_DELAYS, WINDOW_NS, constraint_slews
 from diffvoter.characterise.measure import MeasurementError, integral, last_crossing, read_table
 from diffvoter.characterise.search import Found, SearchError, fill, search
-from diffvoter.characterise.session import Session, SpiceError
+from diffvoter.characterise.session import Session, SpiceError, circuit_numbers, nodesets
 
 # judges of a constraint or pulse-width run
 PUSH_OUT = 0.10      # Q crossing half swing later than the reference by this share is disturbed
@@ -126,34 +126,6 @@ def memo(judge):
         return known[value]
 
     return judged
-
-
-def nodesets(text: str, card: str = ".nodeset") -> list[str]:
-    """.nodeset (or .ic) lines for the cell's own nodes from a wrnodev file"""
-    found = re.findall(r"^\.ic\s+v\((xdut\.[^)\s]+)\)\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-    lines = []
-    for node, volts in found:
-        try:
-            lines.append(f"{card} v({node})={float(volts):.6g}")
-        except ValueError:
-            raise MeasurementError(f"cannot read the node voltage {volts!r} of {node}") from None
-    return lines
-
-
-def circuit_numbers(lines: list[str], titles: dict) -> dict:
-    """ngspice's number for each circuit title, from the listing of setcirc,
-    which gives the titles in lower case"""
-    found = {}
-    for line in lines:
-        match = re.match(r"^\s*(?:Current\s+)?(\d+)\s+(.*?)\s*$", line)
-        if match:
-            for level, title in titles.items():
-                if match.group(2).lower() == title.lower():
-                    found[level] = int(match.group(1))
-    missing = [title for level, title in titles.items() if level not in found]
-    if missing:
-        raise SpiceError(f"ngspice lists no circuit {missing[0]!r}")
-    return found
 
 
 class SequentialCharacteriser(Characteriser):

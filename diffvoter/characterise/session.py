@@ -8,6 +8,8 @@ import subprocess
 import threading
 from pathlib import Path
 
+from diffvoter.characterise.measure import MeasurementError
+
 # a hung simulator is a failure, never a pass
 BATCH_TIMEOUT_S = 600
 
@@ -145,3 +147,35 @@ class Session:
 
     def __exit__(self, *exception):
         self.close()
+
+
+def nodesets(text: str, card: str = ".nodeset", outputs: tuple[str, ...] = ()) -> list[str]:
+    """.nodeset (or .ic) lines from a wrnodev file for the nodes inside the
+    cell and the named outputs, which no source drives"""
+    found = re.findall(r"^\.ic\s+v\(([^)\s]+)\)\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    kept = {pin.lower() for pin in outputs}
+    lines = []
+    for node, volts in found:
+        if not (node.startswith("xdut.") or node in kept):
+            continue
+        try:
+            lines.append(f"{card} v({node})={float(volts):.6g}")
+        except ValueError:
+            raise MeasurementError(f"cannot read the node voltage {volts!r} of {node}") from None
+    return lines
+
+
+def circuit_numbers(lines: list[str], titles: dict) -> dict:
+    """ngspice's number for each circuit title, from the listing of setcirc,
+    which gives the titles in lower case"""
+    found = {}
+    for line in lines:
+        match = re.match(r"^\s*(?:Current\s+)?(\d+)\s+(.*?)\s*$", line)
+        if match:
+            for level, title in titles.items():
+                if match.group(2).lower() == title.lower():
+                    found[level] = int(match.group(1))
+    missing = [title for level, title in titles.items() if level not in found]
+    if missing:
+        raise SpiceError(f"ngspice lists no circuit {missing[0]!r}")
+    return found
