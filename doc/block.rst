@@ -11,19 +11,21 @@ exist, and it always uses every row cell of the library.
 
 Today the block holds the three configuration bits a, b and c in three
 dv_tmrdff_1, which capture d_a, d_b and d_c on the rising edge of clk and are
-cleared by reset_b. Their outputs feed complement and buffer chains of
-dv_inv_1, one dv_tie_1 whose HI and LO each drive a dv_inv_1, one dv_maj3_1 that
-votes the three inputs, the latched DCML universal gate dv_ldcml_ug_1 on a and
-b, the latched DCML voter dv_ldcml_maj3_1 and the DCML voter dv_dcml_maj3_1 on
-a, b and c, the DFCML voter dv_dfcml_maj3_1 on the same bits, and dv_fill_1 in
-every gap of the rows. The output of dv_maj3_1 reaches y_maj3 through the SET
-filter dv_setfilter_1. The DCML and latched DCML cells take their complement
-inputs from the dv_inv_1 complements, and the DFCML voter takes a, b and c
-directly. All four precharged cells take their clock through one more dv_inv_1,
-so they precharge while clk is high, when the data that feeds them may change,
-and evaluate while it is low. Both outputs of the DCML and DFCML voters reach
-their ports through dv_buf_2, which also gives Y and Y_N of each voter the same
-load, as the DFCML voter needs. The block is not timed, and no clock tree is built.
+cleared by reset_b. Their outputs feed complement and buffer chains of dv_inv_1,
+one dv_tie_1 whose HI and LO each drive a dv_inv_1, one dv_maj3_1 that votes the
+three inputs, the latched DCML universal gate dv_ldcml_ug_1 on a and b, the
+latched DCML voter dv_ldcml_maj3_1 and the DCML voter dv_dcml_maj3_1 on a, b and
+c, the DFCML voter dv_dfcml_maj3_1 on the same bits, and dv_fill_1 in every gap
+of the rows. The output of dv_maj3_1 reaches y_maj3 through the SET filter
+dv_setfilter_1. The DCML and latched DCML cells take their complement inputs
+from the dv_inv_1 complements, and the DFCML voter takes a, b and c directly.
+All four precharged cells take their clock through one more dv_inv_1, so they
+precharge while clk is high, when the data that feeds them may change, and
+evaluate while it is low. Stop clk high, because in a long evaluate the DCML and
+DFCML voters lose the level of the output that stays high. Both outputs of the
+DCML and DFCML voters reach their ports through dv_buf_2, which also gives Y and
+Y_N of each voter the same load, as the DFCML voter needs. The block is not
+timed, and no clock tree is built.
 
 .. list-table:: Ports
    :header-rows: 1

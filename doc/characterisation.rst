@@ -389,7 +389,7 @@ The filter's own figures come from the project's pulse-rejection bench, ``python
      - the smaller swing of Y after a 1 ns high or low pulse
      - at least 0.9 of VDD
 
-Between the widest rejected pulse and one about 30 ps wider, Y makes a partial glitch (on the schematic at typ_1p20V_25C, 0.22 of VDD at 380 ps and 0.57 at 390 ps for a high pulse, in a work-tree run), so the rows leave room on both sides. signoff's bench on the extracted cell gave 484.5 ps and 785.55 ps at the two corners, and a swing of at least 1.0331 of VDD, in the 2-core ``.ci/run`` of commit 29a79cb. tests/test_rejection.py holds a pulse one resolution under the found width to its rejection and one 3 ps over it to its passing, and compares the width with a second simulation: a ring of five of the delay element's inverters gives one stage delay, and four of them come to 0.76 of the widest rejected high pulse and 0.74 of the low one on the schematic at typ_1p20V_25C (282.8 ps against 371.4 and 381.4 ps, a work-tree run of the test on top of commit 0bd1df0). The test bounds this ratio between 0.6 and 1.2, which a factor of 2 either way fails. The inverter in the ring has no C-element after it and no wiring, which is why four stages come short of the width.
+Above the widest rejected pulse Y makes a partial glitch over a band of widths, about 30 ps wide for a high pulse on the schematic at typ_1p20V_25C (0.22 of VDD at 380 ps and 0.57 at 390 ps, in a work-tree run), and wider for a low pulse and at slow_1p08V_125C, so the rows leave room on both sides. signoff's bench on the extracted cell gave 484.5 ps and 785.55 ps at the two corners, and a swing of at least 1.0331 of VDD, in the 2-core ``.ci/run`` of commit 29a79cb. tests/test_rejection.py holds a pulse one resolution under the found width to its rejection and one 3 ps over it to its passing, and compares the width with a second simulation: a ring of five of the delay element's inverters gives one stage delay, and four of them come to 0.76 of the widest rejected high pulse and 0.74 of the low one on the schematic at typ_1p20V_25C (282.8 ps against 371.4 and 381.4 ps, a work-tree run of the test on top of commit 0bd1df0). The test bounds this ratio between 0.6 and 1.2, which a factor of 2 either way fails. The inverter in the ring has no C-element after it and no wiring, which is why four stages come short of the width.
 
 Liberty and Verilog
 -------------------

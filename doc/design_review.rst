@@ -393,7 +393,7 @@ The CLK low pulse width and the project's constraint bench added three rules: th
 Faults found after sign-off (F)
 -------------------------------
 
-These faults lay in views that signoff had passed, and were found by plain ngspice decks of the extracted cells against the committed Liberty files. The runs and attempts behind each fix are in the message of the commit that makes it.
+These faults lay in views and documents that signoff had passed, and were found by plain ngspice decks of the extracted cells against the committed Liberty files and documents. The runs and attempts behind each fix are in the message of the commit that makes it.
 
 .. list-table::
    :header-rows: 1
@@ -414,3 +414,8 @@ These faults lay in views that signoff had passed, and were found by plain ngspi
      - major
      - Precharge edges start from a recorded evaluate of min_pulse_width_high.
      - tests/test_dfcml.py, both corners
+   * - F3
+     - The README gave no longest CLK high time of the keeperless DCML and DFCML voters, and the SET filter's 400 ps and full swing without their conditions.
+     - minor
+     - The README and the block document state them.
+     - README, doc/block.rst

@@ -18,13 +18,13 @@ Every cell has the prefix `dv_` and sits on the library's own row template: rows
 | dv_dcml_maj3_1 | as dv_ldcml_maj3_1, DCML, without keepers | drawn, DRC and LVS clean, characterised at both corners, in the routed block |
 | dv_dfcml_maj3_1 | Y = !CLK \| MAJ, Y_N = !CLK \| !MAJ from single-ended A, B and C, DFCML | drawn, DRC and LVS clean, characterised at both corners, in the routed block |
 | dv_buf_2 | Y = A, twice the drive of dv_inv_1 | drawn, DRC and LVS clean, characterised at both corners, in the routed block |
-| dv_setfilter_1 | Y = A, with every pulse on A of up to 400 ps removed (SET filter) | drawn, DRC and LVS clean, characterised at both corners, pulse rejection checked, in the routed block |
+| dv_setfilter_1 | Y = A, with every pulse on A of up to 400 ps removed at both Liberty corners (SET filter) | drawn, DRC and LVS clean, characterised at both corners, pulse rejection checked, in the routed block |
 
-The four precharged cells (the latched DCML cells, the DCML voter and the DFCML voter) precharge Y and Y_N high while CLK is low and evaluate while CLK is high. Each data input of a DCML or latched DCML cell has a complement pin (A and A_N), which must always be driven to the opposite level. The data may change only while CLK is low: setup is taken against the rising edge of CLK and hold against the falling edge. CLK must stay high for at least min_pulse_width_high and low for at least min_pulse_width_low, and no output may carry more than max_capacitance, all given in the Liberty files. The DFCML voter also needs about the same load on Y and Y_N. signoff does not simulate the setup, hold and pulse widths of these cells, so `make constraints` applies each of them to the extracted cell in ngspice.
+The four precharged cells (the latched DCML cells, the DCML voter and the DFCML voter) precharge Y and Y_N high while CLK is low and evaluate while CLK is high. Each data input of a DCML or latched DCML cell has a complement pin (A and A_N), which must always be driven to the opposite level. The data may change only while CLK is low: setup is taken against the rising edge of CLK and hold against the falling edge. CLK must stay high for at least min_pulse_width_high and low for at least min_pulse_width_low, and no output may carry more than max_capacitance, all given in the Liberty files. dv_dcml_maj3_1 and dv_dfcml_maj3_1 have no keepers, so while CLK is high the output that stays high is held only by its own capacitance and leaks down. No longest CLK high time is given, so keep their clock running and stop it with CLK low. The DFCML voter also needs about the same load on Y and Y_N. signoff does not simulate the setup, hold and pulse widths of these cells, so `make constraints` applies each of them to the extracted cell in ngspice.
 
 dv_tmrdff_1 keeps one CLK and one RESET_B pin and has a Liberty `ff` group, so timing analysis and clock-tree synthesis treat it as an ordinary flip-flop. Each of its three copies has its own clock and reset buffers inside the cell, and the storage nodes of different copies are at least 2.0 um apart (`make spacing`). A strike on the CLK or RESET_B net outside the cell can still reach all three copies.
 
-dv_setfilter_1 delays A by about half a nanosecond in a chain of long-channel inverters, and a C-element lets Y follow A only when A and the delayed copy agree. A pulse on A, high or low, that is narrower than the delay never reaches Y, and a wider one reaches it at full swing, about one filter delay late. The Liberty files give the filter's delay from A to Y. signoff's spec rows hold the widest rejected pulse at 400 ps or more and a 1 ns pulse at full swing, at both corners, on the extracted cell.
+dv_setfilter_1 delays A by about half a nanosecond in a chain of long-channel inverters, and a C-element lets Y follow A only when A and the delayed copy agree. A pulse on A, high or low, that is narrower than the delay never reaches Y, a pulse well wider reaches it at full swing, about one filter delay late, and a pulse only a little wider than the delay can leave a partial glitch on Y. The Liberty files give the filter's delay from A to Y. signoff's spec rows hold the widest rejected pulse at 400 ps or more and a 1 ns pulse at full swing, at both corners, on the extracted cell.
 
 ## Building
 
