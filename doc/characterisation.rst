@@ -131,7 +131,7 @@ Keep the data of the DFCML voter still while CLK is high, as its setup and hold 
 
 The evaluate delay of the DFCML voter depends on how long CLK was low before it, because the inner nodes of the MAJ network and the node t above the footer charge slowly through the devices that connect them to the outputs. Every run starts from the DC point with CLK low, the state after a long low phase, which is the slower one. Plain ngspice decks of the extracted cell at slow_1p08V_125C, 0.2 ns CLK slew and 1 fF on both outputs, from A=0 B=1 C=1, put Y_N's fall 154.6 ps after CLK from the DC point, as the Liberty table does, and 143.8, 146.6, 148.2 and 153.0 ps after an evaluate and a precharge of 2.85, 10, 25 and 1000 ns (work-tree runs of the committed layout). signoff's arcs check reaches the state through its own sequence: with its own 2.85 ns step it measured 143.4 ps and failed the table by 7.8%, and with each vector as long as the cell's pulse widths allow (the step_ns that the sign-off configuration gives each precharged cell) it measured 125.3 to 148.3 ps over the sequence, within 5% of the table.
 
-The precharge edge starts from a state that a clocked cell reaches. Once the evaluate tables and min_pulse_width_high are known, one run for each vector starts from the precharged DC point, raises CLK with the largest table slew (1.5 ns) and holds it high for min_pulse_width_high, with the smallest load on both outputs. ngspice's ``wrnodev`` then records both outputs and every node of the cell, each record is loaded as ``.ic`` lines into its own copy of the circuit, and the precharge runs of that vector start there with CLK high, selected with ``setcirc``. The output that fell must lie within 1% of VDD of ground at the end of that evaluate, and the other above half the swing, or the cell fails. The DC point with CLK high is not such a state: the DCML and DFCML voters have no keepers, so there the output that stays high has leaked (Y_N of dv_dfcml_maj3_1 at 0.634 of VDD with A B C = 010 at typ_1p20V_25C), and on the DFCML voter that output gates the feedback device MN5. The evaluate edge of the records takes the largest slew because it gave the latest precharge edge of the three constraint slews: on dv_dfcml_maj3_1 at typ_1p20V_25C, A B C = 010, a 1.5 ns CLK fall and 1 fF, Y rose 3.8, 4.8 and 5.7 ps after CLK when the evaluate edge of the record had 0.2, 0.02 and 1.5 ns, and 5.9 ps in one run in which both CLK ramps had 1.5 ns with min_pulse_width_high between them; at 0.3 pF the record gave 916.2 ps, and one run with both ramps at 1.5 ns and a 40 ns evaluate, long enough for Y to settle, 913.6 ps (work-tree runs on commit 48ce238). tests/test_dfcml.py holds this entry at both corners to a plain deck with a 1 ps step that runs the evaluate of min_pulse_width_high itself, within the 5% or 2 ps of signoff's arcs check.
+The precharge edge starts from a state that a clocked cell reaches. Once the evaluate tables and min_pulse_width_high are known, one run for each vector starts from the precharged DC point, raises CLK with the largest table slew (1.5 ns) and holds it high for min_pulse_width_high, with the smallest load on both outputs. ngspice's ``wrnodev`` then records both outputs and every node of the cell, each record is loaded as ``.ic`` lines into its own copy of the circuit, and the precharge runs of that vector start there with CLK high, selected with ``setcirc``. The output that fell must lie within 1% of VDD of ground at the end of that evaluate, and the other above half the swing, or the cell fails. The DC point with CLK high is not such a state: the DCML and DFCML voters have no keepers, so there the output that stays high has leaked (Y_N of dv_dfcml_maj3_1 at 0.634 of VDD with A B C = 010 at typ_1p20V_25C, in an ngspice op run of the extracted cell in a work tree on commit 48ce238), and on the DFCML voter that output gates the feedback device MN5. The evaluate edge of the records takes the largest slew because it gave the latest precharge edge of the three constraint slews: on dv_dfcml_maj3_1 at typ_1p20V_25C, A B C = 010, a 1.5 ns CLK fall and 1 fF, Y rose 3.8, 4.8 and 5.7 ps after CLK when the evaluate edge of the record had 0.2, 0.02 and 1.5 ns, and 5.9 ps in one run in which both CLK ramps had 1.5 ns with min_pulse_width_high between them; at 0.3 pF the record gave 916.2 ps, and one run with both ramps at 1.5 ns and a 40 ns evaluate, long enough for Y to settle, 913.6 ps (work-tree runs on commit 48ce238). tests/test_dfcml.py holds this entry at both corners to a plain deck with a 1 ps step that runs the evaluate of min_pulse_width_high itself, within the 5% or 2 ps of signoff's arcs check.
 
 The DFCML voter's outputs need about the same load. Its tables start at 1 fF, as those of the other cells do: at the smallest and the largest table load the feedback ratio sweep found the output that must stay high above 90% of VDD through the race between the feedback device and the MAJ network (see the study document, section DFCML feedback ratio). A light Y beside a heavy Y_N is not covered, which Liberty cannot state (signoff/pending, brief:case:dfcml_unequal_loads).
 

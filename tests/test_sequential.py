@@ -12,8 +12,8 @@ from diffvoter.characterise.cell import CharacteriseError
 from diffvoter.characterise.search import BISECTIONS, SearchError
 from diffvoter.characterise.measure import MeasurementError, last_crossing
 from diffvoter.characterise.sequential import (PUSH_OUT, SETTLED, STANDING, Edge, Response, SequentialCharacteriser,
-                                               circuit_numbers, disturbed, nodesets)
-from diffvoter.characterise.session import Session, SpiceError
+                                               disturbed)
+from diffvoter.characterise.session import Session, SpiceError, circuit_numbers, nodesets, recorded
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/characterise"
@@ -322,6 +322,17 @@ def test_nodesets_of_the_cell_only():
     assert nodesets(".ic v(d) = 1.2\n") == []
     with pytest.raises(MeasurementError, match="cannot read the node voltage"):
         nodesets(".ic v(xdut.s2_1) = nan1\n")
+
+
+def test_recorded_node_voltages(tmp_path):
+    record = tmp_path / "state.ic"
+    with pytest.raises(MeasurementError, match="ngspice wrote no node voltages"):
+        recorded(record, ".ic")
+    record.write_text(".ic v(y_n) = 1.19\n.ic v(a) = 0\n")
+    with pytest.raises(MeasurementError, match="name no node of the cell"):
+        recorded(record, ".ic", ("Y_N",))
+    record.write_text(".ic v(xdut.t) = 0.41\n.ic v(y_n) = 1.19\n")
+    assert recorded(record, ".ic", ("Y_N",)) == [".ic v(xdut.t)=0.41", ".ic v(y_n)=1.19"]
 
 
 def test_initial_conditions_of_the_cell_only():

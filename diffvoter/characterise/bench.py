@@ -347,7 +347,7 @@ class FlipFlopBench(SequentialCharacteriser):
     def applied(self, session: Session, case: Case, value_ns: float, window_ns: float) -> Response:
         """One run with the constrained pin at value_ns from the rising CLK"""
         race = self.race(case.kind, case.rising)
-        held = race.stored if race.inputs[self.reset] else 0
+        held = self.held(race)
         start, written = self.written(race.stored if race.inputs[self.reset] else None, 0, race.inputs[self.data])
         racing = self.racing(case.kind, case.rising, value_ns, case.data_slew_ns, case.clock_slew_ns,
                              RECORD_NS + START_NS)
@@ -388,7 +388,7 @@ class FlipFlopBench(SequentialCharacteriser):
         try:
             passing = self.bounds(case.data_slew_ns, case.clock_slew_ns)[0]
             reference = self.applied(session, case, passing, window_ns)
-            standing = race.target == (race.stored if race.inputs[self.reset] else 0)
+            standing = race.target == self.held(race)
             if margin(reference, self.vdd, race.target, None if standing else np.inf) < 0:
                 raise BenchError(f"{name}: disturbed at the passing bound {passing:.4g} ns")
             response = self.applied(session, case, case.value_ns, window_ns)

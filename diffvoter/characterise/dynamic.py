@@ -12,7 +12,7 @@ from diffvoter.characterise.cell import (LONGER_RUNS, SETTLE_NS, SETTLE_NS_PER_P
                                          CharacteriseError, Characteriser, pin_capacitance)
 from diffvoter.characterise.measure import MeasurementError, crossing, last_rise, read_table
 from diffvoter.characterise.search import Found, SearchError, fill, search
-from diffvoter.characterise.session import Session, SpiceError, circuit_numbers, nodesets
+from diffvoter.characterise.session import Session, SpiceError, load_copies, recorded
 
 # constraint searches
 GUARD = 0.5          # a high output that dips below this share of VDD is disturbed
@@ -209,8 +209,7 @@ class DynamicCharacteriser(Characteriser):
         leaked low; the initial conditions keep the level an evaluate leaves,
         and with it, on the DFCML voter, the gate of the feedback device."""
         clock_slew = clock_slew or max(self.slews)
-        deck = self.deck().splitlines()
-        titles = {"cell": deck[0]}
+        copies = {}
         columns = [f"v({pin.lower()})" for pin in self.cell.outputs]
         rise = START_NS + clock_slew / 0.6 / 2
         stop = rise + self.evaluate_ns - clock_slew / 0.6 / 2
@@ -232,22 +231,14 @@ class DynamicCharacteriser(Characteriser):
                                                f"ground, at the end of a {self.evaluate_ns:.4g} ns evaluate")
                     if not self.falls(pin, state) and final < self.vdd / 2:
                         raise MeasurementError(f"{pin} fell to {final:.4g} V in a {self.evaluate_ns:.4g} ns evaluate")
-                lines = nodesets((self.folder / f"{name}.ic").read_text(), ".ic", self.cell.outputs)
-                if len(lines) <= len(self.cell.outputs):
-                    raise MeasurementError("the node voltages name no node of the cell")
+                lines = recorded(self.folder / f"{name}.ic", ".ic", self.cell.outputs)
             except (SpiceError, MeasurementError) as error:
                 raise CharacteriseError(f"{where}: {error}") from None
-            key = tuple(sorted(state.items()))
-            titles[key] = f"{deck[0]} {name}"
-            end = deck.index(".end")
-            (self.folder / f"{name}.sp").write_text("\n".join([titles[key]] + deck[1:end] + lines + deck[end:]) + "\n")
+            copies[tuple(sorted(state.items()))] = (name, lines)
         try:
-            session.run([f"source {titles[key].split()[-1]}.sp" for key in titles if key != "cell"])
-            numbers = circuit_numbers(session.run(["setcirc"]), titles)
-            session.run([f"setcirc {numbers['cell']}"])
+            return load_copies(session, self.deck(), copies, "cell")
         except SpiceError as error:
             raise CharacteriseError(f"{self.cell.name} {self.corner.name}: {error}") from None
-        return numbers
 
     def switched(self, related: str, side: dict, output_rising: bool) -> tuple[list[str], list[str]]:
         """The precharge edge (CLK falling) starts from the evaluated vector"""

@@ -13,7 +13,7 @@ from diffvoter.characterise.cell import (LONGER_RUNS, SETTLE_NS, SETTLE_NS_PER_P
 from diffvoter.characterise.dynamic import SETTLED_NS, WINDOW_DELAYS, WINDOW_NS, constraint_slews
 from diffvoter.characterise.measure import MeasurementError, integral, last_crossing, read_table
 from diffvoter.characterise.search import Found, SearchError, fill, search
-from diffvoter.characterise.session import Session, SpiceError, circuit_numbers, nodesets
+from diffvoter.characterise.session import Session, SpiceError, load_copies, recorded
 
 # judges of a constraint or pulse-width run
 PUSH_OUT = 0.10      # Q crossing half swing later than the reference by this share is disturbed
@@ -256,7 +256,7 @@ class SequentialCharacteriser(Characteriser):
         drives, in the stacks of the clocked inverters, keep the level that
         the last edges left, where a nodeset lets them drift to their leakage
         level: on the extracted cell that moved holds by up to 3 ps."""
-        titles = {"cleared": self.deck().splitlines()[0]}
+        copies = {}
         records = [(state, ".nodeset") for state in STATES]
         records += [(("clocked", level, data), ".ic") for level, clock, data in STATES if not clock]
         records.append((("clocked", None, 1), ".ic"))
@@ -282,23 +282,11 @@ class SequentialCharacteriser(Characteriser):
                     f"v({self.output.lower()})"][-1]
                 if abs(final - held * self.vdd) > SETTLED * self.vdd:
                     raise MeasurementError(f"{self.output} ends at {final:.4g} V")
-                if not (self.folder / f"{name}.ic").is_file():
-                    raise MeasurementError("ngspice wrote no node voltages")
-                lines = nodesets((self.folder / f"{name}.ic").read_text(), card)
-                if not lines:
-                    raise MeasurementError("the node voltages name no node of the cell")
+                copies[key] = (name, recorded(self.folder / f"{name}.ic", card))
             except (SpiceError, MeasurementError) as error:
                 raise CharacteriseError(f"{where}: {error}") from None
-            deck = self.deck().splitlines()
-            titles[key] = f"{deck[0]} {name}"
-            deck[0] = titles[key]
-            end = deck.index(".end")
-            (self.folder / f"{name}.sp").write_text("\n".join(deck[:end] + lines + deck[end:]) + "\n")
-
-        # Sourcing a deck makes it the current circuit, so every state is written before any is sourced.
         try:
-            session.run([f"source {titles[key].split()[-1]}.sp" for key, _ in records])
-            return circuit_numbers(session.run(["setcirc"]), titles)
+            return load_copies(session, self.deck(), copies, "cleared")
         except SpiceError as error:
             raise CharacteriseError(f"{self.cell.name} {self.corner.name}: {error}") from None
 
@@ -484,6 +472,10 @@ class SequentialCharacteriser(Characteriser):
     def constrained(self, kind: str) -> str:
         return self.data if kind in ("setup", "hold") else self.reset
 
+    def held(self, race: Race) -> int:
+        """The level Q holds as a race starts: the stored level, or 0 where the clear is asserted"""
+        return race.stored if race.inputs[self.reset] else 0
+
     def racing(self, kind: str, rising: bool, value_ns: float, data_slew: float, clock_slew: float,
                origin_ns: float = START_NS) -> list[Edge]:
         """The constrained pin's edge and the rising clock, both after origin_ns"""
@@ -501,7 +493,7 @@ class SequentialCharacteriser(Characteriser):
         stop = max(edge.end_ns for edge in edges) + self.windows[clock_slew]
         table = self.transient(session, race.stored, race.inputs, edges, self.constraint_load, stop, [], SEARCH_STEPS,
                                clocked=True)
-        standing = race.target == (race.stored if race.inputs[self.reset] else 0)
+        standing = race.target == self.held(race)
         observe = min(edge.begin_ns for edge in edges) if standing else edges[1].begin_ns
         return self.response(table, race.target, observe, edges[1].middle_ns)
 
@@ -510,7 +502,7 @@ class SequentialCharacteriser(Characteriser):
         """Least value at which Q takes its level on time, searched between a
         passing and a failing bound, from a guess where one is given"""
         race = self.race(kind, rising)
-        standing = race.target == (race.stored if race.inputs[self.reset] else 0)
+        standing = race.target == self.held(race)
         passing, failing = self.bounds(data_slew, clock_slew)
         where = (f"{self.cell.name} {self.corner.name} {kind} {self.constrained(kind)} "
                  f"{'rise' if rising else 'fall'} from {race.text()} data slew {data_slew:g} ns "
@@ -546,7 +538,7 @@ class SequentialCharacteriser(Characteriser):
             trial = self.constraint_trial(session, kind, rising, value, data_slew, clock_slew)
         except (SpiceError, MeasurementError) as error:
             raise CharacteriseError(f"{where}: {error}") from None
-        standing = race.target == (race.stored if race.inputs[self.reset] else 0)
+        standing = race.target == self.held(race)
         if disturbed(trial, self.vdd, race.target, None if standing else reference):
             raise CharacteriseError(f"{where}: disturbed at {value:.4g} ns, the edge {found.value:.4g} ns "
                                     f"plus its guard")

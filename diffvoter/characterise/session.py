@@ -179,3 +179,31 @@ def circuit_numbers(lines: list[str], titles: dict) -> dict:
     if missing:
         raise SpiceError(f"ngspice lists no circuit {missing[0]!r}")
     return found
+
+
+def recorded(path: Path, card: str, outputs: tuple[str, ...] = ()) -> list[str]:
+    """The card lines of a wrnodev file, which must name a node of the cell"""
+    if not path.is_file():
+        raise MeasurementError("ngspice wrote no node voltages")
+    lines = nodesets(path.read_text(), card, outputs)
+    if len(lines) <= len(outputs):
+        raise MeasurementError("the node voltages name no node of the cell")
+    return lines
+
+
+def load_copies(session: Session, deck: str, copies: dict, own) -> dict:
+    """Write the deck once for each copy, with the copy's name added to its
+    title and the copy's lines before .end, load them all and select the
+    deck's own circuit again; returns ngspice's number of each copy, and of
+    the deck's own circuit under own. Sourcing a deck makes it the current
+    circuit, so every copy is written before any is sourced."""
+    lines = deck.splitlines()
+    end = lines.index(".end")
+    titles = {own: lines[0]}
+    for key, (name, extra) in copies.items():
+        titles[key] = f"{lines[0]} {name}"
+        (session.folder / f"{name}.sp").write_text("\n".join([titles[key]] + lines[1:end] + extra + lines[end:]) + "\n")
+    session.run([f"source {name}.sp" for name, _ in copies.values()])
+    numbers = circuit_numbers(session.run(["setcirc"]), titles)
+    session.run([f"setcirc {numbers[own]}"])
+    return numbers
